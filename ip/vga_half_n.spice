@@ -1,0 +1,69 @@
+* vga_half_n: N-side FVF current sensor and its output path (babyscan_tgc_vga)
+* The PMOS-LVT follower MF (gate GN, body on IN) and the NMOS reference MN2
+* form a flipped-voltage follower that absorbs the input current at IN.
+* MN3 copies MN2 1:1 and turns the signal round into a PMOS-LVT ratio mirror:
+* one fixed unit and nine steered units, so that both outputs leave through the
+* same kind of mirror as the P half (architecture, decision 2).
+* YA (follower drain) and YB (reference gates) are this FVF's gate node, brought
+* out as a pair so that a bench can break the loop; vga_top joins them.
+* Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VCP is
+* the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
+.subckt vga_half_n VDD VSS IN GN OUTP VSP VSM YA YB VBN VBP VCN VCP
+* follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
+* removes the body effect (design review R7); W/L 12/0.5 for gm ~ 0.25 mS
+XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* follower sink, 18 uA: nine W=2 L=2 units on a shared degeneration resistor
+* RSS (11.6 kOhm, ~0.2 V), biased by a replica (MBR, one unit over 9 x RSS) fed
+* from one VBP unit. The degeneration (gm*R ~ 2) cuts the sink's noise current,
+* which reaches the input one for one, by ~3x (design review R9); L=2 keeps its
+* flicker noise low
+XMBP NBD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR NBD NBD NBS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBR NBS VSS VSS sky130_fd_pr__res_high_po_0p35 l=112
+* the replica's noise on NBD would drive all nine units: a ~5 pF MOS capacitor
+* against the replica's ~150 kOhm puts a pole near 0.2 MHz, ~25x down at 5 MHz
+XCBD VSS NBD VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XMS1 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS6 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS7 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS8 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS9 YA NBD NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/9 of RBR: nine 112 um bars in the replica's place would be 9x the area
+XRSS NSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
+* reference MN2 and its 1:1 copy MN3: IQ = 8 uA. LVT so that the follower keeps
+* VSD = IN - Y of ~0.3 V (R6); W/L 4/2: L >= 1 against flicker noise (R9), and
+* W/L 2 rather than 4 lowers gm/I and with it the channel noise current (the
+* largest single contributor); their 16 um2 of gate also serve as the N gate's
+* share of capacitance (R1: no separate pad is needed at this size)
+XMN2 IN YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 NT YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turnaround: PMOS-LVT diode, same unit as the ratio devices (W/L 8/1)
+XMPD NT NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* fixed ratio-1 unit and its cascode
+XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC0 OUTP VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* nine steered units, separate instances so that mismatch draws apart
+XMR1 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR2 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR3 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR4 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR5 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR6 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR7 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR8 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTP
+XMSP OUTP VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* wire-load estimate on internal nets (to be removed once the half is drawn)
+CWNT NT VSS 10f
+CWNC NC VSS 3f
+CWNS NS VSS 5f
+CWBD NBD VSS 2f
+CWBS NBS VSS 2f
+CWSS NSS VSS 2f
+.ends vga_half_n

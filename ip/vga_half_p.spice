@@ -1,0 +1,62 @@
+* vga_half_p: P-side FVF current sensor and its output path (babyscan_tgc_vga)
+* The NMOS-LVT follower MF (gate GP, body on IN in an isolated p-well) and the
+* PMOS-LVT reference MP2 form a flipped-voltage follower on IN. The ratio
+* devices (one fixed, nine steered) share MP2's gate and array and feed OUTN
+* through a cascode and the steering pair. MQS is a 1/64 copy of MP2 (IQS) that
+* vga_biasamp_p compares with IREF to hold IQ.
+* ZA (follower drain) and ZB (reference gates) are this FVF's gate node, brought
+* out as a pair so that a bench can break the loop; vga_top joins them.
+* Biases: VBN sets 2 uA in an nfet_01v8 of W=2 L=2 (the source's replica); VCP
+* is the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
+.subckt vga_half_p VDD VSS IN GP OUTN IQS VSP VSM ZA ZB VBN VBP VCN VCP
+* follower: 18 uA (the same branch current as the N follower, in series), LVT
+* for headroom (decision 4), body on IN (R7); W/L 12/0.5
+XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* follower source, 18 uA: nine W=4 L=2 units on a shared degeneration resistor
+* RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica (MTR, one unit under
+* 9 x RTS) fed from one VBN unit; as on the N side the degeneration cuts this
+* source's noise current, which reaches the input one for one, by ~3x (R9)
+XMTN PBD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTR PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTR VDD PBS VSS sky130_fd_pr__res_high_po_0p35 l=112
+* the replica's noise on PBD would drive all nine units: a ~5 pF MOS capacitor
+* against the replica's ~150 kOhm puts a pole near 0.2 MHz, ~25x down at 5 MHz
+XCBD VDD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XMT1 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTS VDD PSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
+* reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6), W/L 8/1
+XMP2 IN ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* IQ sense: W/L 1/8 against MP2's 8/1, a 1/64 copy (about 125 nA); its accuracy only
+* sets IQ, which moves no gain (gain rests on the ratio devices)
+XMQS IQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed ratio-1 unit and its cascode
+XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC0 OUTN VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* nine steered units, separate instances so that mismatch draws apart
+XMR1 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR2 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR3 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR4 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR5 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR6 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTN
+XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* wire-load estimate on internal nets (to be removed once the half is drawn)
+CWNC NC VSS 3f
+CWNS NS VSS 5f
+CWBD PBD VSS 2f
+CWBS PBS VSS 2f
+CWSS PSS VSS 2f
+.ends vga_half_p
