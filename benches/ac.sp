@@ -4,7 +4,8 @@
 * Gain = (I(OUTP) - I(OUTN)) / I(IN), output currents leaving the IP (through
 * VOP, VOM into the loads), input current from the CMUT source.
 * Rin = |V(IN) / I(VRIN)|, VRIN a 0 V probe between the CMUT node and IN, so the
-* CMUT's 5 pF stays outside the measured current.
+* CMUT's 5 pF stays outside the measured current. The three gain curves are
+* written to ac_v300.txt, ac_v800.txt and ac_v1300.txt for the datasheet.
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
@@ -29,6 +30,7 @@ ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
 let zin = mag(v(in) / i(vrin))
 meas ac gain_lo_db find gdb at=1meg
+wrdata ac_v300.txt gdb
 meas ac rin_lo_ohm max zin from=10k to=10meg
 set rlo = "$&rin_lo_ohm"
 alter vcs dc=0.8
@@ -37,6 +39,7 @@ ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
 let zin = mag(v(in) / i(vrin))
 meas ac gain_mid_db find gdb at=1meg
+wrdata ac_v800.txt gdb
 meas ac rin_mid_ohm max zin from=10k to=10meg
 set rmid = "$&rin_mid_ohm"
 alter vcs dc=1.3
@@ -45,6 +48,7 @@ ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
 let zin = mag(v(in) / i(vrin))
 meas ac gain_hi_db find gdb at=1meg
+wrdata ac_v1300.txt gdb
 meas ac peak_hi_db max gdb from=1meg to=300meg
 let gref = gain_hi_db - 3
 meas ac bw_hi when gdb=gref fall=last

@@ -2,7 +2,8 @@
 * Transient from the operating point; the CMUT source gives 1 uA peak at 5 MHz
 * (the differential output is then ~1 uA peak at 0 dB). Harmonics come from
 * correlation integrals over a coherent window of 10 periods (3 to 5 us), after
-* 15 periods for the slow loops to settle. Also printed: each sensor's share of
+* 15 periods for the slow loops to settle. The output current is written to
+* hd2_out.txt for the datasheet's spectrum. Also printed: each sensor's share of
 * the input current (fundamental of i(MN2) and i(MP2) over the input amplitude)
 * (the P share with the sign of MP2's drain current turned, since the input
 * current lowers the P reference's current), their ratio and phase difference, at 5 MHz and, in a second run, at 10 MHz (design review R1).
@@ -56,6 +57,9 @@ let share_p_5m = sqrt(ips^2 + ipc^2)/1u/1u
 let share_ratio_5m = share_n_5m/share_p_5m
 let share_phase_5m = 180/pi*(cph(ins + j(inc)) - cph(ips + j(ipc)))
 print out_pk_ua hd2_dbc share_n_5m share_p_5m share_ratio_5m share_phase_5m
+linearize
+let yw = i(vop) - i(vom)
+wrdata hd2_out.txt yw
 * the shares again at 10 MHz, 0.5 uA peak (window 20 periods, 3 to 5 us)
 alter @iin[sin] = [ 0 0.5u 10meg 0 0 0 ]
 tran 0.25n 5u 0 0.25n

@@ -4,6 +4,7 @@
 *   trm  the current-balance trim, broken at IQS (driver: vga_half_p)     -> pm_bias
 *   fy   the N sensor's FVF loop, broken at YA/YB (driver: the follower) -> pm_local
 *   fz   the P sensor's FVF loop, broken at ZA/ZB                        -> pm_local
+*   buf  the VSET buffer's FVF loop in vga_bias, broken at XA/XB          -> pm_local
 *   fy-fz  the P loop measured with the N loop open at AC (a 1 MH inductor
 *        in the Y break), combined by post/tian.py with fy into the margin of
 *        both FVF loops acting together on IN                             -> pm_local
@@ -18,7 +19,7 @@ RCTRL vcs vctrl 1k
 IIN 0 cmut dc 0
 CMUT cmut 0 5p
 VRIN cmut in 0
-XBIAS vdd 0 iref vset vbn vbp vcn vcp vga_bias
+XBIAS vdd 0 iref vset vbn vbp vcn vcp buf_x buf_y vga_bias
 XSRV vdd 0 in vset srv_x vbn vbp vcn vcp vga_biasamp_n
 XTRM vdd 0 srv_y gp trm_y vbn vbp vcn vcp vga_biasamp_p
 XHN vdd 0 in srv_y outp vsp vsm fy_x fy_y vbn vbp vcn vcp vga_half_n
@@ -32,6 +33,8 @@ VPRB_FY fy_y fy_m dc 0 ac 0
 LOPEN_FY fy_m fy_x 1f
 IPRB_FY 0 fy_x dc 0 ac 0
 VPRB_FZ fz_y fz_x dc 0 ac 0
+VPRB_BUF buf_y buf_x dc 0 ac 0
+IPRB_BUF 0 buf_x dc 0 ac 0
 IPRB_FZ 0 fz_x dc 0 ac 0
 VOP outp lp 0
 VOM outn lm 0
@@ -58,7 +61,7 @@ foreach mv 300 800 1300
     let ip = i(vprb_$at)
     wrdata tian_bias_{$at}_{$g}.txt vx vy ip
   end
-  foreach at fy fz
+  foreach at fy fz buf
     alter vprb_$at acmag=1
     ac dec 20 10 1g
     set pv = $curplot

@@ -2,9 +2,10 @@
 * Every bias derives from the 10 uA pushed into IREF by an NMOS diode of five
 * 2 uA units (W=2 L=2), so each output copies exactly the unit other blocks use.
 *  VBN  diode gate, RC-filtered (kit poly resistor + NMOS capacitor)
-*  VBP  PMOS unit diode (W=4 L=2) fed by one VBN unit, RC-filtered to VDD
+*  VBP  PMOS unit diode (W=4 L=2) fed by a copy of the VBN unit, RC-filtered
+*       to VDD
 *  VCN  self-biased cascode replica: W=2 L=1 diode over a triode NMOS that
-*       drops ~0.30 V at 2 uA, fed by one VBP unit
+*       drops ~0.30 V at 2 uA, fed by a copy of the VBP unit
 *  VCP  replica of the output cascode (pfet_01v8_lvt W=8 L=0.5, 8 uA) whose
 *       source is held ~0.40 V below VDD by a triode PMOS-LVT gated by VCP
 *  VSET VDD/2: two PMOS-LVT diodes over an equal poly divider put the tap at
@@ -13,9 +14,12 @@
 *       current) adds VSG back; then a ~10 kHz RC (2.24 MOhm poly, MIM
 *       capacitors split equally to VDD and VSS so the node sits at VDD/2
 *       during the ramp)
+* XA (the VSET follower's drain) and XB (the shunt device's gate) are the
+* buffer's FVF gate node, brought out as a break pair as in the halves so that
+* the loops bench can measure its margin; vga_top joins them.
 * No node has a zero-current state: all branches are forced from IREF or are
 * passive dividers, so no start-up device is needed.
-.subckt vga_bias VDD VSS IREF VSET VBN VBP VCN VCP
+.subckt vga_bias VDD VSS IREF VSET VBN VBP VCN VCP XA XB
 
 *---------------------------------------------------------------- reference
 * IREF diode: five copies of the W=2 L=2 unit share 10 uA, 2 uA each
@@ -26,7 +30,7 @@ XMD4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XMD5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VBN filter: 500 kOhm with ~6.5 pF (+0.5 pF of load gates): corner ~45 kHz;
 * above it the resistor's own noise falls as 1/f (~5 nV/rtHz at 1 MHz), and
-* tau ~3.5 us keeps start-up near 10 us
+* tau ~3.5 us keeps start-up below 10 us
 XRBN IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=500
 * NMOS capacitor, VGS = VBN ~0.68 V (inversion); L=20 keeps it compact
 XCBN1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,7 +71,8 @@ XMNV3 VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XMNV4 VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica cascode: pfet_01v8_lvt W=8 L=0.5 diode, body at VDD like the loads
 XMPV VCP VCP SVP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* triode PMOS-LVT gated by VCP drops ~0.40 V at 8 uA; tracks the replica's VT
+* triode PMOS-LVT gated by VCP drops ~0.40 V at 8 uA (0.36-0.46 V over
+* corners: its VT tracks the replica's, its mobility does not)
 XMPVT SVP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.65 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * decoupling of VCP to VDD (~0.4 pF), VSG ~1 V
 XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -85,17 +90,17 @@ XRD2 T VSS VSS sky130_fd_pr__res_high_po_0p35 l=200
 * copy of the divider current (gate on the top diode) for the follower
 XMSM NM DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNM NM NM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNS X NM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS XA NM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * FVF: follower matched to the diodes (W=16 L=2, body on source, own well) at
 * the same current, so V(VSO) = V(T) + d = VDD/2
-XMF X T VSO VSO sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMF XA T VSO VSO sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * shunt device (~4 uA): LVT and wide so X sits low (0.42-0.54 V), giving the
 * follower a VSD (0.32-0.52 V) close to the diodes' and keeping it saturated
-XMFS VSO X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMFS VSO XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * FVF compensation (~1.2 pF at X): makes X the dominant pole, loop unity gain
 * ~10 MHz with >60 deg margin (the loop oscillates without it); PMOS-LVT
 * capacitor to VDD, VSG ~1.3 V (inversion)
-XCX VDD X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCX VDD XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * output source: three VBP-unit copies (6 uA), above the largest follower
 * current (~3 uA at ff/1.89 V/85 C)
 XMFP1 VSO VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,7 +135,7 @@ CWT T VSS 2f
 * wire-load estimate (removed once drawn)
 CWNM NM VSS 2f
 * wire-load estimate (removed once drawn)
-CWX X VSS 3f
+CWX XA VSS 3f
 * wire-load estimate (removed once drawn)
 CWVSO VSO VSS 3f
 * wire-load estimate (removed once drawn)

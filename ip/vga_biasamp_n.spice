@@ -16,11 +16,13 @@ XMIN GN IN TL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.
 * NMOS mirror load, L=4 for output resistance and low flicker noise
 XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML2 GN D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant-pole capacitor on GN: pfet_01v8 MOS capacitor to VDD, inverted with
-* GN ~0.3 V (VSG ~1.5 V), 2 x 600 um2 ~ 10 pF (L is kept within the
-* kit's 20 um model range); also keeps GN quiet at signal frequencies
-XCGN1 VDD GN VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XCGN2 VDD GN VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* dominant-pole capacitor on GN, ~10 pF of MIM (4 x 35 x 35 um) to VSS: GN then
+* starts low at power-up (a capacitor to VDD dragged GN up with the supply and
+* the servo took ~10 us to slew it back), and keeps GN quiet at signal frequencies
+XCGN1 GN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCGN2 GN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCGN3 GN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCGN4 GN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * wire-load estimate (removed once drawn)
 CWD1 D1 VSS 2f
 CWTL TL VSS 2f

@@ -2,7 +2,7 @@
 * The NMOS-LVT follower MF (gate GP, body on IN in an isolated p-well) and the
 * PMOS-LVT reference MP2 form a flipped-voltage follower on IN. The ratio
 * devices (one fixed, nine steered) share MP2's gate and array and feed OUTN
-* through a cascode and the steering pair. MQS is a 1/64 copy of MP2 (IQS) that
+* through a cascode and the steering pair. MQS is a 1/96 copy of MP2 (IQS) that
 * vga_biasamp_p compares with IREF to hold IQ.
 * ZA (follower drain) and ZB (reference gates) are this FVF's gate node, brought
 * out as a pair so that a bench can break the loop; vga_top joins them.
@@ -32,24 +32,26 @@ XMT7 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XMT8 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT9 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTS VDD PSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
-* reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6), W/L 8/1
-XMP2 IN ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* IQ sense: W/L 1/8 against MP2's 8/1, a 1/64 copy (about 125 nA); its accuracy only
+* reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
+* rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
+* ss/1.71 V/0 C (it had 3 mV past VDSAT there)
+XMP2 IN ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* IQ sense: W/L 1/8 against MP2's 12/1, a 1/96 copy (about 80 nA); its accuracy only
 * sets IQ, which moves no gain (gain rests on the ratio devices)
 XMQS IQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * fixed ratio-1 unit and its cascode
-XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XMC0 OUTN VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nine steered units, separate instances so that mismatch draws apart
-XMR1 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR2 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR3 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR4 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR5 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR6 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMR1 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR2 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR3 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR4 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR5 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR6 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTN
 XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Runs named are `signoff sim
+signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
+
+1. **IQ could not be trimmed by an integrator on C_GG.** The plan's trim
+   (a folded cascode integrating onto the capacitor between GN and GP) meets a
+   plant whose IQ moves by about 2 mA per volt of GP - GN at 8 uA (a DC sweep of
+   GP with an ideal servo on IN: 7.6 uA to 21.5 uA over 10 mV). A loop near
+   50 kHz then needs a transconductance of nanosiemens, which also slews the
+   ~1.15 V spacing for milliseconds at start-up. *Fix:* vga_biasamp_p hangs GP one
+   VSG of a pfet_01v8 level shifter above GN (C_GG across it) and trims the
+   shifter's current from a current-mode integrator on the IQS node (a 1/64 sense
+   copy against a ~100 nA sink). The loops bench shows the trim at 83 deg.
+2. **The standard-VT output cascode could not carry its current.** A pfet_01v8
+   cascode under VCP had its source above VDD (found in the vga_bias run).
+   *Fix:* the output cascodes and steering pairs are pfet_01v8_lvt.
+3. **The N sensor took a quarter of the input current.** With an nfet_01v8 MN2
+   (VGS 0.70 V) the PMOS follower had 0.19 V of VSD, its gain collapsed and the
+   N share at 5 MHz was 0.27 against 0.78 for P. *Fix:* MN2 and MN3 are
+   nfet_01v8_lvt (decision 4's LVT option); the follower keeps ~0.12 V past VDSAT.
+4. **Noise 4.98 pA/rtHz at tt, at the limit.** The noise bench's contributors:
+   the follower sink (nine W=2 L=2 units, 2.8 pA/rtHz together), the follower
+   source on the P side (2.0) and MN2, MN3 near weak inversion (1.9 each). The
+   follower sources' noise current reaches the input one for one. *Fix:* both
+   follower sources are degenerated (~0.2 V on a kit poly resistor, replica-biased)
+   and MN2, MN3 run at W/L 2 instead of 4. First try of the fix gave 9.2 pA/rtHz:
+   the replicas' own noise on the units' shared gate drove all nine units. A
+   ~5 pF MOS capacitor on each replica gate brought it to 3.5 pA/rtHz.
+5. **Start-up took 41 us (row startup, 30 us).** The servo's capacitor on GN went
+   to VDD, so GN rose with the supply and the servo slewed ~10 us to bring it
+   back; the trim's integrator started at VSS, so IQ overshot to ~25 uA and the
+   trim slewed for ~15 us. *Fix:* the GN capacitor is MIM to VSS, and the trim's
+   capacitor is split between VSS and VDD so IQS starts near its working level:
+   18 us.
+6. **The VSET buffer's FVF oscillated** (vga_bias block run). *Fix:* ~1.2 pF on the
+   shunt gate makes it the dominant pole; the loops bench shows 72 deg.
+7. **VSET took ~20 us to start** when the bias branches took their gates from the
+   filtered VBN and VBP (vga_bias block run). *Fix:* internal branches take the
+   unfiltered diode nodes, which have the same DC value.
+8. **The kit's MOS models stop at L = 20 um** ("could not find a valid
+   modelname" for L = 40 um capacitors). *Fix:* larger MOS capacitors are several
+   instances of L = 20 um or less.
