@@ -1,0 +1,177 @@
+* vga_gainctl: gain-control converter of babyscan_tgc_vga (first cut)
+* Turns VCTRL (0.3 V -> x = 0, 0 dB; 1.3 V -> x = 1, 20 dB) into the gate
+* voltages VSP/VSM of the steering pairs (pfet_01v8_lvt W=20 L=0.5, 72 uA each).
+* - V->I: an nfet_01v8_lvt pair (VCTRL against VREF), source-degenerated, tail
+*   12 VBN units (24 uA); its drains sink straight from VSP and VSM.
+* - Replica load: each output is a diode-connected pfet_01v8_lvt at the steering
+*   device's current density (24 uA in W=6.67 vs 72 uA in W=20), source on NR.
+*   The steering pair reproduces the diode current ratio (x = I(VSP)/24 uA), and
+*   its tail NS sits near NR = VDD - 24 uA * 16 kOhm ~ VDD - 0.39 V at every
+*   corner, because the on level is NR minus a replica VSG.
+* - Ends: a comparator per end (VCTRL against divider taps VL ~0.222*VDD and
+*   VH ~0.639*VDD) turns on a pfet switch from NR to the off-going gate, so at
+*   both ends the off gate is held at NR (VSG of the off device ~0) through a
+*   bounded impedance, and the end gains rest on device ratios alone.
+* - MXH (gate VSP) lifts VSM toward NR as VSP reaches its on level: it folds the
+*   top of the law so that x is ~1 well before VH, and speeds the VSM edge.
+* Supply ~28 uA at tt (24 tail, 2 + 2 comparators, 1 divider).
+* Biases: VBN sets 2 uA in nfet_01v8 W=2 L=2; VBP sets 2 uA in pfet_01v8 W=4 L=2.
+.subckt vga_gainctl VDD VSS VCTRL VSP VSM VBN VBP
+* reference divider: 36 equal segments (about 50 kOhm each, 1 uA at 1.8 V);
+* VL at 8/36, VREF at 17/36, VH at 23/36 of VDD. Ratios, not absolute values,
+* set the taps; all three follow VDD by the same fraction.
+XRV0 VSS RV1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV1 RV1 RV2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV2 RV2 RV3 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV3 RV3 RV4 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV4 RV4 RV5 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV5 RV5 RV6 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV6 RV6 RV7 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV7 RV7 VL VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV8 VL RV9 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV9 RV9 RV10 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV10 RV10 RV11 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV11 RV11 RV12 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV12 RV12 RV13 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV13 RV13 RV14 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV14 RV14 RV15 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV15 RV15 RV16 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV16 RV16 VREF VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV17 VREF RV18 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV18 RV18 RV19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV19 RV19 RV20 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV20 RV20 RV21 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV21 RV21 RV22 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV22 RV22 VH VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV23 VH RV24 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV24 RV24 RV25 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV25 RV25 RV26 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV26 RV26 RV27 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV27 RV27 RV28 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV28 RV28 RV29 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV29 RV29 RV30 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV30 RV30 RV31 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV31 RV31 RV32 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV32 RV32 RV33 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV33 RV33 RV34 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV34 RV34 RV35 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV35 RV35 VDD VSS sky130_fd_pr__res_high_po_0p35 l=50
+* tap decoupling, ~0.8 pF each: holds the taps against the comparator and V->I
+* gate kick at full-range VCTRL steps (pfet to VDD for VL, which is too low to invert an nfet)
+XMCVL VDD VL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCVR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCVH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* --- V->I: nfet pair, common tail, degeneration 2 x ~4 kOhm (a = I*R ~0.1 V):
+* weak inversion (W=20) so that the off side cuts off exponentially within
+* ~0.35 V of VREF (x < 0.1 % at VL), the degeneration keeps the dB slope of
+* the law below ~70 dB/V.
+* VCTRL side: sinks from VSP (x rises with VCTRL); LVT for tail headroom (VREF ~0.85 V at tt)
+XMNP VSP VCTRL SA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VREF side: sinks from VSM
+XMNM VSM VREF SB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRSA SA ST VSS sky130_fd_pr__res_high_po_0p35 l=4
+XRSB SB ST VSS sky130_fd_pr__res_high_po_0p35 l=4
+* tail: 12 VBN units = 24 uA (sets the slew of the on-going gate, ~70 mV/ns on
+* 0.3 pF); separate instances
+XMT1 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT7 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT8 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT9 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT10 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT11 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT12 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- replica load: same VSG as the steering device at its density
+* (3.6 uA/um at L=0.5), body on VDD as in the VGA half
+* VSP replica diode: 24 uA in W=6.67 = 72 uA in W=20
+XMDP VSP VSP NR VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=0.5 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+* VSM replica diode
+XMDM VSM VSM NR VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=0.5 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+* high-end fold: about half a diode, driven by VSP; pulls VSM up as VSP reaches
+* its on level (x -> 1 by ~0.95 V at tt) and holds VSM near NR at the top
+XMXH VSM VSP NR VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* NR drop: 24 uA x ~16 kOhm ~ 0.39 V, so NS ~ VDD - 0.39 V (window 1.25 V .. VDD - 0.30 V)
+XRNR VDD NR VSS sky130_fd_pr__res_high_po_0p35 l=16
+* NR reservoir, 2 x ~3.8 pF: carries the charge of the rising gate during a step
+* (NR moves < 50 mV); L kept within the kit's 20 um model range
+XMCNR1 VSS NR VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMCNR2 VSS NR VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* --- low end: VCTRL < VL turns MUP on and holds VSP at NR (x = 0)
+* 5-transistor comparator, 2 uA; GP swings 0 .. ~CL, full VSG on the switch
+* tail: one VBP unit
+XMTL CL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* inputs W/L 4/0.5: weak inversion, fully steered 0.1 V below VL (VCTRL = 0.3 V)
+XMCL1 DL VCTRL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCL2 GP VL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:1 mirror: GP low when VCTRL < VL
+XMNL1 DL DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL2 GP DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VSP pull-up: regular Vt so GP ~0.9 V (comparator high level) keeps it off;
+* strong with GP at 0 (VSG = NR); short L keeps GP light (fast release at the up-step)
+XMUP VSP GP NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* --- high end: VCTRL > VH turns MUM on and holds VSM at NR (x = 1)
+* tail: one VBP unit; CH ~ VH + 0.45 V leaves >0.2 V at VDD = 1.71 V
+XMTH CH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCH1 DH VCTRL CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCH2 HO VH CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* HO high (~CH) when VCTRL > VH, 0 otherwise
+XMNH1 DH DH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNH2 HO DH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter to full swing; with HO at ~CH its pfet sees VSG < 0.4 V (off), no static
+* current; L=0.5 limits the crossing current to a few uA
+XMIP GM HO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN GM HO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VSM pull-up, as MUP
+XMUM VSM GM NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire-load estimate (removed once drawn)
+CWNR NR VSS 3f
+CWVREF VREF VSS 3f
+CWVL VL VSS 3f
+CWVH VH VSS 3f
+CWSA SA VSS 3f
+CWSB SB VSS 3f
+CWST ST VSS 3f
+CWCL CL VSS 3f
+CWDL DL VSS 3f
+CWGP GP VSS 3f
+CWCH CH VSS 3f
+CWDH DH VSS 3f
+CWHO HO VSS 3f
+CWGM GM VSS 3f
+CWRV1 RV1 VSS 1f
+CWRV2 RV2 VSS 1f
+CWRV3 RV3 VSS 1f
+CWRV4 RV4 VSS 1f
+CWRV5 RV5 VSS 1f
+CWRV6 RV6 VSS 1f
+CWRV7 RV7 VSS 1f
+CWRV9 RV9 VSS 1f
+CWRV10 RV10 VSS 1f
+CWRV11 RV11 VSS 1f
+CWRV12 RV12 VSS 1f
+CWRV13 RV13 VSS 1f
+CWRV14 RV14 VSS 1f
+CWRV15 RV15 VSS 1f
+CWRV16 RV16 VSS 1f
+CWRV18 RV18 VSS 1f
+CWRV19 RV19 VSS 1f
+CWRV20 RV20 VSS 1f
+CWRV21 RV21 VSS 1f
+CWRV22 RV22 VSS 1f
+CWRV24 RV24 VSS 1f
+CWRV25 RV25 VSS 1f
+CWRV26 RV26 VSS 1f
+CWRV27 RV27 VSS 1f
+CWRV28 RV28 VSS 1f
+CWRV29 RV29 VSS 1f
+CWRV30 RV30 VSS 1f
+CWRV31 RV31 VSS 1f
+CWRV32 RV32 VSS 1f
+CWRV33 RV33 VSS 1f
+CWRV34 RV34 VSS 1f
+CWRV35 RV35 VSS 1f
+.ends vga_gainctl
