@@ -89,7 +89,7 @@ def main(argv):
     for label, data in curves.items():
         ax.semilogx(data[:, 0], data[:, 1], label=label)
     ax.set(xlabel="frequency (Hz)", ylabel="|I(OUTP) - I(OUTN)| / I(IN) (dB)", xlim=(1e4, 3e8), ylim=(-20, 25),
-           title=f"Magnitude response (bench ac, {note})")
+           title=f"Magnitude response\n(bench ac, {note})")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

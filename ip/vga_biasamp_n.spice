@@ -10,7 +10,8 @@
 * tail: one VBP unit (2 uA); the tail node sits ~1.35 V, leaving 0.45 V
 XMT TL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: PMOS-LVT so that the tail fits under VDD with inputs at 0.9 V;
-* W/L 1/4 keeps gm near 15 uS at 1 uA (crossover ~0.25 MHz with 10 pF)
+* W/L 1/4 keeps gm low, so that with 10 pF the loop crosses over near 55 kHz
+* (loops bench, tt)
 XMREF D1 VSET TL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN GN IN TL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS mirror load, L=4 for output resistance and low flicker noise

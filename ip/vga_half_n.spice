@@ -37,8 +37,8 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
 * reference MN2 and its 1:1 copy MN3: IQ = 8 uA. LVT so that the follower keeps
 * VSD = IN - Y of ~0.3 V (R6); W/L 4/2: L >= 1 against flicker noise (R9), and
 * W/L 2 rather than 4 lowers gm/I and with it the channel noise current (the
-* largest single contributor); their 16 um2 of gate also serve as the N gate's
-* share of capacitance (R1: no separate pad is needed at this size)
+* largest single contributor). No gate pad on YB (R1): the N FVF loop is
+* already the faster of the two here, and a pad moved the N/P shares further apart
 XMN2 IN YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 NT YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * turnaround: PMOS-LVT diode, same unit as the ratio devices (W/L 12/1)
