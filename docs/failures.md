@@ -11,7 +11,8 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    ~1.15 V spacing for milliseconds at start-up. *Fix:* vga_biasamp_p hangs GP one
    VSG of a pfet_01v8 level shifter above GN (C_GG across it) and trims the
    shifter's current from a current-mode integrator on the IQS node (a 1/64 sense
-   copy against a ~100 nA sink). The loops bench shows the trim at 83 deg.
+   copy against a ~70 nA sink). The loops bench shows the trim at 85 deg at tt
+   and 53 deg at ff_hot.
 2. **The standard-VT output cascode could not carry its current.** A pfet_01v8
    cascode under VCP had its source above VDD (found in the vga_bias run).
    *Fix:* the output cascodes and steering pairs are pfet_01v8_lvt.
@@ -41,3 +42,12 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
 8. **The kit's MOS models stop at L = 20 um** ("could not find a valid
    modelname" for L = 40 um capacitors). *Fix:* larger MOS capacitors are several
    instances of L = 20 um or less.
+9. **Rin rose to 1.17 kOhm near 0.1 MHz at fs (row rin).** Widening the trim's
+   source MC to W/L 4/1 (for its range at ss_cold) doubled the trim's gain; near
+   its crossover the trim works against the P sensor's share of the signal,
+   which it sees in IQS. *Fix:* MC at W/L 2/2 (range kept, half the gm): Rin at
+   most 976 Ohm (ff_hot). The start-up row that this slows is unmet and recorded
+   in docs/attempts/startup.md.
+10. **Full-range control steps kicked the converter's divider taps** and their
+   recovery took tens of ns (vga_gainctl block run). *Fix:* 0.85 pF of MOS
+   capacitance on each tap.
