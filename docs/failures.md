@@ -43,7 +43,7 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    modelname" for L = 40 um capacitors). *Fix:* larger MOS capacitors are several
    instances of L = 20 um or less.
 9. **Rin rose to 1.17 kOhm near 0.1 MHz at fs (row rin).** Widening the trim's
-   source MC to W/L 4/1 (for its range at ss_cold) doubled the trim's gain; near
+   source MC to W/L 4/1 (for its range at ss_cold) raised the trim's gain; near
    its crossover the trim works against the P sensor's share of the signal,
    which it sees in IQS. *Fix:* MC at W/L 2/2 (range kept, half the gm): Rin at
    most 976 Ohm (ff_hot). The start-up row that this slows is unmet and recorded
