@@ -3,7 +3,7 @@
 * GP follows GN (the IN servo moves both gates together) and the capacitor CGG
 * ties them at signal frequencies (decision 1). The trim sets the spacing
 * GP - GN, which sets IQ, through the shifter's current: IQS (a 1/96 copy of
-* the P reference from vga_half_p) is compared with a 125 nA sink at node IQS,
+* the P reference from vga_half_p) is compared with a ~70 nA sink at node IQS,
 * whose capacitor integrates the difference; that voltage drives MC, the
 * shifter's current source. IQ low -> IQS falls -> MC conducts more -> VSG(MLS)
 * and the spacing rise -> IQ rises.
