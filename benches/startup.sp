@@ -2,7 +2,9 @@
 * VDD ramps from 0 in 1 us, IREF present; VCTRL = 1.3 V (20 dB). Two runs with
 * the input at +0.5 uA and -0.5 uA DC give the gain as their difference; IQ is
 * taken from outside as the mean output current over ten (each output carries
-* (1 + 9x) IQ, x = 1 at 20 dB). Working values: those at 79 us.
+* (1 + 9x) IQ, x = 1 at 20 dB); each half's own IQ (OUTP's and OUTN's DC over
+* ten, IQ_N and IQ_P) must settle as well, since the current balance holds both
+* references (design review R13). Working values: those at 79 us.
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u
@@ -34,25 +36,39 @@ linearize
 let g = (({$pl}.pa - {$pl}.ma) - (i(vop) - i(vom)))/1u
 let iq = ({$pl}.pa + {$pl}.ma + i(vop) + i(vom))/40
 let vin = ({$pl}.va + v(in))/2
+let iqn = ({$pl}.pa + i(vop))/20
+let iqp = ({$pl}.ma + i(vom))/20
 meas tran g_w find g at=79u
 meas tran iq_w find iq at=79u
 meas tran vin_w find vin at=79u
+meas tran iqn_w find iqn at=79u
+meas tran iqp_w find iqp at=79u
 let eg = abs(g - g_w)/(0.05*abs(g_w))
 let eq = abs(iq - iq_w)/(0.05*abs(iq_w))
 let ev = abs(vin - vin_w)/(0.05*abs(vin_w))
+let eqn = abs(iqn - iqn_w)/(0.05*abs(iqn_w))
+let eqp = abs(iqp - iqp_w)/(0.05*abs(iqp_w))
 meas tran tg when eg=1 cross=last from=0 to=79u
 meas tran tq when eq=1 cross=last from=0 to=79u
 meas tran tv when ev=1 cross=last from=0 to=79u
-let t = vector(3)
+meas tran tqn when eqn=1 cross=last from=0 to=79u
+meas tran tqp when eqp=1 cross=last from=0 to=79u
+let t = vector(5)
 let t[0] = tg
 let t[1] = tq
 let t[2] = tv
+let t[3] = tqn
+let t[4] = tqp
 let startup_us = 1e6*vecmax(t)
 let startup_gain_us = 1e6*tg
 let startup_iq_us = 1e6*tq
 let startup_in_us = 1e6*tv
+let startup_iqn_us = 1e6*tqn
+let startup_iqp_us = 1e6*tqp
 let iq_ua = 1e6*iq_w
+let iqn_ua = 1e6*iqn_w
+let iqp_ua = 1e6*iqp_w
 let gain_db = 20*log10(abs(g_w))
-print startup_us startup_gain_us startup_iq_us startup_in_us iq_ua gain_db
+print startup_us startup_gain_us startup_iq_us startup_in_us startup_iqn_us startup_iqp_us iq_ua iqn_ua iqp_ua gain_db
 .endc
 .end

@@ -1,37 +1,89 @@
-* vga_biasamp_p: current-balance trim between the two followers' gates (babyscan_tgc_vga)
-* GP = GN + VSG(MLS): a pfet_01v8 level shifter hangs GP one VSG above GN, so
-* GP follows GN (the IN servo moves both gates together) and the capacitor CGG
-* ties them at signal frequencies (decision 1). The trim sets the spacing
-* GP - GN, which sets IQ, through the shifter's current: IQS (a 1/96 copy of
-* the P reference from vga_half_p) is compared with a ~70 nA sink at node IQS,
-* whose capacitor integrates the difference; that voltage drives MC, the
-* shifter's current source. IQ low -> IQS falls -> MC conducts more -> VSG(MLS)
-* and the spacing rise -> IQ rises.
-* Loop: the spacing moves IQ by ~2 mA/V at 8 uA, so the integrator is slowed by
-* the 1/96 sense ratio and ~20 pF; crossover ~50 kHz, well below the FVF loops.
+* vga_biasamp_p: current balance of the two sensors (babyscan_tgc_vga)
+* Holds the common part of the references' DC current, IQ = (IQ_N + IQ_P)/2,
+* at 8 uA (design review R12, R17; architecture decision 1, as revised).
+* Sense: one unit finger of each reference array, a quarter of MN2 (turned round
+* in vga_half_n) and a quarter of MP2 (cascoded, in vga_half_p), both sourcing
+* into IQS, where vga_top joins them. Their sum carries no signal to the extent
+* that the sensors' shares match, since the input current raises MN2's current
+* and lowers MP2's by its two shares; IQS is also the single wire through which
+* the whole balance loop passes (the loops bench breaks it there).
+* Node IQS integrates IQ_P/4 + IQ_N/4 against 4 uA from two VBN units, on C_I. The integrator drives MC, a degenerated
+* NMOS whose current it takes from a fixed 8 uA into the level-shifter stack at T:
+* a replica of the P follower (NMOS-LVT diode, body on its source) over a
+* replica of the N follower (PMOS-LVT, gate GN, body on its source), each at the
+* followers' current density. T - GN therefore tracks the sum of the two
+* followers' gate-source voltages over process, supply and temperature, and the
+* trim only corrects the remainder (a few mV). RF and C_GG carry T to GP and
+* filter the stack's noise; no DC current flows in RF.
+* Polarity: IQ low -> IQS falls -> MC takes less -> the stack's VGS and GP - GN
+* rise -> more current circulates through MP2, IN and MN2 -> IQ rises.
+* Loop (hand estimate at tt): the spacing moves each reference by ~0.7 mA/V; sense
+* 1/4 of two references, 1/gm of the stack ~11 kOhm, MC ~4 uS, C_I ~20 pF:
+* crossover ~120 kHz, with RF*C_GG's pole near 250 kHz.
 .subckt vga_biasamp_p VDD VSS GN GP IQS VBN VBP VCN VCP
-* reference: 1/30 of a VBN unit (W/L 0.5/15 against 2/2), ~70 nA; with the sense
-* device's own ratio (1/96 of MP2, and its L differs) this holds IQ near 8 uA at tt
-XMQR IQS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* integrating capacitor, ~20 pF: one nfet MOS capacitor to VSS and three
-* pfet_01v8_lvt MOS capacitors to VDD, so that at power-up IQS starts near 3/4 of
-* the supply, near its working level (VDD - VSG of MC); from either rail the
-* trim slewed for 15 us or more (row startup). 20 pF rather than 10 pF keeps
-* the trim's crossover near 50 kHz, where its bump in Rin stays below 1 kOhm
-XCI1 VSS IQS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XCI2 VDD IQS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XCI3 VDD IQS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XCI4 VDD IQS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-* shifter current source: PMOS-LVT, so its gate (node IQS) rests ~1.2-1.4 V and
-* keeps the sense device MQS saturated. W/L 2/2: wide enough to give the ~8 uA
-* that ss/0 C needs with only ~0.2 V across it (W/L 1/4 ran out of range there),
-* and with half the gm of W/L 4/1, whose faster trim raised Rin to 1.17 kOhm
-* near 0.1 MHz at fs
-XMC GP IQS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* level shifter: pfet_01v8 (VSG ~1.15 V at ~2 uA, the sum of the two LVT
-* followers' gate-source voltages), body on its source GP (own n-well)
-XMLS VSS GN GP GP sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C_GG: ties GP to GN at signal frequencies and filters the shifter's noise;
-* nfet MOS capacitor, gate GP, channel on GN (inverted at ~1.15 V), ~5 pF
-XCGG GN GP GN VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+*---------------------------------------------------------------- sense
+* reference: two VBN units, 4 uA = 2 x IQ/4 (IQ = 8 uA from IREF = 10 uA)
+XMQR1 IQS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQR2 IQS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrating capacitor C_I ~40 pF, split between the rails so that IQS comes up
+* near mid-supply with the ramp, close to its working level (~0.95 V). 40 pF
+* rather than 20 keeps the loop's gain low near 0.1-0.3 MHz, where the sense
+* carries the sensors' share mismatch and the loop would lift Rin (1.09 kOhm at
+* fs with 20 pF). RZ in series (~19 kOhm) puts the PI zero near 0.2 MHz, for margin
+XRZ IQS ICI VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCI1 VSS ICI VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
+XCI2 VSS ICI VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
+XCI3 VDD ICI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
+XCI4 VDD ICI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
+*---------------------------------------------------------------- trim
+* T sits one stack above GN (~1.46 V at tt), too close to VDD for a degenerated
+* source: the fixed part (four VBP units, 8 uA) sources into T and MC, a
+* degenerated NMOS, takes the trim back out of it: the stack needs ~5 uA at
+* every corner (its replicas track the followers), so MC carries ~3 uA over RC
+* (120 kOhm, gm ~ 1/RC ~ 8 uS) and IQS rests near 0.9-1.0 V, inside the window
+* where the sense devices stay saturated (0.3 V to VDD - 0.55 V)
+XMC T IQS SC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC SC VSS VSS sky130_fd_pr__res_high_po_0p35 l=129
+XMLB1 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB2 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB3 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB4 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* anti-windup: while the sensors are not yet alive at power-up (IQ = 0) the
+* integrator runs down. MCL holds IQS above a replica of its own working level:
+* one VBP unit (2 uA) through MCR2 (MC's device over RCR = RC/2) and MCR1
+* (MCL's device at 4x its size) puts VCL one VGS above VCR ~ VGS(MC) + 2 uA x RC/2,
+* ~0.25 V below IQS's working level (MC at ~3 uA over RC); MCL, a quarter of
+* MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR, and is off at the
+* working point
+XMCB VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR1 VCL VCL VCR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=65
+XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*---------------------------------------------------------------- level shift
+* replica of the P follower (nfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5 at
+* ~6 uA, body on its source (isolated p-well, as the follower's on IN)
+XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica of the N follower (pfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5, body
+* on its source (own n-well), gate GN as the follower's
+XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drain load: an NMOS diode puts D2 ~0.6 V, so the replica's VSD (~0.3 V) is the
+* follower's (IN - Y)
+XMRD D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RF (~100 kOhm) with C_GG: pole ~250 kHz on the stack's noise (~12 nV/rtHz);
+* no DC current, so GP = T at DC
+XRF T GP VSS sky130_fd_pr__res_high_po_0p35 l=54
+* C_GG: ties GP to GN at signal frequencies (decision 1); nfet MOS capacitor,
+* gate GP, channel on GN (inverted at ~1.1 V), ~5 pF
+XCGG1 GN GP GN VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XCGG2 GN GP GN VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* wire-load estimate (removed once drawn)
+CWT T VSS 3f
+CWICI ICI VSS 2f
+CWVCL VCL VSS 2f
+CWVCR VCR VSS 2f
+CWSCR SCR VSS 2f
+CWM M VSS 2f
+CWD2 D2 VSS 2f
+CWSC SC VSS 2f
 .ends vga_biasamp_p

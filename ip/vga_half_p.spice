@@ -2,43 +2,69 @@
 * The NMOS-LVT follower MF (gate GP, body on IN in an isolated p-well) and the
 * PMOS-LVT reference MP2 form a flipped-voltage follower on IN. The ratio
 * devices (one fixed, nine steered) share MP2's gate and array and feed OUTN
-* through a cascode and the steering pair. MQS is a 1/96 copy of MP2 (IQS) that
-* vga_biasamp_p compares with IREF to hold IQ.
+* through a cascode and the steering pair. MQS, one finger of MP2, gives
+* vga_biasamp_p IQ_P/4 at IQS.
 * ZA (follower drain) and ZB (reference gates) are this FVF's gate node, brought
 * out as a pair so that a bench can break the loop; vga_top joins them.
-* Biases: VBN sets 2 uA in an nfet_01v8 of W=2 L=2 (the source's replica); VCP
+* Biases: NB (the N half's sink replica gate) sets the source's replica; VCP
 * is the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
-.subckt vga_half_p VDD VSS IN GP OUTN IQS VSP VSM ZA ZB VBN VBP VCN VCP
+.subckt vga_half_p VDD VSS IN GP OUTN IQS NB VSP VSM ZA ZB VBN VBP VCN VCP
 * follower: 18 uA (the same branch current as the N follower, in series), LVT
 * for headroom (decision 4), body on IN (R7); W/L 12/0.5
 XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* follower source, 18 uA: nine W=4 L=2 units on a shared degeneration resistor
-* RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica (MTR, one unit under
-* 9 x RTS) fed from one VBN unit; as on the N side the degeneration cuts this
-* source's noise current, which reaches the input one for one, by ~3x (R9)
-XMTN PBD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTR PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTR VDD PBS VSS sky130_fd_pr__res_high_po_0p35 l=112
+* follower source, 18 uA: nine pfet_01v8_lvt W=4 L=2 units on a shared
+* degeneration resistor RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica
+* (MTR, one unit under nine RTS units in series); as on the N side the
+* degeneration cuts this source's noise current, which reaches the input one for
+* one, by ~3x (R9). The replica's current is derived from the N half's (design
+* review R13): MTF copies the N sink's replica (gate NB, same device over the same
+* nine resistor units), so both followers carry one current and KCL at IN then
+* leaves IQ_N - IQ_P to the copies' mismatch alone; the common noise of NB moves
+* both followers' currents together, which cancels at IN. LVT units put PBD near
+* 0.95 V, so MTF sees the VDS of the diode it copies (~0.7 V)
+XMTF PBD NB PFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTF1 PFS PFR1 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF2 PFR1 PFR2 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF3 PFR2 PFR3 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF4 PFR3 PFR4 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF5 PFR4 PFR5 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF6 PFR5 PFR6 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF7 PFR6 PFR7 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF8 PFR7 PFR8 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTF9 PFR8 VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XMTR PBD PBD PBS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRTR1 VDD PBR1 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR2 PBR1 PBR2 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR3 PBR2 PBR3 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR4 PBR3 PBR4 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR5 PBR4 PBR5 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR6 PBR5 PBR6 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR7 PBR6 PBR7 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR8 PBR7 PBR8 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR9 PBR8 PBS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * the replica's noise on PBD would drive all nine units: a ~5 pF MOS capacitor
 * against the replica's ~150 kOhm puts a pole near 0.2 MHz, ~25x down at 5 MHz
-XCBD VDD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XMT1 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT5 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT6 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT7 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT8 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT9 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTS VDD PSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
+XCBD VDD PBD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XMT1 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT3 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT4 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT5 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT6 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT7 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT8 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT9 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
 XMP2 IN ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* IQ sense: W/L 1/8 against MP2's 12/1, a 1/96 copy (about 80 nA); its accuracy only
-* sets IQ, which moves no gain (gain rests on the ratio devices)
-XMQS IQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IQ_P sense for the current balance (vga_biasamp_p): one finger of MP2's unit
+* (W 3 of 12, same L, same current density), IQ_P/4 into IQS through a cascode
+* at VCP (W/L 2/0.5, the output cascode's density), so its drain sits where the
+* ratio units' drains sit
+XMQS NQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQC IQS VCP NQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fixed ratio-1 unit and its cascode
 XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XMC0 OUTN VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -61,4 +87,5 @@ CWNS NS VSS 5f
 CWBD PBD VSS 2f
 CWBS PBS VSS 2f
 CWSS PSS VSS 2f
+CWQS NQS VSS 2f
 .ends vga_half_p
