@@ -3,9 +3,12 @@
 #   make tt       the main job at the typical corner: every bench, then the plots
 #   make test     the tests of the project's own measurement code
 #   make signoff  signoff run on each configuration in signoff/ (all corners)
+#   make crossings  every bench at the specification's crossings (benches/crossings.toml),
+#                 outside CI; writes docs/crossings.md (a few minutes)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
+CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 
 .PHONY: setup tt test signoff plots crossings
 setup:
@@ -25,3 +28,12 @@ test:
 
 signoff:
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+
+# Each crossing is one signoff sim run of every bench; a missed row does not stop
+# the others (its status is in the table). The table quotes signoff's own tables.
+crossings:
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do echo "== $$c"; \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j 2 \
+	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "   (rows missed or a run failed: see build/crossings/$$c.log)"; done
+	$(PYTHON) docs/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff || echo '+changes')" $(CROSSINGS) > docs/crossings.md

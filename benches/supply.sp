@@ -1,15 +1,60 @@
-* supply: supply current at 20 dB gain from a transient, and the operating point (babyscan_tgc_vga)
-* VDD ramps from 0 in 1 us with IREF present; the supply current is averaged
-* over 115-120 us, well after start-up at every corner (no .op: a failed
-* operating point could hide a wrong state). Also printed at 119.9 us:
-* V(IN) - VDD/2 (R8), the follower gates GN and GP (R7), and the smallest
-* VDS - VDSAT over the halves' signal devices in saturation (R6; the dump
-* device of each steering pair is off at 20 dB).
+* supply: supply current at 20 dB gain from a transient, and every device's operating point (babyscan_tgc_vga)
+* VDD ramps from 0 in 1 us with IREF present, VCTRL at 1.3 V (20 dB). The supply
+* current is averaged over 115-120 us, well after start-up at every corner (no
+* .op: a failed operating point could hide a wrong state). Read at 119.9 us:
+* V(IN) - VDD/2 and VSET - VDD/2 (R8), and the follower gates GN and GP (R7).
+* Saturation (R6, R16): VCTRL then steps to 0.8 V (at 120 us) and to 0.3 V
+* (at 130 us); at 119.9, 129.9 and 139.9 us the deck stops the transient and
+* writes ngspice's `show` table of every MOS (vds, vdsat, id) to
+* show_v1300.txt, show_v800.txt and show_v300.txt. The deck names no device,
+* so a renamed or extracted device cannot break the run; benches/post/sat_margin.py
+* reads the three tables and prints the smallest |VDS| - |VDSAT| over every
+* device of every block of vga_top (sat_margin_min_mv), each block's smallest
+* (sat_<block>_mv) and the worst device by name. Every device in the tables
+* counts, except those listed below; a device it cannot read is an error.
+*
+* Devices exempt from the saturation check (read by benches/post/sat_margin.py:
+* "exempt:" instance path, the gains it applies to, the reason). Paths are the
+* flattened instance names below X1; * matches within one level.
+* exempt: x1.xbias.xcbn*  all    MOS capacitor (drain = source = bulk), VBN filter
+* exempt: x1.xbias.xcbp*  all    MOS capacitor, VBP filter
+* exempt: x1.xbias.xccn   all    MOS capacitor, VCN decoupling
+* exempt: x1.xbias.xccp   all    MOS capacitor, VCP decoupling
+* exempt: x1.xbias.xcx    all    MOS capacitor, VSET buffer's compensation
+* exempt: x1.xbias.xmncb  all    triode by design: the VCN replica's bottom device (sets VDS of the cascode replica)
+* exempt: x1.xbias.xmpvt  all    triode by design: the VCP replica's top device
+* exempt: x1.xtrm.xci*    all    MOS capacitor, the trim's integrator
+* exempt: x1.xtrm.xcgg    all    MOS capacitor C_GG between GN and GP
+* exempt: x1.xhn.xcbd     all    MOS capacitor on the follower sink's bias
+* exempt: x1.xhp.xcbd     all    MOS capacitor on the follower source's bias
+* exempt: x1.xgc.xmcv*    all    MOS capacitor, divider tap decoupling
+* exempt: x1.xgc.xmcnr*   all    MOS capacitor, NR reservoir
+* exempt: x1.xgc.xmup     all    switch: pulls VSP to NR below VL (on, triode, at 0.3 V; off otherwise)
+* exempt: x1.xgc.xmum     all    switch: pulls VSM to NR above VH (on, triode, at 1.3 V; off otherwise)
+* exempt: x1.xgc.xmip     all    inverter driving MUM: logic, on in triode or off
+* exempt: x1.xgc.xmin     all    inverter driving MUM: logic, on in triode or off
+* exempt: x1.xgc.xmcl*    all    end comparators' input pairs: one side off (cut off) at each end by design
+* exempt: x1.xgc.xmch*    all    end comparators' input pairs: one side off at each end by design
+* exempt: x1.xgc.xmnl2    all    end comparator's output device: pulled to a rail (triode) at each end by design
+* exempt: x1.xgc.xmnh2    all    end comparator's output device: pulled to a rail (triode) at each end by design
+* exempt: x1.xgc.xmtl     all    end comparator's tail: drops out when its input pair is cut off (VCTRL beyond VL or VH)
+* exempt: x1.xgc.xmth     all    end comparator's tail: drops out when its input pair is cut off
+* exempt: x1.xgc.xmdp     v300   replica diode of the off-going gate: off (VSP held at NR by MUP) at 0 dB
+* exempt: x1.xgc.xmdm     v1300  replica diode of the off-going gate: off (VSM held at NR by MUM) at 20 dB
+* exempt: x1.xgc.xmxh     all    high-end fold: off until VSP reaches its on level, then shorted (VDS = 0) by MUM
+* exempt: x1.xgc.xmnp     v1300  V->I input past full steering (VCTRL 1.3 V against VSP ~0.7 V): a closed switch carrying the whole tail, in triode by design; x is then held by MUM
+* GN and the servo's output limit (R7): margin of the servo's output device
+* report: gn_headroom x1.xsrv.xml2 v1300
+* exempt: x1.xhn.xmsm     v1300  steering dump device: off at 20 dB
+* exempt: x1.xhp.xmsm     v1300  steering dump device: off at 20 dB
+* exempt: x1.xhn.xmsp     v300   steering output device: off at 0 dB
+* exempt: x1.xhp.xmsp     v300   steering output device: off at 0 dB
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u
 RIREF vdd iref 100meg
-VCS vcs 0 dc 1.3
+* VCTRL: 1.3 V (20 dB) to 120 us, 0.8 V to 130 us, then 0.3 V (0 dB); 50 ns edges
+VCS vcs 0 pwl(0 1.3 120u 1.3 120.05u 0.8 130u 0.8 130.05u 0.3)
 RCTRL vcs vctrl 1k
 IIN 0 cmut dc 0
 CMUT cmut 0 5p
@@ -22,76 +67,35 @@ CLP lp vcm 1p
 RLM lm vcm 1k
 CLM lm vcm 1p
 VCM vcm 0 0.9
-.save i(vdd) v(in) v(x1.gn) v(x1.gp) v(vdd)
-.save @m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhn.xms1.msky130_fd_pr__nfet_01v8[vds] @m.x1.xhn.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.x1.xhn.xmn3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x1.xhn.xmn3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.x1.xhn.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhn.xmr0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmr0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhn.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhn.xmr1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save i(vdd) v(in) v(x1.vset) v(x1.gn) v(x1.gp) v(vdd) v(vctrl)
 .control
-tran 50n 120u 0 50n
-* the instant at which the operating point is read
+set num_threads=1
+* the instants at which each gain's operating point is read
+stop when time > 119.9u
+tran 50n 139.9u 0 50n
+show m : vds vdsat id > show_v1300.txt
+delete all
+stop when time > 129.9u
+resume
+show m : vds vdsat id > show_v800.txt
+delete all
+resume
+show m : vds vdsat id > show_v300.txt
 set tm = 119.9u
-meas tran idd_avg avg i(vdd) from=115u to=120u
+meas tran idd_avg avg i(vdd) from=115u to=119.9u
 let idd_ua = -1e6*idd_avg
 meas tran vin_end find v(in) at=$tm
 meas tran gn_v find v(x1.gn) at=$tm
 meas tran gp_v find v(x1.gp) at=$tm
 meas tran vdd_end find v(vdd) at=$tm
 let vin_off_mv = 1000*(vin_end - vdd_end/2)
-let m = vector(17)
-let d_n_mf = abs(@m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_mf find d_n_mf at=$tm
-let m[0] = m_n_mf
-let d_n_ms1 = abs(@m.x1.xhn.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xhn.xms1.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran m_n_ms1 find d_n_ms1 at=$tm
-let m[1] = m_n_ms1
-let d_n_mn2 = abs(@m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-meas tran m_n_mn2 find d_n_mn2 at=$tm
-let m[2] = m_n_mn2
-let d_n_mn3 = abs(@m.x1.xhn.xmn3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmn3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-meas tran m_n_mn3 find d_n_mn3 at=$tm
-let m[3] = m_n_mn3
-let d_n_mpd = abs(@m.x1.xhn.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_mpd find d_n_mpd at=$tm
-let m[4] = m_n_mpd
-let d_n_mr0 = abs(@m.x1.xhn.xmr0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmr0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_mr0 find d_n_mr0 at=$tm
-let m[5] = m_n_mr0
-let d_n_mc0 = abs(@m.x1.xhn.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_mc0 find d_n_mc0 at=$tm
-let m[6] = m_n_mc0
-let d_n_mr1 = abs(@m.x1.xhn.xmr1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_mr1 find d_n_mr1 at=$tm
-let m[7] = m_n_mr1
-let d_n_msp = abs(@m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_n_msp find d_n_msp at=$tm
-let m[8] = m_n_msp
-let d_p_mf = abs(@m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-meas tran m_p_mf find d_p_mf at=$tm
-let m[9] = m_p_mf
-let d_p_mt1 = abs(@m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran m_p_mt1 find d_p_mt1 at=$tm
-let m[10] = m_p_mt1
-let d_p_mp2 = abs(@m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_mp2 find d_p_mp2 at=$tm
-let m[11] = m_p_mp2
-let d_p_mqs = abs(@m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_mqs find d_p_mqs at=$tm
-let m[12] = m_p_mqs
-let d_p_mr0 = abs(@m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_mr0 find d_p_mr0 at=$tm
-let m[13] = m_p_mr0
-let d_p_mc0 = abs(@m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_mc0 find d_p_mc0 at=$tm
-let m[14] = m_p_mc0
-let d_p_mr1 = abs(@m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_mr1 find d_p_mr1 at=$tm
-let m[15] = m_p_mr1
-let d_p_msp = abs(@m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran m_p_msp find d_p_msp at=$tm
-let m[16] = m_p_msp
-let sat_margin_min_mv = 1000*vecmin(m)
-print idd_ua vin_off_mv gn_v gp_v sat_margin_min_mv
+* VSET against VDD/2 (the bias buffer's part of vin_off_mv; the rest is the servo's offset)
+meas tran vset_end find v(x1.vset) at=$tm
+let vset_off_mv = 1000*(vset_end - vdd_end/2)
+* the control voltage at each reading, for the post script's check
+meas tran vctrl_v1300 find v(vctrl) at=119.9u
+meas tran vctrl_v800 find v(vctrl) at=129.9u
+meas tran vctrl_v300 find v(vctrl) at=139.8u
+print idd_ua vin_off_mv vset_off_mv gn_v gp_v
 .endc
 .end

@@ -18,7 +18,7 @@
 * Biases: VBN sets 2 uA in nfet_01v8 W=2 L=2; VBP sets 2 uA in pfet_01v8 W=4 L=2.
 .subckt vga_gainctl VDD VSS VCTRL VSP VSM VBN VBP
 * reference divider: 36 equal segments (about 50 kOhm each, 1 uA at 1.8 V);
-* VL at 8/36, VREF at 17/36, VH at 23/36 of VDD. Ratios, not absolute values,
+* VL at 8/36, VREF at 18/36 (VDD/2), VH at 23/36 of VDD. Ratios, not absolute values,
 * set the taps; all three follow VDD by the same fraction.
 XRV0 VSS RV1 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV1 RV1 RV2 VSS sky130_fd_pr__res_high_po_0p35 l=50
@@ -36,9 +36,9 @@ XRV12 RV12 RV13 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV13 RV13 RV14 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV14 RV14 RV15 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV15 RV15 RV16 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRV16 RV16 VREF VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRV17 VREF RV18 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRV18 RV18 RV19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV16 RV16 RV17 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV17 RV17 VREF VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRV18 VREF RV19 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV19 RV19 RV20 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV20 RV20 RV21 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRV21 RV21 RV22 VSS sky130_fd_pr__res_high_po_0p35 l=50
@@ -62,17 +62,21 @@ XMCVL VDD VL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.
 XMCVR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCVH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- V->I: nfet pair, common tail, degeneration 2 x ~4 kOhm (a = I*R ~0.1 V):
-* weak inversion (W=20) so that the off side cuts off exponentially within
+* weak inversion (W=40) so that the off side cuts off exponentially within
 * ~0.35 V of VREF (x < 0.1 % at VL), the degeneration keeps the dB slope of
 * the law below ~70 dB/V.
-* VCTRL side: sinks from VSP (x rises with VCTRL); LVT for tail headroom (VREF ~0.85 V at tt)
-XMNP VSP VCTRL SA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VCTRL side: sinks from VSP (x rises with VCTRL); LVT for tail headroom (VREF 0.9 V at tt)
+XMNP VSP VCTRL SA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * VREF side: sinks from VSM
-XMNM VSM VREF SB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNM VSM VREF SB VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRSA SA ST VSS sky130_fd_pr__res_high_po_0p35 l=4
 XRSB SB ST VSS sky130_fd_pr__res_high_po_0p35 l=4
 * tail: 12 VBN units = 24 uA (sets the slew of the on-going gate, ~70 mV/ns on
-* 0.3 pF); separate instances
+* 0.3 pF); separate instances. At VCTRL = 0.3 V all of it flows in XMNM and
+* its degeneration: ST = VREF - VGS(XMNM) - 24 uA x 4 kOhm, which left a VBN
+* copy (VDSAT ~0.12 V) in triode at ss/0 C (design review R16). Mended by VREF
+* one tap higher (VDD/2) and a wider pair (lower VGS), not by a weak-inversion
+* tail: that one took a 20% kick from ST at full-range steps (settling 79 ns).
 XMT1 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -157,7 +161,7 @@ CWRV13 RV13 VSS 1f
 CWRV14 RV14 VSS 1f
 CWRV15 RV15 VSS 1f
 CWRV16 RV16 VSS 1f
-CWRV18 RV18 VSS 1f
+CWRV17 RV17 VSS 1f
 CWRV19 RV19 VSS 1f
 CWRV20 RV20 VSS 1f
 CWRV21 RV21 VSS 1f

@@ -21,7 +21,7 @@ is in `signoff/pending`.
             │
  CMUT ─► IN ┼─► vga_half_n: PMOS-LVT follower (gate GN) + NMOS-LVT reference MN2 ─► MN3 1:1 ─► PMOS-LVT mirror 1 + 9 ─► OUTP
  (5 pF)     │       ▲ GN                                                                    ▲ 9 steered (VSP/VSM)
-            │  vga_biasamp_n: 5-transistor OTA, IN against VSET, ~55 kHz servo on GN
+            │  vga_biasamp_n: degenerated OTA, IN against VSET, ~70 kHz servo on GN
             │       ║ C_GG, level shifter GP = GN + VSG
             │  vga_biasamp_p: trims the shifter's current so that IQS (1/96 of MP2) meets its reference
             │       ▼ GP                                                                    ▼ 9 steered (VSP/VSM)
@@ -36,7 +36,7 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 | file | cell |
 |---|---|
 | `ip/vga_bias.spice` | bias: VSET = VDD/2 (diode-replica divider, FVF buffer, 10 kHz filter), VBN, VBP, VCN, VCP from IREF (10 uA into the pin) |
-| `ip/vga_biasamp_n.spice` | IN servo: OTA drives GN, dominant pole on 10 pF of MIM (~55 kHz crossover) |
+| `ip/vga_biasamp_n.spice` | IN servo: degenerated OTA drives GN, dominant pole on 10 pF of MIM (~70 kHz crossover) |
 | `ip/vga_biasamp_p.spice` | current-balance trim: level shifter GN to GP with C_GG, current-mode integrator on IQS |
 | `ip/vga_half_n.spice` | N sensor, turnaround, PMOS-LVT ratio mirror, steering pair into OUTP |
 | `ip/vga_half_p.spice` | P sensor, ratio devices in MP2's array, steering pair into OUTN, IQ sense |
@@ -140,8 +140,11 @@ unless a corner is named; schematic).
   for milliseconds. vga_biasamp_p hangs GP one VSG of a pfet_01v8 level shifter
   above GN (C_GG across it) and trims the shifter's current from a current-mode
   integrator on IQS (docs/failures.md, 1).
-- **IN servo** is a five-transistor OTA rather than a folded cascode, so that GN
-  can go down to ~0.15 V (ss_cold).
+- **IN servo** is a single-stage OTA rather than a folded cascode, so that GN
+  can go down to ~0.15 V (ss_cold): a weak-inversion PMOS-LVT pair (low VSG, so
+  its tails stay saturated) with a tail each and a poly resistor between the
+  sources that sets its Gm, into a weak-inversion NMOS mirror (output limit
+  ~0.06 V at ss_cold).
 - **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2; the
   reference arrays are W/L 12/1.
 - **Follower sources** are degenerated and replica-biased inside each half (noise).

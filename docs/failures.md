@@ -51,3 +51,30 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
 10. **Full-range control steps kicked the converter's divider taps** and their
    recovery took tens of ns (vga_gainctl block run). *Fix:* 0.85 pF of MOS
    capacitance on each tap.
+11. **The IN servo's tail was in triode at every corner** (design review R16;
+   bench supply, every device listed). The five-transistor OTA got its low Gm
+   (~3.5 uS for a ~55 kHz crossover on 10 pF) from a W/L 1/4 PMOS-LVT pair in
+   strong inversion, whose VSG of ~0.8 V put the tail node at 1.71 V (tt); at
+   ss_cold the tail carried 0.72 uA of 2. *Fix:* a wide PMOS-LVT pair (W/L 30/2)
+   in weak inversion (VSG ~0.45-0.6 V), a tail each, and a poly resistor between
+   the two sources that sets Gm without a DC drop; the NMOS mirror load in weak
+   inversion (W/L 16/8) so that the output stays saturated down to ~0.06 V
+   (ss_cold). Worst servo device 84.8 mV past VDSAT at ss_cold.
+12. **Rin rose to 1029 Ohm at ff_hot** with that servo at 250 kOhm of
+   degeneration (crossover 56 kHz at ff_hot, against 63 kHz before): the
+   current-balance trim's Rin bump is less covered by a slower servo. *Fix:*
+   120 kOhm (crossover 71 kHz tt, 89 kHz ff_hot): Rin 860 Ohm at ff_hot.
+13. **The converter's tail fell into triode at VCTRL = 0.3 V, ss_cold** (-22 mV):
+   the whole 24 uA flows in XMNM and its 4 kOhm, so ST = VREF - VGS - 0.1 V.
+   A first fix, a weak-inversion tail mirrored from its own diode, settled in
+   79 ns at ss_cold (row 60 ns): ST's full-range jump kicked the tail gate through
+   Cgd by ~20% of its current. *Fix:* VREF one tap higher (18/36 of VDD) and the
+   V->I pair at W=40: +27 mV at ss_cold, settling 43.9 ns at ss_cold.
+14. **ngspice `stop when time > t` fires again at every step after t**, so a
+   `resume` advanced one step (the supply bench's second and third tables were
+   read at 120 us). *Fix:* `delete all` before the next `stop`.
+15. **A `meas` result is lost when the next analysis opens a new plot** (psrr
+   bench: "vector gain_1m is not available"). *Fix:* keep it in a `set` variable.
+16. **ngspice's `show` cuts device names at 21 characters.** *Fix:* the post
+   script reads each device's path from the model column (path:model) and
+   refuses a name cut inside its path, or two devices that read the same.
