@@ -33,7 +33,7 @@ def read_table(path):
         raise Garbled(f"{path}: not a signoff table")
     rows = {}
     for line in lines[2:]:
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
             raise Garbled(f"{path}: a row has {len(cells)} cells: {line!r}")
         rows[cells[0]] = (cells[1], cells[2], cells[3], cells[7])

@@ -11,9 +11,10 @@
 * (the five-transistor OTA before it had VSG ~0.8 V and a tail in triode).
 * A wide pair alone would have ~20 uS and put the crossover near 250 kHz; a
 * poly resistor between the two sources (each side has its own tail, so it
-* carries no DC) brings the pair's Gm down to ~6 uS: crossover ~70 kHz with
-* 10 pF (loops bench, tt; 89 kHz at ff_hot). At 250 kOhm (~55 kHz) Rin rose to
-* 1.03 kOhm at ff_hot where the current-balance trim acts; 120 kOhm gives 860 Ohm.
+* carries no DC) holds the pair's Gm to a crossover of ~100 kHz with 10 pF
+* (loops bench: 63 kHz ss_cold, 112 kHz ff_hot). Slower is worse for Rin where
+* the current-balance trim acts: at 250 kOhm (56 kHz at ff_hot) Rin rose to
+* 1.03 kOhm at ff_hot; at 60 kOhm it is 752 Ohm there, 893 Ohm at ff/1.71 V/85 C.
 * Output (R7): the NMOS mirror load works in weak inversion (VDSAT ~0.07 V), so
 * GN can go down to ~0.12 V with its output device saturated (GN ~0.16 V at
 * ss/0 C). Its noise current (~20 uS per device) sets most of the servo's
@@ -28,8 +29,8 @@ XMTB TLB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.5
 * so the pair's unequal drain voltages cost little offset); bodies on VDD
 XMREF D1 VSET TLA VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN GN IN TLB VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* degeneration: ~120 kOhm of kit poly between the sources
-XRDG TLA TLB VSS sky130_fd_pr__res_high_po_0p35 l=120
+* degeneration: ~60 kOhm of kit poly between the sources
+XRDG TLA TLB VSS sky130_fd_pr__res_high_po_0p35 l=60
 * NMOS mirror load, W/L 16/8: weak inversion for a low VDSAT, L=8 so that GN
 * far below D1 costs little current error (offset at IN) and little flicker noise
 XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

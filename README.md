@@ -21,7 +21,7 @@ is in `signoff/pending`.
             │
  CMUT ─► IN ┼─► vga_half_n: PMOS-LVT follower (gate GN) + NMOS-LVT reference MN2 ─► MN3 1:1 ─► PMOS-LVT mirror 1 + 9 ─► OUTP
  (5 pF)     │       ▲ GN                                                                    ▲ 9 steered (VSP/VSM)
-            │  vga_biasamp_n: degenerated OTA, IN against VSET, ~70 kHz servo on GN
+            │  vga_biasamp_n: degenerated OTA, IN against VSET, ~100 kHz servo on GN
             │       ║ C_GG, level shifter GP = GN + VSG
             │  vga_biasamp_p: trims the shifter's current so that IQS (1/96 of MP2) meets its reference
             │       ▼ GP                                                                    ▼ 9 steered (VSP/VSM)
@@ -36,7 +36,7 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 | file | cell |
 |---|---|
 | `ip/vga_bias.spice` | bias: VSET = VDD/2 (diode-replica divider, FVF buffer, 10 kHz filter), VBN, VBP, VCN, VCP from IREF (10 uA into the pin) |
-| `ip/vga_biasamp_n.spice` | IN servo: degenerated OTA drives GN, dominant pole on 10 pF of MIM (~70 kHz crossover) |
+| `ip/vga_biasamp_n.spice` | IN servo: degenerated OTA drives GN, dominant pole on 10 pF of MIM (~100 kHz crossover) |
 | `ip/vga_biasamp_p.spice` | current-balance trim: level shifter GN to GP with C_GG, current-mode integrator on IQS |
 | `ip/vga_half_n.spice` | N sensor, turnaround, PMOS-LVT ratio mirror, steering pair into OUTP |
 | `ip/vga_half_p.spice` | P sensor, ratio devices in MP2's array, steering pair into OUTN, IQ sense |

@@ -62,8 +62,10 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    (ss_cold). Worst servo device 84.8 mV past VDSAT at ss_cold.
 12. **Rin rose to 1029 Ohm at ff_hot** with that servo at 250 kOhm of
    degeneration (crossover 56 kHz at ff_hot, against 63 kHz before): the
-   current-balance trim's Rin bump is less covered by a slower servo. *Fix:*
-   120 kOhm (crossover 71 kHz tt, 89 kHz ff_hot): Rin 860 Ohm at ff_hot.
+   current-balance trim's Rin bump is less covered by a slower servo. 120 kOhm
+   (89 kHz at ff_hot) gave 860 Ohm at ff_hot but still 1046 Ohm at the crossing
+   ff/1.71 V/85 C. *Fix:* 60 kOhm (crossover 100 kHz tt, 112 kHz ff_hot, servo
+   margin >= 88 deg): Rin 752 Ohm at ff_hot, 893 Ohm at ff/1.71 V/85 C.
 13. **The converter's tail fell into triode at VCTRL = 0.3 V, ss_cold** (-22 mV):
    the whole 24 uA flows in XMNM and its 4 kOhm, so ST = VREF - VGS - 0.1 V.
    A first fix, a weak-inversion tail mirrored from its own diode, settled in
