@@ -54,27 +54,31 @@ locked limits (tt; ss, 1.71 V, 0 C; ff, 1.89 V, 85 C; sf; fs, res/cap as locked)
 |---|---|---|---|---|---|
 | gain_0db | -1.5 to 1.5 dB | ac | -0.66 dB | -0.79 dB (sf) | yes |
 | gain_20db | 18.5 to 21.5 dB | ac | 19.28 dB | 19.05 dB (ff_hot) | yes |
-| bw_20db | >= 10 MHz | ac | 32.0 MHz | 26.7 MHz (fs) | yes |
+| bw_20db | >= 10 MHz | ac | 31.7 MHz | 26.5 MHz (fs) | yes |
 | noise | <= 5 pA/rtHz | noise | 3.53 | 3.81 (ff_hot) | yes |
-| hd2 | <= -38 dBc | hd2 | -47.7 dBc | -43.5 dBc (fs) | yes |
-| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -46.4 dBc | | yes |
-| rin | <= 1000 Ohm | ac | 665 Ohm | 976 Ohm (ff_hot) | yes |
-| pm_bias | >= 45 deg | loops | 85.3 deg | 52.8 deg (ff_hot) | yes |
-| settle | <= 60 ns | step | 5.6 ns | 39.1 ns (ss_cold) | yes |
-| idd | <= 350 uA at tt | supply | 245.6 uA | | yes |
-| tgc_tt | <= 1.5 dB at tt | tgc | 0.59 dB | | yes |
-| tgc | <= 1.5 dB | tgc | 0.59 dB | 0.95 dB (sf) | yes |
-| pm_local | >= 45 deg | loops | 51.8 deg | 49.4 deg (sf) | yes |
-| startup | <= 30 us | startup | 18.4 us | 74.4 us (ss_cold) | **no** (pending) |
+| hd2 | <= -38 dBc | hd2 | -47.6 dBc | -43.4 dBc (fs) | yes |
+| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -46.0 dBc | | yes |
+| rin | <= 1000 Ohm | ac | 595 Ohm | 752 Ohm (ff_hot) | yes |
+| pm_bias | >= 45 deg | loops | 85.1 deg | 53.2 deg (ff_hot) | yes |
+| settle | <= 60 ns | step | 6.1 ns | 40.1 ns (ss_cold) | yes |
+| idd | <= 350 uA at tt | supply | 245.4 uA | | yes |
+| tgc_tt | <= 1.5 dB at tt | tgc | 0.54 dB | | yes |
+| tgc | <= 1.5 dB | tgc | 0.54 dB | 0.91 dB (sf) | yes |
+| pm_local | >= 45 deg | loops | 51.9 deg | 49.4 deg (sf) | yes |
+| startup | <= 30 us | startup | 19.9 us | 74.2 us (ss_cold) | **no** (pending) |
 | model_gain | <= 0.5 dB | model | | | not built (pending) |
-| hd2_stretch | <= -46 dBc at tt | hd2 | -47.7 dBc | | yes (stretch) |
+| hd2_stretch | <= -46 dBc at tt | hd2 | -47.6 dBc | | yes (stretch) |
 | noise_stretch | <= 3 pA/rtHz at tt | noise | 3.53 | | no (stretch) |
-| gain_slope (project) | <= 100 dB/V | sweep | 68.7 dB/V | 85.0 dB/V (ff_hot) | yes |
-| gain_monotonic (project) | step >= -0.01 dB | sweep | 6e-9 dB | -6e-10 dB (sf) | yes |
+| gain_slope (project) | <= 100 dB/V | sweep | 69.5 dB/V | 73.9 dB/V (sf) | yes |
+| gain_monotonic (project) | step >= -0.01 dB | sweep | -3e-10 dB | -3e-9 dB (sf) | yes |
 
 Also printed by the benches at tt: peaking at 20 dB 0.50 dB (ac); V(IN) - VDD/2
-+9.0 mV, GN 0.34 V, GP 1.47 V, smallest VDS - VDSAT over the halves 123 mV
-(supply); the five largest noise contributors (MN2 1.60, MN3 1.54, MP2, the P
++7.0 mV (VSET - VDD/2 +3.9 mV), GN 0.33 V, GP 1.46 V, the smallest VDS - VDSAT
+over every device of every block at three gains 99.6 mV (the converter's tail),
+each block's smallest, and GN's distance to the servo's output limit 271 mV
+(98 mV at ss_cold) (supply); supply rejection at 20 dB and 1 MHz: 38.5 uA/V
+differential at the output (4.19 uA/V at the input), 850 uA/V of output common
+mode (psrr, no row); the five largest noise contributors (MN2 1.60, MN3 1.54, MP2, the P
 follower, the turnaround diode, pA/rtHz) and each block's part (noise); each
 loop's margin by name (loops). The `sweep` bench writes the gain law, `ac` the
 three responses and `hd2` the output waveform for the plots below.
@@ -123,11 +127,11 @@ unless a corner is named; schematic).
 |---|---|---|---|---|
 | R1 | input current must split equally between the halves | hd2 (shares at 5 and 10 MHz) | N/P 0.68 at 5 MHz, 1.19 at 10 MHz, 55 deg apart (tt); a pad on the N gate made it worse | unmet, pending; HD2 still -47.7 dBc (tt), -43.5 dBc (fs) |
 | R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops 81 deg (N), 106 deg (P); peaking 0.50 dB; Rin 665 Ohm (976 at ff_hot); BW 26.7 MHz or more | met for the rows; the plan's 400 Ohm budget for Rin is not met |
-| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo crossover 55 kHz, 92 deg; servo noise 0.38 pA/rtHz | met |
+| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo crossover 100 kHz, 90 deg (63 kHz, 89 deg at ss_cold); servo noise 0.31 pA/rtHz (0.37 at ff_hot) | met |
 | R4 | the current-balance loop needs a PI-like controller | loops, startup | trim 85 deg (52.8 at ff_hot); IQ settles in 18.4 us at tt, 74.4 us at ss_cold | margin met; start-up unmet (pending) |
 | R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | vga_biasamp_p's part 0.74 pA/rtHz (0.89 at ss_cold) against 0.5 | unmet, pending |
 | R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | 123 mV at tt, 74 mV at fs, 39 mV at ss_cold (P follower) | unmet at ss_cold, pending |
-| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.16 V, GP 1.47 V at ss_cold | GN below 0.2 V at ss_cold, pending |
+| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.155 V at ss_cold, 98 mV above the IN servo's output limit (~0.06 V); GP 1.47 V | N side met; GN still below the plan's 0.28 V (halves); GP side with the trim, pending |
 | R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +9 mV (tt), +14 mV (ss_cold), +4 mV (ff_hot) | met |
 | R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.53 pA/rtHz (tt), 3.81 (ff_hot); top five printed | met |
 | R10 | gain settles fast after a downward step | step | down 3.5 ns (tt), 4.4 ns (ss_cold); up 5.6 ns (tt), 39.1 ns (ss_cold) | met |
