@@ -16,7 +16,8 @@ import os
 import re
 import sys
 
-EXTRA = ("sat_margin_min_mv", "gn_headroom_mv", "vin_off_mv", "pm_bias_deg", "pm_local_deg")
+EXTRA = ("sat_margin_min_mv", "sat_xbias_mv", "sat_xsrv_mv", "sat_xtrm_mv", "sat_xhn_mv", "sat_xhp_mv", "sat_xgc_mv",
+         "gn_headroom_mv", "vin_off_mv", "pm_bias_deg", "pm_local_deg")
 
 
 class Garbled(Exception):
