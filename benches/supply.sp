@@ -24,7 +24,8 @@
 * exempt: x1.xbias.xmncb  all    triode by design: the VCN replica's bottom device (sets VDS of the cascode replica)
 * exempt: x1.xbias.xmpvt  all    triode by design: the VCP replica's top device
 * exempt: x1.xtrm.xci*    all    MOS capacitor, the trim's integrator
-* exempt: x1.xtrm.xcgg    all    MOS capacitor C_GG between GN and GP
+* exempt: x1.xtrm.xcgg*   all    MOS capacitors C_GG between GN and GP
+* exempt: x1.xtrm.xmcl    all    anti-windup clamp of the balance integrator: off (cut off) at the working point by design
 * exempt: x1.xhn.xcbd     all    MOS capacitor on the follower sink's bias
 * exempt: x1.xhp.xcbd     all    MOS capacitor on the follower source's bias
 * exempt: x1.xgc.xmcv*    all    MOS capacitor, divider tap decoupling

@@ -7,29 +7,33 @@
 * that the sensors' shares match, since the input current raises MN2's current
 * and lowers MP2's by its two shares; IQS is also the single wire through which
 * the whole balance loop passes (the loops bench breaks it there).
-* Node IQS integrates IQ_P/4 + IQ_N/4 against 4 uA from two VBN units, on C_I. The integrator drives MC, a degenerated
-* NMOS whose current it takes from a fixed 8 uA into the level-shifter stack at T:
-* a replica of the P follower (NMOS-LVT diode, body on its source) over a
-* replica of the N follower (PMOS-LVT, gate GN, body on its source), each at the
-* followers' current density. T - GN therefore tracks the sum of the two
-* followers' gate-source voltages over process, supply and temperature, and the
-* trim only corrects the remainder (a few mV). RF and C_GG carry T to GP and
-* filter the stack's noise; no DC current flows in RF.
+* Node IQS integrates IQ_P/4 + IQ_N/4 against 4 uA from two VBN units, on C_I
+* (through RZ, the PI zero). The integrator drives MC, a degenerated NMOS that
+* takes its current out of a fixed 8 uA into the level-shifter stack at T: a
+* replica of the P follower (NMOS-LVT diode, body on its source) over a replica
+* of the N follower (PMOS-LVT, gate GN, body on its source), each at the
+* followers' current density and drain voltage. T - GN therefore tracks the sum
+* of the two followers' gate-source voltages over process, supply and
+* temperature (the stack needs 5.7 to 6.1 uA at the five corners and the
+* crossings), and the trim only corrects the remainder. RF and C_GG carry T to
+* GP and filter the stack's noise; no DC current flows in RF.
 * Polarity: IQ low -> IQS falls -> MC takes less -> the stack's VGS and GP - GN
 * rise -> more current circulates through MP2, IN and MN2 -> IQ rises.
-* Loop (hand estimate at tt): the spacing moves each reference by ~0.7 mA/V; sense
-* 1/4 of two references, 1/gm of the stack ~11 kOhm, MC ~4 uS, C_I ~20 pF:
-* crossover ~120 kHz, with RF*C_GG's pole near 250 kHz.
+* Loop: the spacing moves each reference by ~0.7 mA/V (a DC sweep of an ideal
+* spacing at tt, flat to ~2 MHz); sense 1/4 of both references, 1/gm of the
+* stack ~12 kOhm, MC ~8 uS, C_I ~60 pF, zero near 0.14 MHz, RF*C_GG pole near
+* 0.3 MHz (loops bench, break at IQS: ~88 deg at every corner).
 .subckt vga_biasamp_p VDD VSS GN GP IQS VBN VBP VCN VCP
 *---------------------------------------------------------------- sense
 * reference: two VBN units, 4 uA = 2 x IQ/4 (IQ = 8 uA from IREF = 10 uA)
 XMQR1 IQS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQR2 IQS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* integrating capacitor C_I ~40 pF, split between the rails so that IQS comes up
-* near mid-supply with the ramp, close to its working level (~0.95 V). 40 pF
+* integrating capacitor C_I ~60 pF, split between the rails so that IQS comes up
+* near mid-supply with the ramp, close to its working level (~0.95 V). 60 pF
 * rather than 20 keeps the loop's gain low near 0.1-0.3 MHz, where the sense
 * carries the sensors' share mismatch and the loop would lift Rin (1.09 kOhm at
-* fs with 20 pF). RZ in series (~19 kOhm) puts the PI zero near 0.2 MHz, for margin
+* fs with 20 pF); more would slow start-up. RZ in series (~19 kOhm) puts the PI
+* zero near 0.14 MHz, for margin
 XRZ IQS ICI VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCI1 VSS ICI VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
 XCI2 VSS ICI VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 nf=1 ad=26.10 as=26.10 pd=180.58 ps=180.58
@@ -56,10 +60,10 @@ XMLB4 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 * MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR, and is off at the
 * working point
 XMCB VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR1 VCL VCL VCR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR1 VCL VCL VCR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=65
-XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *---------------------------------------------------------------- level shift
 * replica of the P follower (nfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5 at
 * ~6 uA, body on its source (isolated p-well, as the follower's on IN)
@@ -67,14 +71,16 @@ XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 
 * replica of the N follower (pfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5, body
 * on its source (own n-well), gate GN as the follower's
 XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* drain load: an NMOS diode puts D2 ~0.6 V, so the replica's VSD (~0.3 V) is the
-* follower's (IN - Y)
-XMRD D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* RF (~100 kOhm) with C_GG: pole ~250 kHz on the stack's noise (~12 nV/rtHz);
-* no DC current, so GP = T at DC
+* drain load: an NMOS-LVT diode at MN2's current density (W/L 3/2 at ~6 uA against
+* MN2's 4/2 at 8 uA) puts D2 where Y sits, so the replica's VSD is the follower's
+* (IN - Y) at every corner
+XMRD D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RF (~50 kOhm) with C_GG: pole ~0.3 MHz on the noise of the stack and of its
+* sources (the balance's part of the input noise: 0.66 pA/rtHz with one C_GG,
+* 0.40 with two); no DC current, so GP = T at DC
 XRF T GP VSS sky130_fd_pr__res_high_po_0p35 l=54
-* C_GG: ties GP to GN at signal frequencies (decision 1); nfet MOS capacitor,
-* gate GP, channel on GN (inverted at ~1.1 V), ~5 pF
+* C_GG: ties GP to GN at signal frequencies (decision 1); two nfet MOS
+* capacitors, gate GP, channel on GN (inverted at ~1.1 V), ~10 pF
 XCGG1 GN GP GN VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XCGG2 GN GP GN VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 * wire-load estimate (removed once drawn)
