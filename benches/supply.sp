@@ -2,7 +2,8 @@
 * VDD ramps from 0 in 1 us with IREF present, VCTRL at 1.3 V (20 dB). The supply
 * current is averaged over 115-120 us, well after start-up at every corner (no
 * .op: a failed operating point could hide a wrong state). Read at 119.9 us:
-* V(IN) - VDD/2 and VSET - VDD/2 (R8), and the follower gates GN and GP (R7).
+* V(IN) - VDD/2 and VSET - VDD/2 (R8), the follower gates GN and GP (R7), and
+* the differential output DC at 20 dB, out_offset_ua (R13).
 * Saturation (R6, R16): VCTRL then steps to 0.8 V (at 120 us) and to 0.3 V
 * (at 130 us); at 119.9, 129.9 and 139.9 us the deck stops the transient and
 * writes ngspice's `show` table of every MOS (vds, vdsat, id) to
@@ -68,7 +69,7 @@ CLP lp vcm 1p
 RLM lm vcm 1k
 CLM lm vcm 1p
 VCM vcm 0 0.9
-.save i(vdd) v(in) v(x1.vset) v(x1.gn) v(x1.gp) v(vdd) v(vctrl)
+.save i(vdd) i(vop) i(vom) v(in) v(x1.vset) v(x1.gn) v(x1.gp) v(vdd) v(vctrl)
 .control
 set num_threads=1
 * the instants at which each gain's operating point is read
@@ -93,10 +94,19 @@ let vin_off_mv = 1000*(vin_end - vdd_end/2)
 * VSET against VDD/2 (the bias buffer's part of vin_off_mv; the rest is the servo's offset)
 meas tran vset_end find v(x1.vset) at=$tm
 let vset_off_mv = 1000*(vset_end - vdd_end/2)
+* differential output DC at 20 dB with no input (design review R13): each output
+* carries (1 + 9x) IQ of common mode, so this is 10 (IQ_N - IQ_P) plus the output
+* mirrors' mismatch; averaged over the same window as the supply current
+let odiff = i(vop) - i(vom)
+meas tran odiff_avg avg odiff from=115u to=119.9u
+let out_offset_ua = 1e6*odiff_avg
+let ocm = (i(vop) + i(vom))/2
+meas tran ocm_avg avg ocm from=115u to=119.9u
+let out_cm_ua = 1e6*ocm_avg
 * the control voltage at each reading, for the post script's check
 meas tran vctrl_v1300 find v(vctrl) at=119.9u
 meas tran vctrl_v800 find v(vctrl) at=129.9u
 meas tran vctrl_v300 find v(vctrl) at=139.8u
-print idd_ua vin_off_mv vset_off_mv gn_v gp_v
+print idd_ua vin_off_mv vset_off_mv gn_v gp_v out_offset_ua out_cm_ua
 .endc
 .end

@@ -11,7 +11,7 @@
 .subckt vga_half_p VDD VSS IN GP OUTN IQS NB VSP VSM ZA ZB VBN VBP VCN VCP
 * follower: 18 uA (the same branch current as the N follower, in series), LVT
 * for headroom (decision 4), body on IN (R7); W/L 12/0.5
-XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * follower source, 18 uA: nine pfet_01v8_lvt W=4 L=2 units on a shared
 * degeneration resistor RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica
 * (MTR, one unit under nine RTS units in series); as on the N side the
