@@ -4,7 +4,8 @@
 * operating point could hide a wrong state). Also printed at 119.9 us:
 * V(IN) - VDD/2 (R8), the follower gates GN and GP (R7), and the smallest
 * VDS - VDSAT over the halves' signal devices in saturation (R6; the dump
-* device of each steering pair is off at 20 dB).
+* device of each steering pair is off at 20 dB), with the cascodes under MN2,
+* MN3, MP2 and the turnaround MPD, the N half's gate helper MH and its bias.
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u
@@ -28,6 +29,8 @@ VCM vcm 0 0.9
 .save @m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x1.xhp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xhp.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmqs.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmr0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.x1.xhn.xmk2.msky130_fd_pr__nfet_01v8[vds] @m.x1.xhn.xmk2.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xhn.xmk3.msky130_fd_pr__nfet_01v8[vds] @m.x1.xhn.xmk3.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xhn.xmkd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.x1.xhn.xmh.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhn.xmh.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xhn.xmhb1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xhn.xmhb1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xhp.xmkp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xhp.xmkp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .control
 tran 50n 120u 0 50n
 * the instant at which the operating point is read
@@ -39,7 +42,7 @@ meas tran gn_v find v(x1.gn) at=$tm
 meas tran gp_v find v(x1.gp) at=$tm
 meas tran vdd_end find v(vdd) at=$tm
 let vin_off_mv = 1000*(vin_end - vdd_end/2)
-let m = vector(17)
+let m = vector(23)
 let d_n_mf = abs(@m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran m_n_mf find d_n_mf at=$tm
 let m[0] = m_n_mf
@@ -91,6 +94,24 @@ let m[15] = m_p_mr1
 let d_p_msp = abs(@m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran m_p_msp find d_p_msp at=$tm
 let m[16] = m_p_msp
+let d_n_mk2 = abs(@m.x1.xhn.xmk2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xhn.xmk2.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran m_n_mk2 find d_n_mk2 at=$tm
+let m[17] = m_n_mk2
+let d_n_mk3 = abs(@m.x1.xhn.xmk3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xhn.xmk3.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran m_n_mk3 find d_n_mk3 at=$tm
+let m[18] = m_n_mk3
+let d_n_mkd = abs(@m.x1.xhn.xmkd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran m_n_mkd find d_n_mkd at=$tm
+let m[19] = m_n_mkd
+let d_n_mh = abs(@m.x1.xhn.xmh.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhn.xmh.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran m_n_mh find d_n_mh at=$tm
+let m[20] = m_n_mh
+let d_n_mhb1 = abs(@m.x1.xhn.xmhb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xhn.xmhb1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran m_n_mhb1 find d_n_mhb1 at=$tm
+let m[21] = m_n_mhb1
+let d_p_mkp = abs(@m.x1.xhp.xmkp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhp.xmkp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran m_p_mkp find d_p_mkp at=$tm
+let m[22] = m_p_mkp
 let sat_margin_min_mv = 1000*vecmin(m)
 print idd_ua vin_off_mv gn_v gp_v sat_margin_min_mv
 .endc

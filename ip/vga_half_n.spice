@@ -3,11 +3,15 @@
 * form a flipped-voltage follower that absorbs the input current at IN.
 * MN3 copies MN2 1:1 and turns the signal round into a PMOS-LVT ratio mirror:
 * one fixed unit and nine steered units, so that both outputs leave through the
-* same kind of mirror as the P half (architecture, decision 2).
+* same kind of mirror as the P half (architecture, decision 2). The turnaround
+* MPD is cascoded and its gate node NT is driven by a follower (gate helper),
+* so that MPD sits at the ratio units' VSD (design review R14) and the N path
+* keeps pace with the P path at 10 MHz (R15, decision 5).
 * YA (follower drain) and YB (reference gates) are this FVF's gate node, brought
 * out as a pair so that a bench can break the loop; vga_top joins them.
 * Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VCP is
-* the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
+* the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate
+* of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.3 V).
 .subckt vga_half_n VDD VSS IN GN OUTP VSP VSM YA YB VBN VBP VCN VCP
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7); W/L 12/0.5 for gm ~ 0.25 mS
@@ -39,28 +43,67 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
 * W/L 2 rather than 4 lowers gm/I and with it the channel noise current (the
 * largest single contributor). No gate pad on YB (R1): the N FVF loop is
 * already the faster of the two here, and a pad moved the N/P shares further apart
-XMN2 IN YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 NT YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* turnaround: PMOS-LVT diode, same unit as the ratio devices (W/L 12/1)
-XMPD NT NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
+* (~0.28 V at tt, within 5 mV at every corner) wherever IN and ND sit, so the
+* 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast
+* (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
+XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK3 ND VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turnaround MPD: the ratio unit (W/L 12/1), NOT diode-connected. Its drain DPD
+* sits under MKD, the twin of the output cascode MC0 (gate VCP, 8 uA), so MPD's
+* VSD equals the ratio units' (~0.40 V, R14; it was 0.61 V as a plain diode)
+XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMKD ND VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* gate helper MH (R15): a PMOS-LVT follower from MPD's drain side ND to NT, the
+* eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
+* NT; MH's ~0.55 mS (42 uA) drives NT instead, and the loop NT - MPD - MKD - ND -
+* MH holds MPD's current at MN3's (loop gain ~40 dB at 1 MHz; MPD and the ratio units
+* share one gate, so the ratio stays a device ratio). Body on its source (own
+* n-well): ~0.1 V less VSG, headroom for MK3 at ss_cold. W/L 60/0.38 sets ND
+* (~0.84 V at tt, 0.47 ss_cold, 1.32 ff_hot) between MK3's and MKD's limits:
+* VDS - VDSAT 117 mV on MK3 at ss_cold, -28 mV on MKD at ff_hot (its edge)
+XMH VSS ND NT NT sky130_fd_pr__pfet_01v8_lvt w=60 l=0.38 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* MH's bias: five pfet_01v8 W=8 L=1 on VBP, ~8.4 uA each (4x the W=4 L=2 unit's
+* W/L; its accuracy only sets MH's gm). Few wide devices keep NT's junctions small
+XMHB1 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB2 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB3 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB4 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the helper loop's compensation on ND: ~80 fF of MIM sets its unity gain near
+* gm(MPD)/C ~100 MHz; the ~11 kOhm in series puts a zero near the follower's
+* pole (gm(MH)/C(NT)). Phase margin (a Tian probe at MH's gate in a copy of
+* this cell, 0 dB): 54 deg at tt, 63 ss_cold, 47 ff_hot, 54 sf, 55 fs. A smaller
+* capacitor speeds the N path and costs margin, a larger one the reverse (N - P
+* phase at 10 MHz ~0.6 deg more per 0.5 um of side)
+XRZ ND NZ VSS sky130_fd_pr__res_high_po_0p35 l=12
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * fixed ratio-1 unit and its cascode
-XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMC0 OUTP VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nine steered units, separate instances so that mismatch draws apart
-XMR1 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR2 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR3 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR4 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR5 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR6 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR7 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR8 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR1 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR2 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR3 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR4 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR5 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR6 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR7 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR8 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTP
 XMSP OUTP VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* wire-load estimate on internal nets (to be removed once the half is drawn)
-CWNT NT VSS 10f
+* wire-load estimate on internal nets (to be removed once the half is drawn);
+* NT's also holds ~20 fF for MH's n-well, which sits on NT
+CWNT NT VSS 30f
+CWND ND VSS 5f
+CWNZ NZ VSS 2f
+CWPD DPD VSS 2f
+CWM2 DMN2 VSS 2f
+CWM3 DMN3 VSS 2f
 CWNC NC VSS 3f
 CWNS NS VSS 5f
 CWBD NBD VSS 2f

@@ -35,7 +35,11 @@ XRTS VDD PSS VSS sky130_fd_pr__res_high_po_0p35 l=12.2
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
-XMP2 IN ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMP2 DMP2 ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* MP2's cascode (R14): the twin of the output cascode MC0 (gate VCP, 8 uA), so
+* MP2's drain sits where its ratio devices' drains sit (~VDD - 0.4 V) and not at
+* IN (~VDD/2); the node lies in the P FVF loop: L=0.5, a pole near 1 GHz
+XMKP IN VCP DMP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * IQ sense: W/L 1/8 against MP2's 12/1, a 1/96 copy (about 80 nA); its accuracy only
 * sets IQ, which moves no gain (gain rests on the ratio devices)
 XMQS IQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,6 +61,7 @@ XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 p
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * wire-load estimate on internal nets (to be removed once the half is drawn)
 CWNC NC VSS 3f
+CWP2 DMP2 VSS 2f
 CWNS NS VSS 5f
 CWBD PBD VSS 2f
 CWBS PBS VSS 2f
