@@ -6,6 +6,7 @@
 *   fy   the N sensor's FVF loop, broken at YA/YB (driver: the follower) -> pm_local
 *   fz   the P sensor's FVF loop, broken at ZA/ZB                        -> pm_local
 *   buf  the VSET buffer's FVF loop in vga_bias, broken at XA/XB          -> pm_local
+*   fh   the N half's gate-helper loop (MPD, MKD, MH), broken at HA/HB    -> pm_local
 *   fy-fz  the P loop measured with the N loop open at AC (a 1 MH inductor
 *        in the Y break), combined by post/tian.py with fy into the margin of
 *        both FVF loops acting together on IN                             -> pm_local
@@ -23,7 +24,7 @@ VRIN cmut in 0
 XBIAS vdd 0 iref vset vbn vbp vcn vcp buf_x buf_y vga_bias
 XSRV vdd 0 in vset srv_x vbn vbp vcn vcp vga_biasamp_n
 XTRM vdd 0 srv_y gp trm_y vbn vbp vcn vcp vga_biasamp_p
-XHN vdd 0 in srv_y outp trm_x nb vsp vsm fy_x fy_y vbn vbp vcn vcp vga_half_n
+XHN vdd 0 in srv_y outp trm_x nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vga_half_n
 XHP vdd 0 in gp outn trm_x nb vsp vsm fz_x fz_y vbn vbp vcn vcp vga_half_p
 XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
 VPRB_SRV srv_y srv_x dc 0 ac 0
@@ -35,6 +36,8 @@ LOPEN_FY fy_m fy_x 1f
 IPRB_FY 0 fy_x dc 0 ac 0
 VPRB_FZ fz_y fz_x dc 0 ac 0
 VPRB_BUF buf_y buf_x dc 0 ac 0
+VPRB_FH fh_y fh_x dc 0 ac 0
+IPRB_FH 0 fh_x dc 0 ac 0
 IPRB_BUF 0 buf_x dc 0 ac 0
 IPRB_FZ 0 fz_x dc 0 ac 0
 VOP outp lp 0
@@ -62,7 +65,7 @@ foreach mv 300 800 1300
     let ip = i(vprb_$at)
     wrdata tian_bias_{$at}_{$g}.txt vx vy ip
   end
-  foreach at fy fz buf
+  foreach at fy fz buf fh
     alter vprb_$at acmag=1
     ac dec 20 10 1g
     set pv = $curplot

@@ -58,7 +58,7 @@ XMPC VCN VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 * replica of the load cascode: W=2 L=1 diode at 2 uA
 XMNC VCN VCN SCN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * triode device gated by VCN: long L so that 2 uA drops ~0.30 V across it
-XMNCB SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCB SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * decoupling of VCN to VSS (~0.4 pF), VGS ~1 V
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

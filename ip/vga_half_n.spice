@@ -9,11 +9,13 @@
 * so that MPD sits at the ratio units' VSD (design review R14) and the N path
 * keeps pace with the P path at 10 MHz (R15, decision 5).
 * YA (follower drain) and YB (reference gates) are this FVF's gate node, brought
-* out as a pair so that a bench can break the loop; vga_top joins them.
+* out as a pair so that a bench can break the loop; vga_top joins them. HA (the
+* turnaround's drain side) and HB (the gate helper MH's gate) are the helper
+* loop's break pair in the same way.
 * Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VCP is
 * the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate
 * of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.3 V).
-.subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB VBN VBP VCN VCP
+.subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7); W/L 12/0.5 for gm ~ 0.25 mS
 XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -57,11 +59,11 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
-* (~0.28 V at tt, within 5 mV at every corner) wherever IN and ND sit, so the
+* (~0.28 V at tt, within 5 mV at every corner) wherever IN and HA sit, so the
 * 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast
 * (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
 XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK3 ND VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK3 HA VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * IQ_N sense for the current balance (vga_biasamp_p): one finger of MN2's unit
 * (W 1 of 4, same L, same current density) under its own VCN cascode (a quarter
 * of MK2), so it sees MN2's VDS; it sinks IQ_N/4 from a 1:1 pfet_01v8 mirror,
@@ -74,16 +76,17 @@ XMPN2 IQN NQN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 * sits under MKD, the twin of the output cascode MC0 (gate VCP, 8 uA), so MPD's
 * VSD equals the ratio units' (~0.40 V, R14; it was 0.61 V as a plain diode)
 XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMKD ND VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* gate helper MH (R15): a PMOS-LVT follower from MPD's drain side ND to NT, the
+XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* gate helper MH (R15): a PMOS-LVT follower from MPD's drain side HA to NT, the
 * eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
-* NT; MH's ~0.55 mS (42 uA) drives NT instead, and the loop NT - MPD - MKD - ND -
+* NT; MH's ~0.55 mS (42 uA) drives NT instead, and the loop NT - MPD - MKD - HA -
 * MH holds MPD's current at MN3's (loop gain ~40 dB at 1 MHz; MPD and the ratio units
 * share one gate, so the ratio stays a device ratio). Body on its source (own
-* n-well): ~0.1 V less VSG, headroom for MK3 at ss_cold. W/L 60/0.38 sets ND
-* (~0.84 V at tt, 0.47 ss_cold, 1.32 ff_hot) between MK3's and MKD's limits:
-* VDS - VDSAT 117 mV on MK3 at ss_cold, -28 mV on MKD at ff_hot (its edge)
-XMH VSS ND NT NT sky130_fd_pr__pfet_01v8_lvt w=60 l=0.38 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* n-well): ~0.1 V less VSG, headroom for MK3 at ss_cold. W/L 20/0.38 (weak
+* inversion, so its gm is set by its current) sets HA between MK3's and MKD's
+* limits at every corner: W/L 60/0.38 left MKD 32 mV into triode at ff_hot, 10/0.38
+* MK3 6 mV from it at ss_cold (with VCN's cascodes at ~0.2 V; supply bench)
+XMH VSS HB NT NT sky130_fd_pr__pfet_01v8_lvt w=20 l=0.38 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MH's bias: five pfet_01v8 W=8 L=1 on VBP, ~8.4 uA each (4x the W=4 L=2 unit's
 * W/L; its accuracy only sets MH's gm). Few wide devices keep NT's junctions small
 XMHB1 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -91,14 +94,15 @@ XMHB2 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 XMHB3 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHB4 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the helper loop's compensation on ND: ~80 fF of MIM sets its unity gain near
+* the helper loop's compensation on HA: ~90 fF of MIM (6.4 x 6.4 um: 6 x 6 left
+* 47 deg at ff_hot, 7 x 7 cost 6 deg of N - P phase at 10 MHz) sets its unity gain near
 * gm(MPD)/C ~100 MHz; the ~11 kOhm in series puts a zero near the follower's
-* pole (gm(MH)/C(NT)). Phase margin (a Tian probe at MH's gate in a copy of
-* this cell, 0 dB): 54 deg at tt, 63 ss_cold, 47 ff_hot, 54 sf, 55 fs. A smaller
+* pole (gm(MH)/C(NT)). Phase margin: the loops bench breaks this loop at HA/HB
+* (pm_fh_*, counted in pm_local_deg). A smaller
 * capacitor speeds the N path and costs margin, a larger one the reverse (N - P
 * phase at 10 MHz ~0.6 deg more per 0.5 um of side)
-XRZ ND NZ VSS sky130_fd_pr__res_high_po_0p35 l=12
-XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRZ HA NZ VSS sky130_fd_pr__res_high_po_0p35 l=12
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 * fixed ratio-1 unit and its cascode
 XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMC0 OUTP VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -118,7 +122,7 @@ XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd
 * wire-load estimate on internal nets (to be removed once the half is drawn);
 * NT's also holds ~20 fF for MH's n-well, which sits on NT
 CWNT NT VSS 30f
-CWND ND VSS 5f
+CWND HA VSS 5f
 CWNZ NZ VSS 2f
 CWPD DPD VSS 2f
 CWM2 DMN2 VSS 2f
