@@ -65,9 +65,9 @@ XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=65
 XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *---------------------------------------------------------------- level shift
-* replica of the P follower (nfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5 at
+* replica of the P follower (nfet_01v8_lvt W/L 24/0.5 at 18 uA): W/L 8/0.5 at
 * ~6 uA, body on its source (isolated p-well, as the follower's on IN)
-XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica of the N follower (pfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5, body
 * on its source (own n-well), gate GN as the follower's
 XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -10,8 +10,10 @@
 * is the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
 .subckt vga_half_p VDD VSS IN GP OUTN IQS NB VSP VSM ZA ZB VBN VBP VCN VCP
 * follower: 18 uA (the same branch current as the N follower, in series), LVT
-* for headroom (decision 4), body on IN (R7); W/L 12/0.5
-XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* for headroom (decision 4), body on IN (R7); W/L 24/0.5: near weak inversion its
+* VDSAT is lowest, and at ss/1.71 V/0 C it has only VDD/2 - VSG(MP2) ~0.13 V
+* of VDS (margin past VDSAT 23 mV at W=12, 33 at 18, 41 at 24; supply bench)
+XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * follower source, 18 uA: nine pfet_01v8_lvt W=4 L=2 units on a shared
 * degeneration resistor RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica
 * (MTR, one unit under nine RTS units in series); as on the N side the
