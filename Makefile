@@ -8,6 +8,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
+JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 
 .PHONY: setup tt test signoff plots crossings
@@ -34,6 +35,6 @@ signoff:
 crossings:
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do echo "== $$c"; \
-	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j 2 \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "   (rows missed or a run failed: see build/crossings/$$c.log)"; done
 	$(PYTHON) docs/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff || echo '+changes')" $(CROSSINGS) > docs/crossings.md
