@@ -22,7 +22,8 @@ XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=2
 * follower sink, 18 uA: nine W=2 L=2 units on a shared degeneration resistor
 * (the replica's gate NB is also a port: vga_half_p derives its follower source's
 * current from it, so that both followers carry one current, design review R13)
-* RSS (11.6 kOhm, ~0.2 V), biased by a replica (MBR, one unit over 9 x RSS) fed
+* RSS (11.6 kOhm, ~0.2 V; 1.41 um poly, wide for matching), biased by a replica
+* (MBR, one unit over nine RSS units in series, so the ratio is exact) fed
 * from one VBP unit. The degeneration (gm*R ~ 2) cuts the sink's noise current,
 * which reaches the input one for one, by ~3x (design review R9); L=2 keeps its
 * flicker noise low
@@ -49,7 +50,6 @@ XMS6 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMS7 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS8 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS9 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/9 of RBR: nine 112 um bars in the replica's place would be 9x the area
 XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * reference MN2 and its 1:1 copy MN3: IQ = 8 uA. LVT so that the follower keeps
 * VSD = IN - Y of ~0.3 V (R6); W/L 4/2: L >= 1 against flicker noise (R9), and

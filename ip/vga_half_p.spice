@@ -14,12 +14,15 @@
 * VDSAT is lowest, and at ss/1.71 V/0 C it has only VDD/2 - VSG(MP2) ~0.13 V
 * of VDS (margin past VDSAT 23 mV at W=12, 33 at 18, 41 at 24; supply bench)
 XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* follower source, 18 uA: nine pfet_01v8_lvt W=4 L=2 units on a shared
-* degeneration resistor RTS (11.6 kOhm, ~0.2 V) to VDD, biased by a replica
-* (MTR, one unit under nine RTS units in series); as on the N side the
+* follower source, 18 uA: nine pfet_01v8_lvt W=8 L=2 units (wide, for a low
+* VDSAT) on a shared degeneration resistor RTS (~8.7 kOhm, ~0.15 V; 1.41 um
+* poly, wide for matching) to VDD, biased by a replica (MTR, one unit under nine
+* RTS units in series, so the ratio is exact); as on the N side the
 * degeneration cuts this source's noise current, which reaches the input one for
-* one, by ~3x (R9). The replica's current is derived from the N half's (design
-* review R13): MTF copies the N sink's replica (gate NB, same device over the same
+* one, by ~2.5x (R9); 0.15 V rather than the N side's 0.2 V leaves the units
+* ~60 mV past VDSAT at ff/1.89 V/85 C with high resistors (6 mV at 0.2 V, where
+* their current fell and the output DC moved -2.4 uA).
+* The replica's current is derived from the N half's (design review R13): MTF copies the N sink's replica (gate NB, same device over the same
 * nine resistor units), so both followers carry one current and KCL at IN then
 * leaves IQ_N - IQ_P to the copies' mismatch alone; the common noise of NB moves
 * both followers' currents together, which cancels at IN. LVT units put PBD near
@@ -35,15 +38,15 @@ XRTF7 PFR6 PFR7 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRTF8 PFR7 PFR8 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRTF9 PFR8 VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XMTR PBD PBD PBS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRTR1 VDD PBR1 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR2 PBR1 PBR2 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR3 PBR2 PBR3 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR4 PBR3 PBR4 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR5 PBR4 PBR5 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR6 PBR5 PBR6 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR7 PBR6 PBR7 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR8 PBR7 PBR8 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
-XRTR9 PBR8 PBS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTR1 VDD PBR1 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR2 PBR1 PBR2 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR3 PBR2 PBR3 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR4 PBR3 PBR4 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR5 PBR4 PBR5 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR6 PBR5 PBR6 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR7 PBR6 PBR7 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR8 PBR7 PBR8 VSS sky130_fd_pr__res_high_po_1p41 l=37
+XRTR9 PBR8 PBS VSS sky130_fd_pr__res_high_po_1p41 l=37
 * the replica's noise on PBD would drive all nine units: a ~5 pF MOS capacitor
 * against the replica's ~150 kOhm puts a pole near 0.2 MHz, ~25x down at 5 MHz
 XCBD VDD PBD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -56,7 +59,7 @@ XMT6 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=
 XMT7 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT8 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT9 ZA PBD PSS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
+XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=37
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
