@@ -134,4 +134,13 @@ CWBS NBS VSS 2f
 CWSS NSS VSS 2f
 CWQN NQN VSS 2f
 CWDMQN DMQN VSS 1f
+* resistor-chain taps of the replica (1 fF each)
+CWNBR1 NBR1 VSS 1f
+CWNBR2 NBR2 VSS 1f
+CWNBR3 NBR3 VSS 1f
+CWNBR4 NBR4 VSS 1f
+CWNBR5 NBR5 VSS 1f
+CWNBR6 NBR6 VSS 1f
+CWNBR7 NBR7 VSS 1f
+CWNBR8 NBR8 VSS 1f
 .ends vga_half_n

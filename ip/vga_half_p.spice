@@ -98,4 +98,22 @@ CWBD PBD VSS 2f
 CWBS PBS VSS 2f
 CWSS PSS VSS 2f
 CWQS NQS VSS 2f
+* resistor-chain taps of the replicas (1 fF each) and the feed's source
+CWPBR1 PBR1 VSS 1f
+CWPBR2 PBR2 VSS 1f
+CWPBR3 PBR3 VSS 1f
+CWPBR4 PBR4 VSS 1f
+CWPBR5 PBR5 VSS 1f
+CWPBR6 PBR6 VSS 1f
+CWPBR7 PBR7 VSS 1f
+CWPBR8 PBR8 VSS 1f
+CWPFR1 PFR1 VSS 1f
+CWPFR2 PFR2 VSS 1f
+CWPFR3 PFR3 VSS 1f
+CWPFR4 PFR4 VSS 1f
+CWPFR5 PFR5 VSS 1f
+CWPFR6 PFR6 VSS 1f
+CWPFR7 PFR7 VSS 1f
+CWPFR8 PFR8 VSS 1f
+CWPFS PFS VSS 2f
 .ends vga_half_p
