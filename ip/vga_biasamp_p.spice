@@ -1,8 +1,9 @@
 * vga_biasamp_p: current balance of the two sensors (babyscan_tgc_vga)
 * Holds the common part of the references' DC current, IQ = (IQ_N + IQ_P)/2,
 * at 8 uA (design review R12, R17; architecture decision 1, as revised).
-* Sense: one unit finger of each reference array, a quarter of MN2 (turned round
-* in vga_half_n) and a quarter of MP2 (cascoded, in vga_half_p), both sourcing
+* Sense: one unit finger of each reference array, a quarter of the N half's
+* turnaround unit (which carries IQ_N) and a quarter of MP2, each cascoded at
+* VCP like the ratio units, both sourcing
 * into IQS, where vga_top joins them. Their sum carries no signal to the extent
 * that the sensors' shares match, since the input current raises MN2's current
 * and lowers MP2's by its two shares; IQS is also the single wire through which

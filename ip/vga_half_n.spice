@@ -1,7 +1,7 @@
 * vga_half_n: N-side FVF current sensor and its output path (babyscan_tgc_vga)
 * The PMOS-LVT follower MF (gate GN, body on IN) and the NMOS reference MN2
 * form a flipped-voltage follower that absorbs the input current at IN.
-* MQN, one finger of MN2, gives vga_biasamp_p IQ_N/4 at IQN (sourced).
+* MQN, one finger of the turnaround's array, gives vga_biasamp_p IQ_N/4 at IQN.
 * MN3 copies MN2 1:1 and turns the signal round into a PMOS-LVT ratio mirror:
 * one fixed unit and nine steered units, so that both outputs leave through the
 * same kind of mirror as the P half (architecture, decision 2). The turnaround
@@ -64,18 +64,10 @@ XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 * (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
 XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK3 HA VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IQ_N sense for the current balance (vga_biasamp_p): one finger of MN2's unit
-* (W 1 of 4, same L, same current density) under its own VCN cascode (a quarter
-* of MK2), so it sees MN2's VDS; it sinks IQ_N/4 from a 1:1 pfet_01v8 mirror,
-* which sources it into IQN
-XMQN DMQN YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKQ NQN VCN DMQN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPN1 NQN NQN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPN2 IQN NQN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * turnaround MPD: the ratio unit (W/L 12/1), NOT diode-connected. Its drain DPD
 * sits under MKD, the twin of the output cascode MC0 (gate VCP, 8 uA), so MPD's
 * VSD equals the ratio units' (~0.40 V, R14; it was 0.61 V as a plain diode)
-XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * gate helper MH (R15): a PMOS-LVT follower from MPD's drain side HA to NT, the
 * eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
@@ -103,19 +95,29 @@ XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 * phase at 10 MHz ~0.6 deg more per 0.5 um of side)
 XRZ HA NZ VSS sky130_fd_pr__res_high_po_0p35 l=12
 XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* IQ_N sense for the current balance (vga_biasamp_p): one finger of the
+* turnaround array's unit (W 3 of 12, same L, gate NT, same current density),
+* IQ_N/4 into IQN through its own VCP cascode (a quarter of MC0), so it sees the
+* ratio units' VSD. It hangs on NT, which the gate helper drives, rather than on
+* Y, where each femtofarad costs the FVF loops margin (design review R20)
+XMQN NQN NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKQ IQN VCP NQN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the array's units (MP2 or MPD, the ten ratio units) are W/L 12/1 drawn as four
+* 3 um fingers (nf=4), so that the IQ sense, one 3 um finger, is the same device
+* (a single 12 um finger has another current density: 28% apart at tt)
 * fixed ratio-1 unit and its cascode
-XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR0 NC NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMC0 OUTP VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nine steered units, separate instances so that mismatch draws apart
-XMR1 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR2 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR3 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR4 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR5 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR6 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR7 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR8 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR1 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR2 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR3 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR4 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR5 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR6 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR7 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR8 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTP
 XMSP OUTP VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -133,7 +135,6 @@ CWBD NB VSS 2f
 CWBS NBS VSS 2f
 CWSS NSS VSS 2f
 CWQN NQN VSS 2f
-CWDMQN DMQN VSS 1f
 * resistor-chain taps of the replica (1 fF each)
 CWNBR1 NBR1 VSS 1f
 CWNBR2 NBR2 VSS 1f

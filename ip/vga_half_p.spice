@@ -63,7 +63,7 @@ XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=37
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
-XMP2 DMP2 ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMP2 DMP2 ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 * MP2's cascode (R14): the twin of the output cascode MC0 (gate VCP, 8 uA), so
 * MP2's drain sits where its ratio devices' drains sit (~VDD - 0.4 V) and not at
 * IN (~VDD/2); the node lies in the P FVF loop: L=0.5, a pole near 1 GHz
@@ -74,19 +74,22 @@ XMKP IN VCP DMP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 
 * ratio units' drains sit
 XMQS NQS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMQC IQS VCP NQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the array's units (MP2 or MPD, the ten ratio units) are W/L 12/1 drawn as four
+* 3 um fingers (nf=4), so that the IQ sense, one 3 um finger, is the same device
+* (a single 12 um finger has another current density: 28% apart at tt)
 * fixed ratio-1 unit and its cascode
-XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR0 NC ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XMC0 OUTN VCP NC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nine steered units, separate instances so that mismatch draws apart
-XMR1 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR2 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR3 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR4 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR5 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR6 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR1 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR2 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR3 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR4 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR5 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR6 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTN
 XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
