@@ -7,7 +7,7 @@
 #                 outside CI; writes docs/crossings.md (a few minutes)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr paths
 JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 

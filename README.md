@@ -10,22 +10,24 @@ second-order terms cancel in the differential output. Gain is set by the ratio o
 output to reference devices (1 fixed + 9 steered units per side), untrimmed.
 
 State: the whole VGA works on transistors (schematic, with junction areas and
-wire-load estimates) at every corner of the specification but for the start-up
-row; the layout, the model and the datasheet are not built yet. Everything open
-is in `signoff/pending`.
+wire-load estimates) and meets every locked row at the five corners of the
+specification, with the 20-sample mismatch run at tt; the crossings are run and
+tabled. The project row `output_offset_mismatch` is unmet (3.75 uA against 3,
+three attempts recorded). The layout, the model and the datasheet are not built
+yet. Everything open is in `signoff/pending`.
 
 ## Block diagram
 
 ```
- IREF ─► vga_bias ── VSET (VDD/2, FVF buffer, filtered), VBN, VBP, VCN, VCP ─────────► every block
+ IREF ─► vga_bias ── VSET (VDD/2, FVF buffer, filtered), VBN, VBP, VCN, VCP ─────────────► every block
             │
- CMUT ─► IN ┼─► vga_half_n: PMOS-LVT follower (gate GN) + NMOS-LVT reference MN2 ─► MN3 1:1 ─► PMOS-LVT mirror 1 + 9 ─► OUTP
- (5 pF)     │       ▲ GN                                                                    ▲ 9 steered (VSP/VSM)
-            │  vga_biasamp_n: degenerated OTA, IN against VSET, ~100 kHz servo on GN
-            │       ║ C_GG, level shifter GP = GN + VSG
-            │  vga_biasamp_p: trims the shifter's current so that IQS (1/96 of MP2) meets its reference
-            │       ▼ GP                                                                    ▼ 9 steered (VSP/VSM)
-            └─► vga_half_p: NMOS-LVT follower (gate GP) + PMOS-LVT reference MP2 ─────────► PMOS-LVT ratio 1 + 9 ─► OUTN
+ CMUT ─► IN ┼─► vga_half_n: PMOS-LVT follower (gate GN) + NMOS-LVT MN2 (cascoded) ─► MN3 1:1 (cascoded)
+ (5 pF)     │       ▲ GN          follower sink (NB) ──┐     ─► turnaround MPD + gate helper (HA/HB) ─► 1 + 9 ─► OUTP
+            │  vga_biasamp_n: IN servo (OTA, ~100 kHz) │              └─ IQ_N/4 finger ─┐        ▲ 9 steered (VSP/VSM)
+            │       ║ C_GG                             │                                ├─► IQS
+            │  vga_biasamp_p: GP = GN + replica stack; PI trim of the stack on IQS ◄────┘
+            │       ▼ GP                               ▼ NB (P source copies the N sink)  ┌─ IQ_P/4 finger
+            └─► vga_half_p: NMOS-LVT follower (gate GP) + PMOS-LVT MP2 (cascoded) ─► ratio 1 + 9 ─► OUTN
  VCTRL ─► vga_gainctl ── VSP, VSM (replica-loaded, degenerated pair; ends clamped)
 ```
 
@@ -37,57 +39,80 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 |---|---|
 | `ip/vga_bias.spice` | bias: VSET = VDD/2 (diode-replica divider, FVF buffer, 10 kHz filter), VBN, VBP, VCN, VCP from IREF (10 uA into the pin) |
 | `ip/vga_biasamp_n.spice` | IN servo: degenerated OTA drives GN, dominant pole on 10 pF of MIM (~100 kHz crossover) |
-| `ip/vga_biasamp_p.spice` | current-balance trim: level shifter GN to GP with C_GG, current-mode integrator on IQS |
-| `ip/vga_half_n.spice` | N sensor, turnaround, PMOS-LVT ratio mirror, steering pair into OUTP |
-| `ip/vga_half_p.spice` | P sensor, ratio devices in MP2's array, steering pair into OUTN, IQ sense |
+| `ip/vga_biasamp_p.spice` | current balance: GP one replica stack (P follower over N follower) above GN, C_GG across; PI integrator on the sum of both references' sense fingers (IQS) trims the stack's current |
+| `ip/vga_half_n.spice` | N sensor, cascoded MN2/MN3, turnaround with gate helper, PMOS-LVT ratio mirror, steering pair into OUTP, IQ_N sense finger; exports its sink's bias NB |
+| `ip/vga_half_p.spice` | P sensor (source current copied from NB), cascoded MP2, ratio devices in MP2's array, steering pair into OUTN, IQ_P sense finger |
 | `ip/vga_gainctl.spice` | VCTRL to VSP/VSM |
-| `ip/vga_top.spice` | wiring only (joins the break pairs XA-XB, YA-YB, ZA-ZB) |
+| `ip/vga_top.spice` | wiring only (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, the sense net IQS and NB) |
 
 ## Results
 
-Every figure below is **schematic** (no layout yet), from `signoff sim
-signoff/vga.toml BENCH --corner CORNER` on the commit that carries this table, one
-bench at one corner a run; "worst" is the worst of the five corners of the
-locked limits (tt; ss, 1.71 V, 0 C; ff, 1.89 V, 85 C; sf; fs, res/cap as locked).
+Every figure below is **schematic** (no layout yet). The five corners are
+those of the locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V,
+85 C; sf; fs; res/cap as locked). Runs: `signoff sim signoff/vga.toml ac noise
+hd2 loops step tgc sweep startup supply paths --corner tt,ss_cold,ff_hot,sf,fs
+--samples 0` on commit 0a29fba (one bench at one corner a run), and for the
+mismatch rows the same command with `hd2 supply --corner tt` (20 fixed-seed
+samples). The crossing rows are read at their own corner (ff_hot at 1.71 V;
+ss_cold at 85 C; ff_hot at 1.89 V and 0 C). CI's `signoff run` gives the same
+table in build/signoff/vga/spec/table.md.
 
 | row | limit | bench | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| gain_0db | -1.5 to 1.5 dB | ac | -0.66 dB | -0.79 dB (sf) | yes |
-| gain_20db | 18.5 to 21.5 dB | ac | 19.28 dB | 19.05 dB (ff_hot) | yes |
-| bw_20db | >= 10 MHz | ac | 31.7 MHz | 26.5 MHz (fs) | yes |
-| noise | <= 5 pA/rtHz | noise | 3.53 | 3.81 (ff_hot) | yes |
-| hd2 | <= -38 dBc | hd2 | -47.6 dBc | -43.4 dBc (fs) | yes |
-| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -46.0 dBc | | yes |
-| rin | <= 1000 Ohm | ac | 595 Ohm | 752 Ohm (ff_hot) | yes |
-| pm_bias | >= 45 deg | loops | 85.1 deg | 53.2 deg (ff_hot) | yes |
-| settle | <= 60 ns | step | 6.1 ns | 40.1 ns (ss_cold) | yes |
-| idd | <= 350 uA at tt | supply | 245.4 uA | | yes |
-| tgc_tt | <= 1.5 dB at tt | tgc | 0.54 dB | | yes |
-| tgc | <= 1.5 dB | tgc | 0.54 dB | 0.91 dB (sf) | yes |
-| pm_local | >= 45 deg | loops | 51.9 deg | 49.4 deg (sf) | yes |
-| startup | <= 30 us | startup | 19.9 us | 74.2 us (ss_cold) | **no** (pending) |
+| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.23 dB (ff_hot) | yes |
+| gain_20db | 18.5 to 21.5 dB | ac | 19.83 dB | 19.34 dB (ff_hot) | yes |
+| bw_20db | >= 10 MHz | ac | 36.3 MHz | 31.9 MHz (fs) | yes |
+| noise | <= 5 pA/rtHz | noise | 3.49 | 4.10 (ff_hot) | yes |
+| hd2 | <= -38 dBc | hd2 | -48.9 dBc | -46.5 dBc (fs) | yes |
+| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -46.9 dBc | | yes |
+| rin | <= 1000 Ohm | ac | 610 Ohm | 740 Ohm (fs) | yes |
+| pm_bias | >= 45 deg | loops | 90.5 deg | 89.8 deg (ff_hot) | yes |
+| settle | <= 60 ns | step | 6.2 ns | 7.4 ns (ff_hot) | yes |
+| idd | <= 350 uA at tt | supply | 308.5 uA | | yes |
+| tgc_tt | <= 1.5 dB at tt | tgc | 0.22 dB | | yes |
+| tgc | <= 1.5 dB | tgc | 0.22 dB | 0.60 dB (ff_hot) | yes |
+| pm_local | >= 45 deg | loops | 52.5 deg | 49.0 deg (ff_hot) | yes |
+| startup | <= 30 us | startup | 16.3 us | 20.0 us (ss_cold) | yes |
 | model_gain | <= 0.5 dB | model | | | not built (pending) |
-| hd2_stretch | <= -46 dBc at tt | hd2 | -47.6 dBc | | yes (stretch) |
-| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.53 | | no (stretch) |
-| gain_slope (project) | <= 100 dB/V | sweep | 69.5 dB/V | 73.9 dB/V (sf) | yes |
-| gain_monotonic (project) | step >= -0.01 dB | sweep | -3e-10 dB | -3e-9 dB (sf) | yes |
+| hd2_stretch | <= -46 dBc at tt | hd2 | -48.9 dBc | | yes (stretch) |
+| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.49 | | no (stretch) |
+| gain_slope (project) | <= 100 dB/V | sweep | 69.0 dB/V | 72.3 dB/V (sf) | yes |
+| gain_monotonic (project) | step >= -0.01 dB | sweep | -1e-9 dB | -1e-9 dB (tt) | yes |
+| output_offset (project, R13) | -2 to 2 uA | supply | +0.06 uA | -1.18 uA (ss_cold) | yes |
+| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.75 uA | | **no** (pending, docs/attempts) |
+| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac | | 837 Ohm | yes |
+| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac | | 883 Ohm | yes |
+| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops | | 49.3 deg | yes |
+| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup | | 19.0 us | yes |
+| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup | | 14.4 us | yes |
 
-Also printed by the benches at tt: peaking at 20 dB 0.50 dB (ac); V(IN) - VDD/2
-+7.0 mV (VSET - VDD/2 +3.9 mV), GN 0.33 V, GP 1.46 V, the smallest VDS - VDSAT
-over every device of every block at three gains 99.6 mV (the converter's tail),
-each block's smallest, and GN's distance to the servo's output limit 271 mV
-(98 mV at ss_cold) (supply); supply rejection at 20 dB and 1 MHz: 38.5 uA/V
-differential at the output (4.19 uA/V at the input), 850 uA/V of output common
-mode (psrr, no row); the five largest noise contributors (MN2 1.60, MN3 1.54, MP2, the P
-follower, the turnaround diode, pA/rtHz) and each block's part (noise); each
-loop's margin by name (loops). The `sweep` bench writes the gain law, `ac` the
-three responses and `hd2` the output waveform for the plots below.
+Also printed by the benches (same runs): peaking at 20 dB 0.82 dB at tt, 1.32
+dB at ff_hot (ac); IQ 7.67 uA at tt, 7.38 to 7.90 uA over the corners, IQ_N and
+IQ_P within 0.12 uA of each other (startup); V(IN) - VDD/2 +8.0 mV (VSET - VDD/2
++3.9 mV), GN 0.33 V, GP 1.43 V at tt, GN 0.15 V at ss_cold and 80 mV above the
+servo's output limit; the smallest VDS - VDSAT over every device of every block
+at three gains 56 mV at tt, 27 mV at ss_cold (the converter's tail), and at
+least 52 mV for every device of the halves at ss_cold and fs (supply); the five
+largest noise contributors at tt (MN3 1.52, MN2 1.51, the sink's resistor 1.14,
+the N follower 1.06, the turnaround 1.03 pA/rtHz) and each block's part
+(current balance 0.23, servo 0.43) (noise); each loop's margin by name, at 0 dB
+and tt: servo 90.5, balance 105.6, bias buffer 71.7, gate helper 58.6, N FVF
+92.4, P FVF 100.9, both FVF loops together 52.5 deg (loops); N and P paths'
+phase difference at 10 MHz 5.2 deg at tt, at most 5.6 deg over the corners
+(paths); supply rejection at 20 dB and 1 MHz: 1.98 uA/V at the input and 19.4
+uA/V differential at the output, 146 uA/V of output common mode at tt (psrr, no
+row; 2.18 uA/V input-referred worst, ff_hot). The `sweep` bench writes the gain
+law, `ac` the three responses and `hd2` the output waveform for the plots below.
 
 ![gain against VCTRL](docs/gain_vs_vctrl.png)
 ![magnitude response](docs/magnitude.png)
 ![HD2 spectrum at 0 dB](docs/hd2_spectrum.png)
 
 The plots are made by `docs/make_plots.py` from the tt runs (`make tt`), schematic.
+
+The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
+low and ff with high resistors and capacitors) are in `docs/crossings.md`,
+made by `make crossings` (outside CI).
 
 ## How to run
 
@@ -99,6 +124,7 @@ that everything that failed is listed in `signoff/pending`.
 ```
 make setup && make tt     # set up, then the main job: every bench at tt and the plots
 make test                 # the tests of the project's own measurement code
+make crossings            # outside CI: every bench at the crossings, docs/crossings.md
 ```
 
 `make signoff` (or `signoff run signoff/vga.toml`) runs every row at every corner
@@ -108,59 +134,99 @@ runs `make test`, `signoff run` on each configuration in `signoff/` and prints
 
 | path | what |
 |---|---|
-| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep |
+| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, paths, psrr |
 | `benches/post/tian.py` | loop gain and phase margin from the loops deck's probe data |
 | `benches/post/noise_top.py` | the largest noise contributors at 5 MHz and each block's part |
+| `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
+| `benches/crossings.toml` | the crossing corners (outside `signoff/`, so CI does not run them); `make crossings` writes `docs/crossings.md` |
 | `signoff/vga.toml` | the configuration (kind models): cells, benches, project rows, the planted fault; includes the locked `signoff/vga.limits.toml` |
+| `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` | locked limits of the drawn halves; their configurations come with the layout |
 | `signoff/pending` | every row not met and every part not built yet |
-| `tests/` | tests of the post scripts and the plot code on own cases; `tests/faults/` the planted fault |
+| `tests/` | tests of the post scripts, the plot and table code on own cases; `tests/faults/` the planted fault |
 | `docs/failures.md` | design failures met, with cause and fix |
 | `docs/attempts/` | recorded attempts at rows still unmet |
+| `docs/crossings.md` | the crossings table (generated by `make crossings`, with its command and commit) |
 | `docs/design_review.rst` | the second review of the plan, case by case |
 
-## Design review of the plan (R1 to R11)
+## Design review (R1 to R21)
 
-The findings of the plan's design review, each with the run that shows it (tt
-unless a corner is named; schematic).
+The findings of the plan's design review (R1 to R11) and of the review of the
+first landing (R12 to R21), each with the run that shows it. Runs are those of
+the table of results unless named; schematic; tt unless a corner is named.
 
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
-| R1 | input current must split equally between the halves | hd2 (shares at 5 and 10 MHz) | N/P 0.68 at 5 MHz, 1.19 at 10 MHz, 55 deg apart (tt); a pad on the N gate made it worse | unmet, pending; HD2 still -47.7 dBc (tt), -43.5 dBc (fs) |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops 81 deg (N), 106 deg (P); peaking 0.50 dB; Rin 665 Ohm (976 at ff_hot); BW 26.7 MHz or more | met for the rows; the plan's 400 Ohm budget for Rin is not met |
-| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo crossover 100 kHz, 90 deg (63 kHz, 89 deg at ss_cold); servo noise 0.31 pA/rtHz (0.37 at ff_hot) | met |
-| R4 | the current-balance loop needs a PI-like controller | loops, startup | trim 85 deg (52.8 at ff_hot); IQ settles in 18.4 us at tt, 74.4 us at ss_cold | margin met; start-up unmet (pending) |
-| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | vga_biasamp_p's part 0.74 pA/rtHz (0.89 at ss_cold) against 0.5 | unmet, pending |
-| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | 123 mV at tt, 74 mV at fs, 39 mV at ss_cold (P follower) | unmet at ss_cold, pending |
-| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.155 V at ss_cold, 98 mV above the IN servo's output limit (~0.06 V); GP 1.47 V | N side met; GN still below the plan's 0.28 V (halves); GP side with the trim, pending |
-| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +9 mV (tt), +14 mV (ss_cold), +4 mV (ff_hot) | met |
-| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.53 pA/rtHz (tt), 3.81 (ff_hot); top five printed | met |
-| R10 | gain settles fast after a downward step | step | down 3.5 ns (tt), 4.4 ns (ss_cold); up 5.6 ns (tt), 39.1 ns (ss_cold) | met |
-| R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB (and XA/XB in vga_bias); each loop printed by name | met |
+| R1 | input current must split equally between the halves | hd2 (shares at 5 and 10 MHz) | N/P 0.57 at 5 MHz, 54 deg apart, 1.02 at 10 MHz (tt); 0.74 (sf), 0.45 (fs) at 5 MHz | unmet, pending; HD2 -48.9 dBc (tt), -46.5 dBc (fs) |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 52.5 deg (49.9 sf); peaking 0.82 dB (1.32 at ff_hot); Rin 610 Ohm (740 at fs); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot, sf) are not |
+| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.5 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.51 at ff_hot) | met |
+| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 102.9 to 108.5 deg; start-up <= 20.0 us | met |
+| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.23 pA/rtHz (0.20 to 0.31 over the corners) | met |
+| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 52 mV at ss_cold and fs (P follower 58 mV at ss_cold) | met |
+| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.15 V at ss_cold, 80 mV above the servo's output limit; GP 1.44 V, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
+| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +8.0 mV (tt), +14.0 (ss_cold), +2.3 (ff_hot) | met |
+| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.49 pA/rtHz (tt), 4.10 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
+| R10 | gain settles fast after a downward step | step | down 3.7 ns, up 6.2 ns (tt); worst 7.4 ns (ff_hot) | met |
+| R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias) and HA/HB (the gate helper); each loop printed by name | met |
+| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.0 us (ss_cold), <= 18.2 us at the crossings (docs/crossings.md); Rin <= 740 Ohm (fs), 883 Ohm at ss/1.71 V/85 C | met |
+| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.12 uA at every corner; output DC -1.18 to +0.51 uA; spread 3.75 uA (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
+| R14 | references and ratio devices at different VDS | paths (r14_*) | MN3 - MN2 -1.1 mV, MPD - MR0/MR1 +8.6/+2.3 mV, MP2 - MR0/MR1 +2.8/-3.5 mV (tt); gain ends -0.09 and 19.83 dB | met |
+| R15 | N path pole near 27 MHz | paths | N - P phase at 10 MHz 5.2 deg (tt), 5.1 (sf), 5.4 (fs), at most 5.6 over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
+| R16 | bias devices outside saturation | supply (sat_margin) | every device of every block at three gains: >= 27 mV at the five corners, >= 16 mV at the crossings (docs/crossings.md) | met |
+| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.38 to 7.90 uA over the corners | met |
+| R18 | crossings not run | make crossings | docs/crossings.md (commit 0a29fba): every locked and project row met at the five crossings (Rin <= 883 Ohm, start-up <= 18.2 us, pm_local >= 49.1 deg; stretch rows aside); five cases kept as rows (rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv) | met |
+| R19 | supply rejection unmeasured | psrr | 1.98 uA/V input-referred, 146 uA/V output common mode at 1 MHz (tt); 2.18 uA/V worst (ff_hot) | figure recorded (no row) |
+| R20 | loop nodes sensitive to layout | own scratch copies of the loops, hd2 and ac decks with capacitance added at Y, Z, NT (tt, sf, fs) | +50 fF on Y: FVF loops 48.0 deg (tt), 46.3 (sf), BW 30.0 MHz (fs); +0.45 pF (~50%) on Z: HD2 -48.0 dBc (tt), BW 25.9 MHz (fs); +0.4 pF (~50%) on NT: BW up (gate helper), margin 46.6 deg (fs) | margin left; Y stays the node to keep short; on the extracted core with the layout |
+| R21 | the gain law is ratiometric to VDD | sweep | the converter's taps are fractions of VDD (vga_gainctl) | stated here; the model's law takes VDD when the model is built |
 
 ## Where the design leaves the plan
 
-- **Current-balance trim.** GP - GN moves IQ by about 2 mA/V at 8 uA, so an
-  integrator of a folded cascode onto C_GG would need nanosiemens and would slew
-  for milliseconds. vga_biasamp_p hangs GP one VSG of a pfet_01v8 level shifter
-  above GN (C_GG across it) and trims the shifter's current from a current-mode
-  integrator on IQS (docs/failures.md, 1).
+- **Current balance (architecture decision 1, as revised).** GP - GN moves each
+  reference by ~0.7 mA/V, so the spacing is not trimmed across C_GG by a folded
+  cascode. vga_biasamp_p hangs GP one replica stack above GN: a replica of the P
+  follower (NMOS-LVT diode) over a replica of the N follower (PMOS-LVT, gate GN),
+  each at the followers' current density and drain voltage, so the stack tracks
+  the spacing the followers need over process, supply and temperature (its
+  current varies 5.7 to 6.1 uA). A PI integrator (C_I ~60 pF, RZ) on IQS trims the
+  stack's current; IQS sums one 3 um finger of each reference array (IQ_N/4 from
+  the N turnaround's array, IQ_P/4 from MP2's), which carries no signal to the
+  extent that the shares match, against two VBN units. An anti-windup clamp holds
+  IQS near a replica of its working level at power-up. Ports: vga_biasamp_p is
+  `VDD VSS GN GP IQS VBN VBP VCN VCP` (IQS now the sum of both halves' sense
+  outputs, joined in vga_top).
+- **IQ_N - IQ_P by construction (R13).** The P follower source's replica is fed
+  by a copy of the N sink's replica (same device over the same nine resistor
+  units), so both followers carry one current; vga_half_n exports its sink's
+  bias as port NB and vga_half_p takes it. The P source units are
+  pfet_01v8_lvt W/L 8/2 with 0.15 V of degeneration (the N sink's 0.2 V left
+  them near triode at ff/1.89 V/85 C with high resistors).
+- **Drains equalised (R14) and the N path (R15).** MN2 and MN3 sit under equal
+  VCN cascodes, MP2 and the turnaround MPD under twins of the output cascode
+  (VCP). MPD is not a diode: a PMOS-LVT source follower (the gate helper MH,
+  ~42 uA) drives NT, the eleven unit gates, and the helper loop (MPD, its
+  cascode, MH) is compensated on HA with ~90 fF and ~11 kOhm. vga_half_n has a
+  break pair HA/HB for that loop, joined in vga_top.
+- **Array units as four fingers.** Each unit of the reference arrays (MP2, MPD and
+  the ratio units, W/L 12/1) is four 3 um fingers (nf=4), so the sense finger is
+  the same device; a single 12 um finger carries 28% less current density in
+  the kit's models (own run).
 - **IN servo** is a single-stage OTA rather than a folded cascode, so that GN
-  can go down to ~0.15 V (ss_cold): a weak-inversion PMOS-LVT pair (low VSG, so
-  its tails stay saturated) with a tail each and a poly resistor between the
-  sources that sets its Gm, into a weak-inversion NMOS mirror (output limit
-  ~0.06 V at ss_cold).
-- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2; the
-  reference arrays are W/L 12/1.
-- **Follower sources** are degenerated and replica-biased inside each half (noise).
+  can go down to ~0.15 V (ss_cold): a weak-inversion PMOS-LVT pair with a tail
+  each (~1.3 uA) and a poly resistor between the sources that sets its Gm, into a
+  weak-inversion NMOS mirror (output limit ~0.07 V at ss_cold).
+- **P follower** is nfet_01v8_lvt W/L 24/0.5 (the plan's 12/0.5 left it 23 mV past
+  VDSAT at ss_cold; R6).
+- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2.
+- **Follower sources** are degenerated and replica-biased inside each half
+  (noise); their resistors are 1.41 um poly, the replicas' nine units in series.
 - **vga_bias has two more ports, XA and XB**, its VSET buffer's FVF break pair, so
-  that the loops bench can measure that loop as it does the halves'.
-- **No gate pad on the N side**: the N loop is the faster one here, and a pad
-  moved the shares further apart (R1).
+  that the loops bench can measure that loop as it does the halves'. Its VCN
+  replica puts the NMOS cascodes' sources at ~0.2 V.
+- **No gate pad on the N side** (R1): the shares still differ (N/P 0.57 at 5 MHz).
 
 ## Not done yet
 
 The layout of both halves (and the rows on the extracted core, second review S1),
-the model and its bench, the layout and model faults, the datasheet, and the
-crossing runs are listed in `signoff/pending`. The model's command bench, the
-echo make target and the drawn halves' configurations of kind analog come with
-them.
+the model and its bench, the layout and model faults and the datasheet are
+listed in `signoff/pending`, with the unmet row `output_offset_mismatch` and
+review item R1. The model's command bench, the echo make target and the drawn
+halves' configurations of kind analog come with them.

@@ -46,8 +46,9 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    source MC to W/L 4/1 (for its range at ss_cold) raised the trim's gain; near
    its crossover the trim works against the P sensor's share of the signal,
    which it sees in IQS. *Fix:* MC at W/L 2/2 (range kept, half the gm): Rin at
-   most 976 Ohm (ff_hot). The start-up row that this slows is unmet and recorded
-   in docs/attempts/startup.md.
+   most 976 Ohm (ff_hot). That trim left start-up at 74 us (ss_cold); its five
+   attempts are in the history of docs/attempts/startup.md, and the current
+   balance that replaced it (notes 17 to 22) meets the row.
 10. **Full-range control steps kicked the converter's divider taps** and their
    recovery took tens of ns (vga_gainctl block run). *Fix:* 0.85 pF of MOS
    capacitance on each tap.
@@ -80,3 +81,70 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
 16. **ngspice's `show` cuts device names at 21 characters.** *Fix:* the post
    script reads each device's path from the model column (path:model) and
    refuses a name cut inside its path, or two devices that read the same.
+17. **IQ_N was not held, and the differential output DC spread over 10.8 uA
+   (sigma, 20 mismatch samples at tt, 20 dB; design review R13).** KCL at IN fixes
+   only IQ_N - IQ_P = I(P follower source) - I(N follower sink), and the two 18 uA
+   chains were fed from different bias units (the P feed a VBN unit at 0.37 V of
+   VDS against its diode's 0.7 V: 2% low) and set against single 0.35 um resistors
+   (1.3% per pair). *Fix:* the P source's replica current is a copy of the N
+   sink's replica (same device over the same nine resistor units, so the bias
+   chain is common to both followers), the replicas' resistors are nine units in
+   series, the resistors 1.41 um wide, and the P source units pfet_01v8_lvt W/L 8/2
+   (their feed then sees its diode's VDS). IQ_N - IQ_P fell from -0.3 uA at every
+   corner to within 0.08 uA, and its spread from 1.09 to 0.15 uA (own scratch
+   runs of the supply operating point, schematic). The output DC spread is now
+   set by the reference-to-ratio mismatch (docs/attempts/output_offset_mismatch.md).
+18. **The new current balance's trim source had no headroom.** A degenerated PMOS
+   sourcing into T (one level-shift stack above GN, ~1.46 V at tt) ran in deep
+   triode and IQ settled at 2.3 uA. *Fix:* four VBP units source a fixed 8 uA into
+   T and MC, a degenerated NMOS, takes the trim back out.
+19. **Breaking the balance at GP measured the IN servo with it (31 deg).** GP
+   carries both the balance and part of the servo's loop through C_GG. *Fix:* the N
+   copy is turned round inside vga_half_n, so both sense outputs join at IQS, the
+   one wire through which the whole balance loop passes; the loops bench breaks it
+   there (103 to 108 deg at every corner).
+20. **The balance's noise at 5 MHz was 0.60 to 0.73 pA/rtHz** (noise bench's block
+   part; R5 asks 0.5): RF's thermal noise and the stack's noise reach GP through a
+   single 5 pF C_GG. *Fix:* C_GG 10 pF: 0.40 pA/rtHz at tt then, 0.23 in the
+   design now.
+21. **Rin rose to 1.09 kOhm at fs near 150 kHz** with a 20 pF integrator: the
+   sum of the two references' copies carries the sensors' share mismatch (N/P 0.3
+   to 0.7 between 0.3 and 2 MHz), and a fast balance pushes the gate spacing, and
+   IN with it, against it. *Fix:* C_I 60 pF and a PI zero (RZ): 740 Ohm at fs,
+   837 Ohm at ff_hot and 1.71 V, 883 Ohm at ss_cold and 85 C (crossing rows).
+22. **Integrator wind-up at power-up.** While the sensors are not yet alive the
+   sum of the copies is zero and the integrator ran to VSS; the spacing then
+   overshot and IQ reached 12 uA before a slow climb back (start-up 31.5 us at
+   ss_cold). *Fix:* MCL clamps IQS just below a replica of its working level; with
+   the IN servo's tails at ~1.3 uA (twice the slew on GN) start-up is at most
+   20 us over the five corners.
+23. **The level-shifter replica of the N follower sat in triode** (-12 mV at fs):
+   its drain diode (nfet_01v8) sat lower than Y. *Fix:* an NMOS-LVT diode at MN2's
+   current density, so the replica's drain follows Y.
+24. **The gate helper on the N turnaround rang** (+27 to 29 dB at 125 to 160 MHz in
+   the N path): the helper loop's unity gain, MPD's gm over ~20 fF on its drain
+   node, sat far above the follower's pole on NT. *Fix:* ~90 fF of MIM with
+   ~11 kOhm in series on that node. Its margin is now measured by the loops bench
+   through a break pair HA/HB (51 deg at ff_hot, 60 at tt).
+25. **MN3's drain did not track IN** once the turnaround was cascoded (MN3 - MN2
+   VDS -350 mV at ss_cold, +422 mV at ff_hot). *Fix:* equal VCN cascodes under MN2
+   and MN3 (within 5 mV at every corner).
+26. **The turnaround's cascode MKD sat 32 mV in triode at ff_hot** and MK3 6 mV
+   from it at ss_cold for other sizes of the gate helper: the helper's node stacks
+   two VSGs below VDD and swings ~0.85 V over the corners. *Fix:* VCN's replica
+   drops ~0.2 V (was 0.3) and the helper is W/L 20/0.38: every device of every block
+   is saturated at the five corners (supply bench).
+27. **The R14 cascode on MP2 lowered IQ by 2 to 5% against an unmatched IQ sense**
+   and Rin at ff_hot went to 1.05 kOhm (a branch run before the balance was
+   redesigned). *Fix:* the IQ sense is now a finger of MP2's unit under its own
+   VCP cascode (and the N copy under its own VCN cascode), and the balance no
+   longer senses the P share alone: Rin 740 Ohm at fs.
+28. **The IQ sense finger read 28% high.** A 3 um finger of a W/L 12/1
+   pfet_01v8_lvt unit drawn as one 12 um finger falls in another bin of the kit's
+   models, with 1.26 times the current density at one VSG (own run at tt), and IQ
+   settled at 6.2 uA. *Fix:* every unit of the reference arrays is four 3 um
+   fingers (nf=4), the same device as the sense finger: IQ 7.7 uA at tt.
+29. **The N sense finger on Y cost the FVF loops margin** (Y is the node that R20
+   names). *Fix:* the N sense is a finger of the turnaround's array on NT, which
+   the gate helper drives, and no longer a finger of MN2 with its own mirror:
+   both FVF loops together 52.5 deg at tt (49.9 before), 48.0 with 50 fF more on Y.

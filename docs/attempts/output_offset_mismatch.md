@@ -1,0 +1,32 @@
+# Row output_offset_mismatch: attempts
+
+Row (project, design review R13): the spread (sigma) of the differential output
+DC, I(OUTP) - I(OUTN), at 20 dB with no input, over the 20-sample fixed-seed
+mismatch run at tt, at most 3 uA. Figure: `supply.out_offset_ua`, run as
+`signoff sim signoff/vga.toml supply --corner tt` (20 samples), schematic. Each
+output carries 80 uA of DC at 20 dB, so 3 uA is 3.75% of one output.
+
+| # | change | sigma (uA) | other rows |
+|---|---|---|---|
+| 0 | first landing (trim on IQ_P alone) | 10.8 (9.4 with the first landing's own bench) | |
+| 1 | both followers' currents from one replica (the P source's feed copies the N sink's replica), replicas over nine resistor units in series | 6.65 | all met at tt |
+| 2 | as 1, resistors res_high_po_1p41 (16x the area of a 0.35 um unit) | 5.25 | all met at tt |
+| 3 | as 2, with every reference at its ratio devices' VDS (cascodes under MN2, MN3, MP2 and the turnaround, R14) and the gate helper on NT | 3.95 | all met at the five corners; this is the design now |
+| 4 | as 3, MN2 and MN3 at W/L 8/4 (four times the area) | 3.66 | pm_local 37.6 deg at tt (limit 45): rejected |
+
+Best figure with every other row met: attempt 3, 3.95 uA.
+
+Analysis. The spread of IQ_N - IQ_P is now 0.15 uA (1.5 uA at the output);
+the rest is the mismatch between each reference and its ratio devices, which
+no loop can see without sensing the output currents themselves (a loop on the
+output difference carries the whole signal and would remove the IP's gain at
+low frequencies). Own runs of device pairs with the kit's mismatch (30 samples
+at tt, 8 uA): a pair of pfet_01v8_lvt W/L 12/1 differs by 4.9% (sigma), a pair of
+nfet_01v8_lvt W/L 4/2 by 3.2%. MP2 against its ten ratio units, MN2 against MN3
+and the turnaround against its ten units each cost 2 to 3 uA at the output. The
+sizes are held by the sensors themselves: MP2's VSG sets the P follower's
+headroom (R6, 41 mV at ss/0 C) and its gate area the P sensor's speed and share
+(R1, R20); MN2's area sets the N sensor's loop (attempt 4); the turnaround's area
+sets the N path's pole (R15). Reaching 3 uA needs about twice the area in all
+three arrays with the sensors' speed kept, i.e. more current in both sensors,
+which the supply budget (310 uA of 350 at fs) does not leave.
