@@ -13,7 +13,7 @@ State: the whole VGA works on transistors (schematic, with junction areas and
 wire-load estimates) and meets every locked row at the five corners of the
 specification, with the 20-sample mismatch run at tt; the crossings are run and
 tabled. The project row `output_offset_mismatch` is unmet (3.75 uA against 3,
-three attempts recorded). The layout, the model and the datasheet are not built
+six attempts recorded). The layout, the model and the datasheet are not built
 yet. Everything open is in `signoff/pending`.
 
 ## Block diagram

@@ -13,8 +13,11 @@ output carries 80 uA of DC at 20 dB, so 3 uA is 3.75% of one output.
 | 2 | as 1, resistors res_high_po_1p41 (16x the area of a 0.35 um unit) | 5.25 | all met at tt |
 | 3 | as 2, with every reference at its ratio devices' VDS (cascodes under MN2, MN3, MP2 and the turnaround, R14) and the gate helper on NT | 3.95 | all met at the five corners; this is the design now |
 | 4 | as 3, MN2 and MN3 at W/L 8/4 (four times the area) | 3.66 | pm_local 37.6 deg at tt (limit 45): rejected |
+| 5 | as 3 (with the array units as four fingers, 3.75 uA), the N turnaround's array (MPD, MR0-MR9, the sense finger) at L = 2 | 3.12 | the gate helper's loop 29 deg at ff_hot (pm_local), N - P phase 7.9 deg at 10 MHz (R15): rejected |
+| 6 | as 5 with L = 1.5 | 3.30 | gate helper 37 deg at ff_hot, N - P phase 6.7 deg at fs: rejected |
 
-Best figure with every other row met: attempt 3, 3.95 uA.
+Best figure with every other row met: attempt 3 with the array units drawn as
+four 3 um fingers, 3.75 uA (CI's `signoff run`).
 
 Analysis. The spread of IQ_N - IQ_P is now 0.15 uA (1.5 uA at the output);
 the rest is the mismatch between each reference and its ratio devices, which
@@ -27,6 +30,8 @@ and the turnaround against its ten units each cost 2 to 3 uA at the output. The
 sizes are held by the sensors themselves: MP2's VSG sets the P follower's
 headroom (R6, 41 mV at ss/0 C) and its gate area the P sensor's speed and share
 (R1, R20); MN2's area sets the N sensor's loop (attempt 4); the turnaround's area
-sets the N path's pole (R15). Reaching 3 uA needs about twice the area in all
+sets the N path's pole (R15): attempts 5 and 6 show it, since a larger turnaround
+array loads NT, which the gate helper must then drive with more current (about
+twice its 42 uA). Reaching 3 uA needs about twice the area in all
 three arrays with the sensors' speed kept, i.e. more current in both sensors,
 which the supply budget (310 uA of 350 at fs) does not leave.
