@@ -23,7 +23,7 @@
 * Loop: the spacing moves each reference by ~0.7 mA/V (a DC sweep of an ideal
 * spacing at tt, flat to ~2 MHz); sense 1/4 of both references, 1/gm of the
 * stack ~12 kOhm, MC ~8 uS, C_I ~60 pF, zero near 0.14 MHz, RF*C_GG pole near
-* 0.3 MHz (loops bench, break at IQS: ~88 deg at every corner).
+* 0.3 MHz (loops bench, break at IQS: 103 to 108 deg at the five corners).
 .subckt vga_biasamp_p VDD VSS GN GP IQS VBN VBP VCN VCP
 *---------------------------------------------------------------- sense
 * reference: two VBN units, 4 uA = 2 x IQ/4 (IQ = 8 uA from IREF = 10 uA)

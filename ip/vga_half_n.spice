@@ -14,7 +14,7 @@
 * loop's break pair in the same way.
 * Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VCP is
 * the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate
-* of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.3 V).
+* of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.23 V).
 .subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7); W/L 12/0.5 for gm ~ 0.25 mS
@@ -59,7 +59,7 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
-* (~0.28 V at tt, within 5 mV at every corner) wherever IN and HA sit, so the
+* (~0.21 V at tt, within 5 mV at every corner) wherever IN and HA sit, so the
 * 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast
 * (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
 XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
