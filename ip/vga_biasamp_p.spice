@@ -43,9 +43,9 @@ XCI4 VDD ICI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=20 nf=1 ad=26.10 as=26.1
 *---------------------------------------------------------------- trim
 * T sits one stack above GN (~1.46 V at tt), too close to VDD for a degenerated
 * source: the fixed part (four VBP units, 8 uA) sources into T and MC, a
-* degenerated NMOS, takes the trim back out of it: the stack needs ~5 uA at
-* every corner (its replicas track the followers), so MC carries ~3 uA over RC
-* (120 kOhm, gm ~ 1/RC ~ 8 uS) and IQS rests near 0.9-1.0 V, inside the window
+* degenerated NMOS, takes the trim back out of it: the stack takes ~6.5 uA at
+* tt, ss_cold and ff_hot (its replicas track the followers), so MC carries ~1.2-1.5 uA
+* over RC (120 kOhm, gm ~ 1/RC ~ 8 uS) and IQS rests near 0.8-0.9 V, inside the window
 * where the sense devices stay saturated (0.3 V to VDD - 0.55 V)
 XMC T IQS SC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC SC VSS VSS sky130_fd_pr__res_high_po_0p35 l=129
@@ -55,15 +55,17 @@ XMLB3 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XMLB4 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * anti-windup: while the sensors are not yet alive at power-up (IQ = 0) the
 * integrator runs down. MCL holds IQS above a replica of its own working level:
-* one VBP unit (2 uA) through MCR2 (MC's device over RCR = RC/2) and MCR1
-* (MCL's device at 4x its size) puts VCL one VGS above VCR ~ VGS(MC) + 2 uA x RC/2,
-* ~0.25 V below IQS's working level (MC at ~3 uA over RC); MCL, a quarter of
-* MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR, and is off at the
-* working point
+* one VBP unit (2 uA) through MCR2 (MC's device over RCR = RC/4) and MCR1
+* (MCL's device at 4x its size) puts VCL one VGS above VCR ~ VGS(MC) + 2 uA x RC/4;
+* MCL, a quarter of MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR.
+* At the working point MC carries only ~1.2-1.5 uA (the stack takes ~6.5 uA of
+* the 8), so IQS rests ~0.16 V over VGS(MC): with RCR = RC/2 the clamp still
+* carried 0.19 uA there and held IQ ~5% under 8 uA; with RC/4 it carries
+* 23-35 nA (supply bench, tt, ss_cold, ff_hot)
 XMCB VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR1 VCL VCL VCR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=65
+XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=32
 XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *---------------------------------------------------------------- level shift
 * replica of the P follower (nfet_01v8_lvt W/L 24/0.5 at 18 uA): W/L 8/0.5 at

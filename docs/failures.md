@@ -148,3 +148,13 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    names). *Fix:* the N sense is a finger of the turnaround's array on NT, which
    the gate helper drives, and no longer a finger of MN2 with its own mirror:
    both FVF loops together 52.5 deg at tt (49.9 before), 48.0 with 50 fF more on Y.
+
+## The balance's anti-windup clamp conducted at the working point
+- Failed: the clamp MCL, meant to be off once the sensors run, carried 0.19 to 0.20 uA into IQS at
+  tt, ss_cold and ff_hot, so the balance held IQ about 5% under its 8 uA (IQ_N 7.5 to 7.8 uA; found
+  while biasing the half benches against a full-VGA operating point; supply bench's device tables).
+- Cause: the clamp's replica assumed MC at ~3 uA; the replica stack takes ~6.5 of the fixed 8 uA, so
+  MC carries only 1.2 to 1.5 uA and IQS rests ~40 mV over the clamp's level instead of ~0.25 V.
+- Fix: the replica's resistor RCR from RC/2 to RC/4 (l = 65 to 32): 23 to 35 nA in the clamp, IQ
+  7.7 to 8.2 uA at the five corners; start-up 21.1 us at ss_cold (was 20.0), 19.4 and 14.7 us at the
+  two start-up crossings (startup bench, rows startup, startup_ss_hot, startup_ff_lv).
