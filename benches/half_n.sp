@@ -1,0 +1,101 @@
+* half_n: the N half alone at its 20 dB setting: bandwidth, gain, reference current (babyscan_tgc_vga)
+* The specification's bandwidth row held by vga_half_n alone: its FVF takes the
+* WHOLE input current (CMUT = current source with 5 pF in shunt), its ratio
+* mirror is set to 1 + 9 units, OUTP drives the specification's load (1 kOhm to
+* 0.9 V with 1 pF). Gain = I(OUTP) / I(IN), the output current leaving the half
+* through VOP into its load.
+* Prints bw_hi_mhz (-3 dB frequency referred to the gain at 100 kHz), gain_db
+* (at 1 MHz, mid-band as the ac bench), iq_ua (the reference's DC current, read
+* as four times the IQ sense finger's current: the sense is one of the four
+* 3 um fingers of a turnaround unit, which copies MN3 = MN2 1:1), and the
+* working point in_v, gn_v, y_v, nt_v for comparison with the whole VGA.
+* A failed measure leaves its vector undefined, and the lines that use it then
+* stop the run with an error (no old value is printed).
+*
+* Bias: the half's working point in vga_top, made from the project's own cells
+* where one can stand alone, and from bench copies of the rest:
+* - vga_bias (IREF 10 uA, as every bench) gives VBN, VBP, VCN, VCP and VSET.
+* - vga_biasamp_n holds IN at VSET through GN, as in vga_top.
+* - vga_gainctl at VCTRL = 1.3 V (through 1 kOhm) gives VSP and VSM at the
+*   20 dB end: VSP at its on level (NS near VDD - 0.4 V, the ratio units' VSD
+*   as in the design), VSM at NR (MSM off). A hard 0 V on VSP would put the
+*   nine steered units at another VSD than the fixed one.
+* - IN's DC current: in vga_top the P half sources into IN its follower's
+*   current (a copy of the N sink's, through NB) and its reference's IQ_P,
+*   which the current balance (vga_biasamp_p, which needs both halves) holds
+*   near four VBN units (IQ_N/4 + IQ_P/4 = two units). Here a bench copy of
+*   that current is built from the same devices: nine N-sink units on NB
+*   over a copy of RSS, and four VBN units, drains at VDD/2; FFEED turns the
+*   copy round into IN. Its output impedance is ideal (infinite), so that the
+*   half's FVF takes all the signal; IQ_N then sits at 4 VBN units plus the
+*   copy's error (IQ_N - IQ_P in vga_top is the same follower-copy error).
+* - IQN (IQ_N/4, sourced) goes into 0.85 V, where IQS rests in vga_top
+*   (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot, whole VGA at 20 dB); its cascode
+*   makes the current insensitive to the exact level.
+* - The break pairs are joined as in vga_top: YA-YB (Y), HA-HB (H).
+* The whole VGA at 20 dB (schematic, operating point): IN 0.908 / 0.869 /
+* 0.947 V, GN 0.330 / 0.152 / 0.555 V, Y 0.627 / 0.660 / 0.584 V, NT 1.213 /
+* 0.992 / 1.482 V, IQ_N 7.68 / 7.80 / 7.51 uA (sense x 4: 7.73 / 7.64 / 7.74)
+* at tt / ss_cold / ff_hot; this bench is compared with those in the README
+* of the half benches' commit (and the run's own printout).
+.include ../ip/vga_bias.spice
+.include ../ip/vga_biasamp_n.spice
+.include ../ip/vga_gainctl.spice
+.include ../ip/vga_half_n.spice
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+RIREF vdd iref 100meg
+XBIAS vdd 0 iref vset vbn vbp vcn vcp x x vga_bias
+XSRV vdd 0 in vset gn vbn vbp vcn vcp vga_biasamp_n
+VCS vcs 0 dc 1.3
+RCTRL vcs vctrl 1k
+XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
+* CMUT element: current source with 5 pF in shunt
+IIN 0 in dc 0 ac 1
+CMUT in 0 5p
+XDUT vdd 0 in gn outp iqn nb vsp vsm y y h h vbn vbp vcn vcp vga_half_n
+* IQ sense into its working level (ammeter VMQ)
+VMQ iqn iqv 0
+VIQ iqv 0 0.85
+* copy of the P half's DC current into IN: follower source (nine sink units
+* on NB over RSS's copy) and IQ_P (four VBN units)
+XMC1 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC5 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC6 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC7 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC8 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC9 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCS ncs 0 0 sky130_fd_pr__res_high_po_1p41 l=49.2
+XMQ1 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ2 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ3 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ4 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VNC nc 0 {vdd/2}
+* the copy's current (out of VNC's + node) turned round into IN
+FFEED in vdd VNC 1
+* output into the specification's load
+VOP outp lp 0
+RLP lp vcm 1k
+CLP lp vcm 1p
+VCM vcm 0 0.9
+.control
+op
+let iq_ua = 4e6 * i(vmq)
+let in_v = v(in)
+let gn_v = v(gn)
+let y_v = v(y)
+let nt_v = v(xdut.nt)
+print iq_ua in_v gn_v y_v nt_v
+ac dec 20 10k 300meg
+let gdb = db(i(vop))
+meas ac gain_db find gdb at=1meg
+meas ac g_ref_db find gdb at=100k
+let gref = g_ref_db - 3
+meas ac bw_hi when gdb=gref fall=last
+let bw_hi_mhz = bw_hi / 1e6
+print bw_hi_mhz
+.endc
+.end
