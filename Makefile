@@ -2,16 +2,24 @@
 #   make setup    installs the Python packages the project imports
 #   make tt       the main job at the typical corner: every bench, then the plots
 #   make test     the tests of the project's own measurement code
-#   make signoff  signoff run on each configuration in signoff/ (all corners)
+#   make layout   runs every layout/vga_half_*.tcl with Magic (batch) into build/layout/
+#   make layout-png  pictures of the drawn cells, docs/layout_CELL.png (after make layout)
+#   make signoff  make layout, then signoff run on each configuration in signoff/ (all corners)
 #   make crossings  every bench at the specification's crossings (benches/crossings.toml),
 #                 outside CI; writes docs/crossings.md (a few minutes)
 PYTHON ?= python3
+# the Python with the klayout module (layout pictures)
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(wildcard layout/vga_half_*.tcl)
+DRAWN := $(notdir $(LAYOUTS:.tcl=))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr paths
 JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 
-.PHONY: setup tt test signoff plots crossings
+.PHONY: setup tt test signoff plots crossings layout layout-png
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
@@ -27,7 +35,21 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Each script draws its half from the kit's generators and writes CELL.mag (and the
+# generated device cells) into build/layout/; layout/batch.tcl turns a Tcl error into
+# Magic's exit status, and a script that writes no CELL.mag fails too.
+layout:
+	@command -v magic >/dev/null || { echo "make layout: magic is not on PATH"; exit 1; }
+	@mkdir -p build/layout
+	@set -e; for s in $(LAYOUTS); do c=$$(basename $$s .tcl); echo "== magic $$s"; rm -f build/layout/$$c.mag; \
+	  LAYOUT_SCRIPT=$$s magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null >build/layout/$$c.log 2>&1 \
+	    || { tail -n 20 build/layout/$$c.log; echo "make layout: $$s failed (log: build/layout/$$c.log)"; exit 1; }; \
+	  test -s build/layout/$$c.mag || { echo "make layout: $$s wrote no build/layout/$$c.mag"; exit 1; }; done
+
+layout-png: layout
+	$(if $(DRAWN),$(PYTHON_EXE) layout/png.py $(DRAWN),@echo "make layout-png: no layout/vga_half_*.tcl yet")
+
+signoff: layout
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 # Each crossing is one signoff sim run of every bench; a missed row does not stop

@@ -8,7 +8,8 @@
 * (at 1 MHz, mid-band as the ac bench), iq_ua (the reference's DC current, read
 * as four times the IQ sense finger's current: the sense is one of the four
 * 3 um fingers of a turnaround unit, which copies MN3 = MN2 1:1), and the
-* working point in_v, gn_v, y_v, nt_v for comparison with the whole VGA.
+* working point in_v, gn_v, y_v for comparison with the whole VGA (ports
+* only: an inner net keeps its name on the extraction only while LVS matches).
 * A failed measure leaves its vector undefined, and the lines that use it then
 * stop the run with an error (no old value is printed).
 *
@@ -36,8 +37,10 @@
 * The whole VGA at 20 dB (schematic, operating point): IN 0.908 / 0.869 /
 * 0.947 V, GN 0.330 / 0.152 / 0.555 V, Y 0.627 / 0.660 / 0.584 V, NT 1.213 /
 * 0.992 / 1.482 V, IQ_N 7.68 / 7.80 / 7.51 uA (sense x 4: 7.73 / 7.64 / 7.74)
-* at tt / ss_cold / ff_hot; this bench is compared with those in the README
-* of the half benches' commit (and the run's own printout).
+* at tt / ss_cold / ff_hot. This bench (schematic) gives IN, GN within 1 mV,
+* Y within 12 mV, NT within 11 mV of those, and IQ_N 8.23 / 8.15 / 8.31 uA:
+* ~7% above the whole VGA's, whose balance clamp MCL carries ~0.2 uA into IQS
+* at the working point, so IQ there sits ~5% under four VBN units.
 .include ../ip/vga_bias.spice
 .include ../ip/vga_biasamp_n.spice
 .include ../ip/vga_gainctl.spice
@@ -87,8 +90,7 @@ let iq_ua = 4e6 * i(vmq)
 let in_v = v(in)
 let gn_v = v(gn)
 let y_v = v(y)
-let nt_v = v(xdut.nt)
-print iq_ua in_v gn_v y_v nt_v
+print iq_ua in_v gn_v y_v
 ac dec 20 10k 300meg
 let gdb = db(i(vop))
 meas ac gain_db find gdb at=1meg

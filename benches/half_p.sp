@@ -38,8 +38,11 @@
 * The whole VGA at 20 dB (schematic, operating point): IN 0.908 / 0.869 /
 * 0.947 V, GP 1.431 / 1.437 / 1.409 V, Z 1.213 / 0.991 / 1.483 V, NB 0.937 /
 * 0.993 / 0.868 V, IQ_P 7.66 / 7.85 / 7.49 uA (sense x 4: 7.73 / 7.75 / 7.69)
-* at tt / ss_cold / ff_hot. IQ there is ~5% under four VBN units because the
-* balance's anti-windup clamp MCL carries ~0.2 uA into IQS at the working point.
+* at tt / ss_cold / ff_hot. This bench (schematic) gives IN at VSET (the VGA:
+* VSET + 0 to 9 mV), GP within 10 mV, Z within 11 mV, NB and the follower's
+* current equal, and IQ_P 8.21 / 8.21 / 8.27 uA: ~7% above the whole VGA's,
+* whose balance clamp MCL carries ~0.2 uA into IQS at the working point, so
+* IQ there sits ~5% under four VBN units.
 .include ../ip/vga_bias.spice
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_p.spice
