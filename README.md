@@ -125,22 +125,25 @@ that everything that failed is listed in `signoff/pending`.
 make setup && make tt     # set up, then the main job: every bench at tt and the plots
 make test                 # the tests of the project's own measurement code
 make crossings            # outside CI: every bench at the crossings, docs/crossings.md
+make layout               # the drawn halves from layout/vga_half_*.tcl (Magic, batch) into build/layout/
+make layout-png           # docs/layout_CELL.png of each drawn half (KLayout, the kit's colours)
 ```
 
-`make signoff` (or `signoff run signoff/vga.toml`) runs every row at every corner
+`make signoff` runs `make layout`, then every row at every corner
 with the mismatch run and the planted fault; `.ci/run` installs what it uses,
-runs `make test`, `signoff run` on each configuration in `signoff/` and prints
+runs `make test`, `make layout`, `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
 | path | what |
 |---|---|
-| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, paths, psrr |
+| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, paths, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row) |
 | `benches/post/tian.py` | loop gain and phase margin from the loops deck's probe data |
 | `benches/post/noise_top.py` | the largest noise contributors at 5 MHz and each block's part |
 | `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
 | `benches/crossings.toml` | the crossing corners (outside `signoff/`, so CI does not run them); `make crossings` writes `docs/crossings.md` |
 | `signoff/vga.toml` | the configuration (kind models): cells, benches, project rows, the planted fault; includes the locked `signoff/vga.limits.toml` |
-| `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` | locked limits of the drawn halves; their configurations come with the layout |
+| `signoff/vga_half_n.toml`, `signoff/vga_half_p.toml` | the drawn halves (kind analog): DRC, LVS, C extraction and the bench `half` on the extracted half; include the locked `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` |
+| `layout/batch.tcl`, `layout/png.py` | run one layout script in Magic with a failing exit status on error; render a drawn cell's GDS to a picture |
 | `signoff/pending` | every row not met and every part not built yet |
 | `tests/` | tests of the post scripts, the plot and table code on own cases; `tests/faults/` the planted fault |
 | `docs/failures.md` | design failures met, with cause and fix |
