@@ -55,9 +55,11 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * VSD = IN - Y of ~0.3 V (R6); W/L 4/2: L >= 1 against flicker noise (R9), and
 * W/L 2 rather than 4 lowers gm/I and with it the channel noise current (the
 * largest single contributor). No gate pad on YB (R1): the N FVF loop is
-* already the faster of the two here, and a pad moved the N/P shares further apart
-XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* already the faster of the two here, and a pad moved the N/P shares further apart.
+* Drawn as two 2 um fingers each, A B B A in one diffusion (common centroid): MN2's
+* drains are the two outer strips, MN3's the middle one, the sources are shared
+XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
 * (~0.21 V at tt, within 5 mV at every corner) wherever IN and HA sit, so the
 * 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast

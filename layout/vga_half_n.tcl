@@ -1,0 +1,457 @@
+# vga_half_n.tcl: layout of vga_half_n (babyscan_tgc_vga), the N-side FVF sensor and its output path.
+# Run from the tree's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vga_half_n.tcl
+# Writes build/layout/vga_half_n.mag and the generated device cells beside it.
+#
+# Floorplan (x right, y up), one p-tap ring on VSS around everything:
+#   left:   the sink's resistor bank (RBR1-9 and RSS, res_high_po_1p41, ten parallel bars,
+#           RSS in the middle so that its ratio to the replica's chain is held across the bank)
+#   bottom: NMOS row: follower MF (own n-well on IN), sink units MS1-9 and their replica MBR
+#           (one row, one orientation), the reference pair MN2/MN3 (A B B A with dummies),
+#           cascodes MK2/MK3, and the replica's MOS capacitor XCBD at the right end.
+#           MF, MS and MN2/MN3 sit side by side: Y (YA, YB) stays a few um long (R20).
+#   middle: a channel of metal2 buses (YA IN NB VCN HA VBP VCP OUTP VSS), metal3 drops.
+#   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5,
+#           MBP, and the cascodes MKD, MC0, MKQ and the steering pair MSP/MSM under the
+#           array, each under the array track it connects to (short NT, DPD, NC, NS, NQN).
+#   top:    the PMOS-LVT ratio array (layout/ratio_array.tcl): MPD, MR0, MR1-9, MQN.
+#   right:  helper-loop compensation XRZ and XCZ (MIM) above XCBD.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here ratio_array.tcl]
+set out [file normalize [file join $here .. build layout]]
+file mkdir $out
+foreach f [glob -nocomplain [file join $out *.mag]] { file delete $f }
+cd $out
+
+units internal
+snap internal
+drc style drc(full)
+drc off
+load vga_half_n
+box values 0 0 0 0
+
+# ---- small helpers (um) ----
+proc lay::via3 {x y} {
+    lay::rect m3 [expr {$x-0.21}] [expr {$y-0.16}] [expr {$x+0.21}] [expr {$y+0.16}]
+    lay::rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    lay::rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# metal3 from (x, y1) to (x, y2), 0.3 um wide, with a via2 onto metal2 at each end
+proc lay::drop {x y1 y2} {
+    lay::rect m3 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}]
+    lay::via2 $x $y1
+    lay::via2 $x $y2
+}
+# horizontal metal2 wire, 0.26 um high, centred on y
+proc lay::hm2 {x1 x2 y {h 0.26}} {
+    lay::rect m2 [expr {min($x1,$x2)}] [expr {$y-$h/2}] [expr {max($x1,$x2)}] [expr {$y+$h/2}]
+}
+# tap strip (horizontal): DIFF/CONT 0.41 um high from x1 to x2 at y (lower edge), with metal1
+proc lay::tapbar {diff cont x1 x2 y} {
+    lay::tap $diff $cont $x1 $y $x2 [expr {$y+0.41}]
+}
+# tap strip on any 0.41 um wide rectangle (contacts inset 0.12 across, 0.2 along)
+proc lay::tap {diff cont x1 y1 x2 y2} {
+    set v [expr {($y2-$y1) > ($x2-$x1)}]
+    set ax [expr {$v ? 0.12 : 0.2}]; set ay [expr {$v ? 0.2 : 0.12}]
+    lay::rect $diff $x1 $y1 $x2 $y2
+    lay::rect li [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
+    lay::rect $cont [expr {$x1+$ax}] [expr {$y1+$ay}] [expr {$x2-$ax}] [expr {$y2-$ay}]
+    lay::rect mcon [expr {$x1+$ax}] [expr {$y1+$ay}] [expr {$x2-$ax}] [expr {$y2-$ay}]
+    set mx [expr {$v ? 0.06 : 0.14}]; set my [expr {$v ? 0.14 : 0.06}]
+    lay::rect m1 [expr {$x1+$mx}] [expr {$y1+$my}] [expr {$x2-$mx}] [expr {$y2-$my}]
+}
+
+# A MOS generator cell with its own wiring. DEV e.g. nfet_01v8_lvt; X its centre, DBOT the
+# lower edge of its diffusion; STRIPS the nets of its nf+1 source/drain strips, left to right;
+# TRK a dict net -> offset above DBOT of that net's metal2 track over the diffusion (via1 on
+# each of its strips), or net -> dn: metal1 from its strips down to a bar 0.34-0.64 um under
+# the diffusion. The gates get one metal1 bar over their pads and a metal2 track above it.
+# Returns a dict: net -> {y x1 x2} (metal2 tracks, gate too), dn -> {y1 y2 x1 x2}, dtop.
+proc lay::mos {dev name x dbot w l nf strips gate trk} {
+    set sh [expr {[string match p* $dev] ? 0.18 : 0.155}]
+    set yc [expr {$dbot + $w/2.0 + $sh}]
+    set dtop [expr {$dbot + $w}]
+    lay::dev $dev $name $x $yc w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100
+    set p [expr {$l + 0.29}]
+    set x0 [expr {$x - $nf*$p/2.0}]
+    set res [dict create dtop $dtop]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$x0 + $k*$p}] }
+    foreach sx $xs sn $strips {
+        set t [dict get $trk $sn]
+        if {$t eq "dn"} {
+            lay::rect m1 [expr {$sx-0.115}] [expr {$dbot-0.64}] [expr {$sx+0.115}] [expr {$dbot+0.1}]
+            if {[dict exists $res dn]} {
+                lassign [dict get $res dn] a b c d
+                dict set res dn [list $a $b [expr {min($c,$sx-0.115)}] [expr {max($d,$sx+0.115)}]]
+            } else {
+                dict set res dn [list [expr {$dbot-0.64}] [expr {$dbot-0.34}] [expr {$sx-0.115}] [expr {$sx+0.115}]]
+            }
+        } else {
+            set ty [expr {$dbot + $t}]
+            lay::via1 $sx $ty
+            if {[dict exists $res $sn]} {
+                lassign [dict get $res $sn] yy a b
+                dict set res $sn [list $ty [expr {min($a,$sx-0.16)}] [expr {max($b,$sx+0.16)}]]
+            } else {
+                dict set res $sn [list $ty [expr {$sx-0.16}] [expr {$sx+0.16}]]
+            }
+        }
+    }
+    if {[dict exists $res dn]} {
+        lassign [dict get $res dn] a b c d
+        lay::rect m1 $c $a $d $b
+    }
+    dict for {nm v} $res {
+        if {$nm eq "dn" || $nm eq "dtop"} continue
+        lassign $v ty a b
+        lay::hm2 $a $b $ty
+    }
+    # gates: metal1 bar 0.14-0.46 um over the diffusion, via1 at its ends, metal2 track
+    set g1 [lindex $xs 0]; set g2 [lindex $xs end]
+    set gy [expr {$dtop + 0.30}]
+    lay::rect m1 [expr {$g1-0.05}] [expr {$dtop+0.14}] [expr {$g2+0.05}] [expr {$dtop+0.46}]
+    set gx1 [expr {($g1+$g2)/2.0 - ($nf > 1 ? ($g2-$g1)/2.0 - 0.3 : 0)}]
+    set gx2 [expr {($g1+$g2)/2.0 + ($nf > 1 ? ($g2-$g1)/2.0 - 0.3 : 0)}]
+    lay::via1 $gx1 $gy
+    lay::via1 $gx2 $gy
+    lay::hm2 [expr {$gx1-0.16}] [expr {$gx2+0.16}] $gy
+    dict set res $gate [list $gy [expr {$gx1-0.16}] [expr {$gx2+0.16}]]
+    dict set res xs $xs
+    return $res
+}
+
+# A dummy finger (nf=1): gate, source and drain on metal1 to a bar under it, the gate
+# carried round the finger's outer SIDE (left or right), away from the array it ends.
+proc lay::dummy {dev name x dbot w l side} {
+    set sh [expr {[string match p* $dev] ? 0.18 : 0.155}]
+    set yc [expr {$dbot + $w/2.0 + $sh}]
+    set dtop [expr {$dbot + $w}]
+    lay::dev $dev $name $x $yc w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100
+    set p [expr {$l + 0.29}]
+    set s1 [expr {$x - $p/2.0}]; set s2 [expr {$x + $p/2.0}]
+    foreach sx [list $s1 $s2] {
+        lay::rect m1 [expr {$sx-0.115}] [expr {$dbot-0.64}] [expr {$sx+0.115}] [expr {$dbot+0.1}]
+    }
+    if {$side eq "right"} {
+        set o1 [expr {$s2+0.27}]; set o2 [expr {$s2+0.55}]
+        set b1 [expr {$s1-0.05}]; set b2 $o2
+    } else {
+        set o1 [expr {$s1-0.55}]; set o2 [expr {$s1-0.27}]
+        set b1 $o1; set b2 [expr {$s2+0.05}]
+    }
+    lay::rect m1 [expr {min($o1,$s1-0.115)}] [expr {$dbot-0.64}] [expr {max($o2,$s2+0.115)}] [expr {$dbot-0.34}]
+    lay::rect m1 $b1 [expr {$dtop+0.14}] $b2 [expr {$dtop+0.46}]
+    lay::rect m1 $o1 [expr {$dbot-0.64}] $o2 [expr {$dtop+0.46}]
+}
+
+# ---- frame ----
+set H 57.2          ;# ring's outer height
+set XR 31.0         ;# resistor bank's right edge
+set X0 31.9         ;# left edge of the transistor part
+
+# ================= resistor bank =================
+# Ten res_high_po_1p41 bars of l=49.2 at 3 um pitch: RBR1-5, RSS, RBR6-9 (RSS near the middle:
+# the sink's current is set by RSS against the nine replica bars, so it shares their gradient).
+# The chain's joints alternate top and bottom; RSS's top and RBR9's end go to the ring (VSS).
+set rx0 2.2
+set ryc 28.6
+set rpads [expr {25.6}]        ;# terminal centre above/below the bar's centre
+set rorder {RBR1 RBR2 RBR3 RBR4 RBR5 RSS RBR6 RBR7 RBR8 RBR9}
+set k 0
+foreach r $rorder {
+    lay::dev res_high_po_1p41 X$r [expr {$rx0 + 3.0*$k}] $ryc l 49.2 guard 0
+    incr k
+}
+proc rpad {k top} {
+    global rx0 ryc rpads
+    return [list [expr {$rx0 + 3.0*$k}] [expr {$top ? $ryc + $rpads : $ryc - $rpads}]]
+}
+# joints: (bar, bar, side) - RBR5 top to RBR6 top jumps over RSS on metal2
+foreach {a b top} {0 1 1  1 2 0  2 3 1  3 4 0  6 7 0  7 8 1  8 9 0} {
+    lassign [rpad $a $top] xa ya
+    lassign [rpad $b $top] xb yb
+    lay::rect m1 $xa [expr {$ya-0.4}] $xb [expr {$ya+0.4}]
+}
+lassign [rpad 4 1] xa ya
+lassign [rpad 6 1] xb yb
+lay::via1 $xa $ya
+lay::via1 $xb $yb
+lay::hm2 $xa $xb $ya 0.4
+# RSS top and RBR9 top to the ring's top side (VSS)
+foreach k {5 9} {
+    lassign [rpad $k 1] xa ya
+    lay::rect m1 [expr {$xa-0.4}] $ya [expr {$xa+0.4}] [expr {$H-0.2}]
+}
+
+# ================= NMOS row =================
+set dbn 3.0           ;# diffusion bottom of the NMOS row
+# --- follower MF: pfet_01v8_lvt W12 L0.5 (one 12 um finger, as in the schematic), in its own
+# n-well with its own n-tap ring, both on IN (body on IN, design review R7)
+set xmf [expr {$X0 + 2.2}]
+set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 12 0.5 1 {IN YA} GN {IN dn YA 6.0}]
+# ring: 0.45 um clear of the diffusion at the sides, below the source bar, over the gate
+set mfl [expr {$xmf - 0.54 - 0.5 - 0.41}]
+set mfr [expr {$xmf + 0.54 + 0.5 + 0.41 + 1.0}]
+set mfb [expr {$dbn - 0.64 - 0.45 - 0.41}]
+set mft [expr {$dbn + 12 + 0.49 + 0.4 + 0.41}]
+lay::ring nsd nsc $mfl $mfb $mfr $mft
+lay::rect nwell [expr {$mfl-0.2}] [expr {$mfb-0.2}] [expr {$mfr+0.2}] [expr {$mft+0.2}]
+# source bar to the ring's left side (IN)
+lassign [dict get $mf dn] a b c d
+lay::rect m1 [expr {$mfl+0.06}] $a $d $b
+# gate GN: the track runs right over the ring to a port stub
+lassign [dict get $mf GN] gy gx1 gx2
+lay::hm2 $gx1 [expr {$mfr + 0.8}] $gy
+set gn_pin [list [expr {$mfr + 0.6}] $gy]
+
+# --- sink units MS1-9 (one nf=9 cell of 2 um fingers: sources NSS down, drains YA on metal2)
+# and the replica MBR (one finger, same W/L and orientation) right of them
+set xms [expr {$mfr + 0.2 + 1.2 + 9*2.29/2.0 + 0.3}]
+set ms [lay::mos nfet_01v8 XMS $xms $dbn 2 2 9 {NSS YA NSS YA NSS YA NSS YA NSS YA} NB {NSS dn YA 1.0}]
+set xmbr [expr {$xms + 9*2.29/2.0 + 0.3 + 2.29/2.0 + 0.3}]
+set mbr [lay::mos nfet_01v8 XMBR $xmbr $dbn 2 2 1 {NBS NB} NB {NBS dn NB 1.0}]
+# MBR is diode-connected: its drain track up to its gate track on metal2
+lassign [dict get $mbr NB] gy gx1 gx2
+lay::rect m2 [expr {$xmbr+1.145-0.16}] [expr {$dbn+1.0}] [expr {$xmbr+1.145+0.16}] $gy
+lay::hm2 $gx1 [expr {$xmbr+1.145+0.16}] $gy
+
+# --- reference pair MN2/MN3, nfet_01v8_lvt W=4 L=2 each as two 2 um fingers, A B B A in one
+# diffusion (drains A, shared source, drain B, shared source, drain A), dummies at both ends
+set xab [expr {$xmbr + 1.29 + 1.0 + 2.58 + 0.3 + 4*2.29/2.0 + 0.145}]
+lay::dummy nfet_01v8_lvt XDN1 [expr {$xab - 4*2.29/2.0 - 0.145 - 0.3 - 1.29}] $dbn 2 2 left
+lay::dummy nfet_01v8_lvt XDN2 [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 1.29}] $dbn 2 2 right
+set ab [lay::mos nfet_01v8_lvt XMN $xab $dbn 2 2 4 {DMN2 VSS DMN3 VSS DMN2} YB {VSS dn DMN2 0.5 DMN3 1.1}]
+
+# --- cascodes MK2 (IN over DMN2) and MK3 (HA over DMN3), nfet W4 L0.5, gates VCN
+set xmk2 [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 2.58 + 0.3 + 1.6}]
+set xmk3 [expr {$xmk2 + 3.0}]
+set mk2 [lay::mos nfet_01v8 XMK2 $xmk2 $dbn 4 0.5 1 {DMN2 IN} VCN {DMN2 0.5 IN 1.7}]
+set mk3 [lay::mos nfet_01v8 XMK3 $xmk3 $dbn 4 0.5 1 {DMN3 HA} VCN {DMN3 1.1 HA 2.3}]
+# drains of the pair to the cascodes' sources on their own tracks
+lay::hm2 [lindex [dict get $ab DMN2] 1] [lindex [dict get $mk2 DMN2] 2] [expr {$dbn+0.5}]
+lay::hm2 [lindex [dict get $ab DMN3] 1] [lindex [dict get $mk3 DMN3] 2] [expr {$dbn+1.1}]
+
+# --- MOS capacitor XCBD (nfet W30 L20, gate NB), at the right end
+set xcb [expr {$xmk3 + 1.0 + 10.29 + 1.5}]
+set cb [lay::mos nfet_01v8 XCBD $xcb $dbn 30 20 1 {VSS VSS} NB {VSS dn}]
+set XE [expr {$xcb + 10.29 + 1.2}]     ;# right edge of the transistor part
+# a p-tap column (VSS) between MK3 and XCBD: XCBD's drain side is 30 um tall (latch-up, LU.2)
+lay::tap psd psc [expr {$xmk3 + 1.2}] 0.41 [expr {$xmk3 + 1.61}] [expr {$dbn + 30}]
+lay::rect m1 [expr {$xmk3 + 1.26}] 0.2 [expr {$xmk3 + 1.55}] 1.0
+
+# VSS bars of the pair, its dummies and XCBD down to the ring's bottom side
+foreach x1x2 [list [lrange [dict get $ab dn] 2 3] [lrange [dict get $cb dn] 2 3]] {
+    lassign $x1x2 c d
+    lay::rect m1 $c 0.2 [expr {$c+0.3}] [expr {$dbn-0.34}]
+    lay::rect m1 [expr {$d-0.3}] 0.2 $d [expr {$dbn-0.34}]
+}
+foreach xd [list [expr {$xab - 4*2.29/2.0 - 0.145 - 0.3 - 1.29}] [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 1.29}]] {
+    lay::rect m1 [expr {$xd-0.4}] 0.2 [expr {$xd+0.4}] [expr {$dbn-0.34}]
+}
+
+# NSS and NBS to the resistor bank on metal2 under the row (0.9 and 1.5 um)
+lassign [dict get $ms dn] a b c d
+lay::via1 [expr {$c+0.3}] [expr {($a+$b)/2}]
+lay::rect m2 [expr {$c+0.3-0.16}] 1.35 [expr {$c+0.3+0.16}] [expr {($a+$b)/2}]
+lassign [rpad 5 0] xr yr
+lay::via1 $xr $yr
+lay::rect m2 [expr {$xr-0.16}] 1.35 [expr {$xr+0.16}] $yr
+lay::hm2 [expr {$xr-0.16}] [expr {$c+0.46}] 1.5 0.3
+lassign [dict get $mbr dn] a b c d
+lay::via1 $c [expr {($a+$b)/2}]
+lay::rect m2 [expr {$c-0.16}] 0.75 [expr {$c+0.16}] [expr {($a+$b)/2}]
+lassign [rpad 0 0] xr yr
+lay::via1 $xr $yr
+lay::rect m2 [expr {$xr-0.16}] 0.75 [expr {$xr+0.16}] $yr
+lay::hm2 [expr {$xr-0.16}] [expr {$c+0.16}] 0.9 0.3
+
+# ================= channel =================
+# metal2 buses; every device terminal reaches its bus by a metal3 drop
+set cb0 17.0
+set bus [dict create]
+set k 0
+foreach nm {YA IN NB VCN HA HB VBP VCP OUTP VSS} {
+    dict set bus $nm [expr {$cb0 + 0.8*$k}]
+    incr k
+}
+proc bus {nm} { global bus; return [dict get $bus $nm] }
+set busx [dict create]
+# drop from (x, y) to net's bus, remembering the bus's extent
+proc tobus {nm x y} {
+    global busx
+    lay::drop $x $y [bus $nm]
+    if {[dict exists $busx $nm]} {
+        lassign [dict get $busx $nm] a b
+        dict set busx $nm [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    } else {
+        dict set busx $nm [list $x $x]
+    }
+}
+
+# NMOS row to the channel
+lassign [dict get $mf YA] y a b;  lay::hm2 $a [expr {$mfr - 0.3}] $y; tobus YA [expr {$mfr - 0.5}] $y
+
+# MF's source is on its ring (metal1): a via1 on the ring's top side carries it up
+lay::via1 [expr {$mfl + 0.75}] [expr {$mft - 0.2}]
+tobus IN [expr {$mfl + 0.75}] [expr {$mft - 0.2}]
+lassign [dict get $ms YA] y a b;  tobus YA [expr {$a + 0.5}] $y
+lassign [dict get $ms NB] y a b;  tobus NB [expr {$b - 0.5}] $y
+lassign [dict get $mbr NB] y a b; tobus NB [expr {$b + 0.3}] $y
+lassign [dict get $mk2 IN] y a b; lay::hm2 $a [expr {$b + 0.9}] $y; tobus IN [expr {$b + 0.7}] $y
+lassign [dict get $mk2 VCN] y a b; lay::hm2 [expr {$a - 0.6}] $b $y; tobus VCN [expr {$a - 0.4}] $y
+lassign [dict get $mk3 VCN] y a b; lay::hm2 $a $b $y; tobus VCN [expr {$b - 0.16}] $y
+lassign [dict get $mk3 HA] y a b; lay::hm2 $a [expr {$b + 0.9}] $y; tobus HA [expr {$b + 0.7}] $y
+lassign [dict get $cb NB] y a b;  tobus NB [expr {$a + 0.3}] $y
+
+# ================= PMOS row and array =================
+set xmh [expr {$X0 + 2.0}]           ;# MH's centre (own well at the left end)
+set ax0 [expr {$X0 + 6.0}]           ;# array's n-well, lower-left corner
+set ay0 [expr {$H - 0.41 - 0.5 - 5.625}]
+set arr [ratio_array $ax0 $ay0 NT DPD NC NS NQN]
+lassign [dict get $arr bbox] AL AB AR AT
+proc atrack {nm} { global arr; return [lindex [dict get $arr $nm] 2] }
+
+set dtp [expr {$AB - 0.75}]          ;# diffusion top of the PMOS row (gates face the array)
+# --- gate helper MH: pfet_01v8_lvt W20 L0.38, body on its source NT: own n-well and n-tap ring
+set mh [lay::mos pfet_01v8_lvt XMH $xmh [expr {$dtp - 20 - 1.3}] 20 0.38 1 {NT VSS} HB {NT dn VSS 3.0}]
+set mhb [expr {$dtp - 20 - 1.3}]
+set mhl [expr {$xmh - 0.48 - 0.5 - 0.41}]
+set mhr [expr {$xmh + 0.48 + 0.5 + 0.41 + 0.6}]
+set mhbt [expr {$mhb - 0.64 - 0.45 - 0.41}]
+set mhtp [expr {$mhb + 20 + 0.49 + 0.4 + 0.41}]
+lay::ring nsd nsc $mhl $mhbt $mhr $mhtp
+lay::rect nwell [expr {$mhl-0.2}] [expr {$mhbt-0.2}] [expr {$mhr+0.2}] [expr {$mhtp+0.2}]
+lassign [dict get $mh dn] a b c d
+lay::rect m1 [expr {$mhl+0.06}] $a $d $b
+# NT: from the ring's top side up to the array's NT track, extended left over MH
+lay::via1 [expr {$mhl + 0.7}] [expr {$mhtp - 0.2}]
+lay::hm2 [expr {$mhl + 0.5}] [expr {$AL + 0.5}] [atrack NT]
+lay::drop [expr {$mhl + 0.7}] [expr {$mhtp - 0.2}] [atrack NT]
+lassign [dict get $mh VSS] y a b; lay::hm2 $a [expr {$mhr - 0.1}] $y; tobus VSS [expr {$mhr - 0.3}] $y
+lassign [dict get $mh HB] y a b;  lay::hm2 $a [expr {$xmh + 1.0}] $y; tobus HB [expr {$xmh + 0.8}] $y
+
+# --- the VDD-well row: MHB1-5 (nf=5 of W8 L1), MBP (W4 L2), MKD, MC0, MKQ, MSP, MSM
+set px [expr {$AL + 1.6}]
+set xmhb [expr {$px + 5*1.29/2.0}]
+set mhbd [lay::mos pfet_01v8 XMHB $xmhb [expr {$dtp - 8}] 8 1 5 {VDD NT VDD NT VDD NT} VBP {VDD dn NT 7.0}]
+lassign [dict get $mhbd NT] y a b; lay::drop [expr {$b - 0.3}] $y [atrack NT]
+lassign [dict get $mhbd VBP] y a b; tobus VBP [expr {$a + 0.3}] $y
+set xmbp [expr {$xmhb + 5*1.29/2.0 + 1.2 + 1.15}]
+set mbp [lay::mos pfet_01v8 XMBP $xmbp [expr {$dtp - 4}] 4 2 1 {VDD NB} VBP {VDD dn NB 3.0}]
+lassign [dict get $mbp VBP] y a b; lay::hm2 $a [expr {$b + 1.0}] $y; tobus VBP [expr {$b + 0.8}] $y
+lassign [dict get $mbp NB] y a b;  lay::hm2 $a [expr {$b + 1.8}] $y; tobus NB [expr {$b + 1.6}] $y
+
+# cascodes and steering pair: sources up to the array (gate above diffusion, source track
+# highest), drains and gates down to the channel; each column 3.2 um wide
+set cx [expr {$xmbp + 1.15 + 3.2}]
+set cols {}
+foreach {nm w s d g} {XMKD 8 DPD HA VCP  XMC0 8 NC OUTP VCP  XMKQ 2 NQN IQN VCP  XMSP 20 NS OUTP VSP  XMSM 20 NS VSS VSM} {
+    set m [lay::mos pfet_01v8_lvt $nm $cx [expr {$dtp - $w}] $w 0.5 1 [list $s $d] $g \
+               [list $s [expr {$w - 0.55}] $d [expr {$w - 1.15}]]]
+    lassign [dict get $m $s] y a b
+    lay::drop [expr {$a + 0.16}] $y [atrack $s]
+    lassign [dict get $m $d] y a b
+    lay::hm2 $a [expr {$b + 1.2}] $y
+    if {$d ne "IQN"} { tobus $d [expr {$b + 1.0}] $y } else { set iqn_pin [list [expr {$b + 1.0}] $y] }
+    lassign [dict get $m $g] y a b
+    lay::hm2 $a [expr {$b + 0.6}] $y
+    if {$g eq "VCP"} { tobus VCP [expr {$b + 0.4}] $y } else { dict set gpin $g [list [expr {$b + 0.4}] $y] }
+    set cx [expr {$cx + 3.2}]
+}
+set pxe [expr {$cx - 3.2 + 0.54 + 1.5}]
+# n-tap strip (VDD) under the row, tied to the array's ring by metal1 at the row's left end
+set ntb [expr {$dtp - 20 - 1.6}]
+lay::tapbar nsd nsc [expr {$AL + 0.4}] $pxe $ntb
+lay::rect m1 [expr {$AL + 0.54}] $ntb [expr {$AL + 0.84}] [expr {$AB + 0.6}]
+lay::rect nwell $AL [expr {$ntb - 0.2}] [expr {$pxe + 0.2}] [expr {$AB + 0.1}]
+# VDD sources (MHB, MBP) down to the strip
+foreach m [list $mhbd $mbp] {
+    lassign [dict get $m dn] a b c d
+    lay::rect m1 $c [expr {$ntb + 0.2}] [expr {$c + 0.3}] $b
+}
+
+# ================= compensation XRZ, XCZ (helper loop, on HA) =================
+# above XCBD, under the array's right end
+set xrz [expr {$xcb - 13.0}]
+set yrz 37.0
+lay::dev res_high_po_0p35 XRZ $xrz $yrz l 12 guard 0
+# terminals of the 0.35 x 12 bar: metal1 pads centred 7.0 um from its centre
+set rzt [expr {$yrz + 7.0}]
+set rzb [expr {$yrz - 7.0}]
+set xcz $xcb
+set ycz 40.0
+lay::dev cap_mim_m3_1 XCZ $xcz $ycz w 6.4 l 6.4
+# XRZ's lower end is HA: via1, metal2 stub, drop to the HA bus
+lay::via1 $xrz $rzb
+lay::hm2 $xrz [expr {$xrz + 0.76}] $rzb
+tobus HA [expr {$xrz + 0.6}] $rzb
+# its upper end NZ to the MIM's top plate (metal4): via1, via2, via3 beside the pad
+lay::via1 $xrz $rzt
+lay::hm2 $xrz [expr {$xrz + 0.76}] $rzt
+lay::via2 [expr {$xrz + 0.6}] $rzt
+lay::rect m3 [expr {$xrz + 0.45}] [expr {$rzt - 0.165}] [expr {$xrz + 1.4}] [expr {$rzt + 0.165}]
+lay::via3 [expr {$xrz + 1.2}] $rzt
+lay::rect m4 [expr {$xrz + 1.0}] [expr {$rzt - 0.2}] [expr {$xcz - 0.6}] [expr {$rzt + 0.2}]
+lay::rect m4 [expr {$xcz - 1.4}] [expr {$ycz + 2.0}] [expr {$xcz - 0.6}] [expr {$rzt + 0.2}]
+# the MIM's bottom plate (metal3) to the VSS bus, its via2 off the capacitor
+lay::rect m3 [expr {$xcz + 3.0}] [expr {$ycz - 5.0}] [expr {$xcz + 3.6}] [expr {$ycz - 3.3}]
+tobus VSS [expr {$xcz + 3.3}] [expr {$ycz - 4.6}]
+
+# ================= channel buses, ports =================
+dict for {nm xx} $busx {
+    lassign $xx a b
+    lay::hm2 [expr {$a - 0.3}] [expr {$b + 0.3}] [bus $nm] 0.3
+}
+# VSS bus to the ring's left side
+lay::hm2 0.1 [expr {[lindex [dict get $busx VSS] 0]}] [bus VSS] 0.3
+lay::via1 0.205 [bus VSS]
+
+# ---- the p-tap ring on VSS around the whole half ----
+set W [expr {max($XE, $AR) + 0.8}]
+lay::ring psd psc 0 0 $W $H
+
+# ---- ports (labels on metal in the top cell), in the subcircuit's order ----
+# YA on the sink's drain track and YB on the pair's gate track, a few um apart (vga_top
+# joins them); HA and HB at the left ends of their neighbouring buses
+proc busl {nm {dx 0.05}} {
+    global busx
+    return [list [expr {[lindex [dict get $busx $nm] 0] - 0.3 + $dx}] [bus $nm]]
+}
+lay::pin VDD m1 [expr {$AL + 0.69}] [expr {($ntb + $AB)/2}]
+lay::pin VSS m2 1.0 [bus VSS]
+lay::pin IN m2 {*}[busl IN]
+lay::pin GN m2 {*}$gn_pin
+lay::pin OUTP m2 {*}[busl OUTP]
+lay::pin IQN m2 {*}$iqn_pin
+lay::pin NB m2 {*}[busl NB]
+lay::pin VSP m2 {*}[dict get $gpin VSP]
+lay::pin VSM m2 {*}[dict get $gpin VSM]
+lassign [dict get $ms YA] y a b
+lay::pin YA m2 [expr {$b - 0.3}] $y
+lassign [dict get $ab YB] y a b
+lay::pin YB m2 [expr {($a + $b)/2}] $y
+lay::pin HA m2 {*}[busl HA]
+# HB's bus runs on to just short of HA's, so that the pair's labels sit together
+set hbe [expr {[lindex [dict get $busx HA] 0] - 1.0}]
+lay::hm2 [lindex [dict get $busx HB] 1] $hbe [bus HB] 0.3
+lay::pin HB m2 [expr {$hbe - 0.1}] [bus HB]
+# VBN: no device in this half; a metal2 stub
+lay::rect m2 [expr {$X0 - 0.6}] 25.2 [expr {$X0 + 0.4}] 25.6
+lay::pin VBN m2 [expr {$X0 - 0.1}] 25.4
+lay::pin VBP m2 {*}[busl VBP]
+lay::pin VCN m2 {*}[busl VCN]
+lay::pin VCP m2 {*}[busl VCP]
+select top cell
+drc on
+drc check
+drc catchup
+set nerr [drc list count total]
+puts "vga_half_n: DRC errors (Magic, full) = $nerr"
+if {$nerr > 0} { puts [drc listall why] }
+writeall force
+quit -noprompt
