@@ -123,27 +123,4 @@ XMR9 NS NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTP
 XMSP OUTP VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* wire-load estimate on internal nets (to be removed once the half is drawn);
-* NT's also holds ~20 fF for MH's n-well, which sits on NT
-CWNT NT VSS 30f
-CWND HA VSS 5f
-CWNZ NZ VSS 2f
-CWPD DPD VSS 2f
-CWM2 DMN2 VSS 2f
-CWM3 DMN3 VSS 2f
-CWNC NC VSS 3f
-CWNS NS VSS 5f
-CWBD NB VSS 2f
-CWBS NBS VSS 2f
-CWSS NSS VSS 2f
-CWQN NQN VSS 2f
-* resistor-chain taps of the replica (1 fF each)
-CWNBR1 NBR1 VSS 1f
-CWNBR2 NBR2 VSS 1f
-CWNBR3 NBR3 VSS 1f
-CWNBR4 NBR4 VSS 1f
-CWNBR5 NBR5 VSS 1f
-CWNBR6 NBR6 VSS 1f
-CWNBR7 NBR7 VSS 1f
-CWNBR8 NBR8 VSS 1f
 .ends vga_half_n
