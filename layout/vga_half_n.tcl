@@ -4,7 +4,7 @@
 # Writes build/layout/vga_half_n.mag and the generated device cells beside it.
 #
 # Floorplan (x right, y up), one p-tap ring on VSS around everything:
-#   left:   the sink's resistor bank (RBR1-9 and RSS, res_high_po_1p41, ten parallel bars,
+#   left:   the sink's resistor bank (RBR1-9 and RSS, res_high_po_1p41, ten bars and two dummies,
 #           RSS in the middle so that its ratio to the replica's chain is held across the bank)
 #   bottom: NMOS row: follower MF (own n-well on IN), sink units MS1-9 and their replica MBR
 #           (one row, one orientation), the reference pair MN2/MN3 (A B B A with dummies),
@@ -151,17 +151,17 @@ proc lay::dummy {dev name x dbot w l side} {
 
 # ---- frame ----
 set H 57.2          ;# ring's outer height
-set XR 31.0         ;# resistor bank's right edge
-set X0 31.9         ;# left edge of the transistor part
+set X0 37.9         ;# left edge of the transistor part (the bank ends at ~36.9)
 
 # ================= resistor bank =================
 # Ten res_high_po_1p41 bars of l=49.2 at 3 um pitch: RBR1-5, RSS, RBR6-9 (RSS near the middle:
-# the sink's current is set by RSS against the nine replica bars, so it shares their gradient).
-# The chain's joints alternate top and bottom; RSS's top and RBR9's end go to the ring (VSS).
+# the sink's current is set by RSS against the nine replica bars, so it shares their gradient),
+# and a dummy bar at each end (both ends on the ring, VSS). The chain's joints alternate top
+# and bottom; RSS's top and RBR9's end go to the ring (VSS).
 set rx0 2.2
 set ryc 28.6
 set rpads [expr {25.6}]        ;# terminal centre above/below the bar's centre
-set rorder {RBR1 RBR2 RBR3 RBR4 RBR5 RSS RBR6 RBR7 RBR8 RBR9}
+set rorder {RDUM1 RBR1 RBR2 RBR3 RBR4 RBR5 RSS RBR6 RBR7 RBR8 RBR9 RDUM2}
 set k 0
 foreach r $rorder {
     lay::dev res_high_po_1p41 X$r [expr {$rx0 + 3.0*$k}] $ryc l 49.2 guard 0
@@ -172,20 +172,25 @@ proc rpad {k top} {
     return [list [expr {$rx0 + 3.0*$k}] [expr {$top ? $ryc + $rpads : $ryc - $rpads}]]
 }
 # joints: (bar, bar, side) - RBR5 top to RBR6 top jumps over RSS on metal2
-foreach {a b top} {0 1 1  1 2 0  2 3 1  3 4 0  6 7 0  7 8 1  8 9 0} {
+foreach {a b top} {1 2 1  2 3 0  3 4 1  4 5 0  7 8 0  8 9 1  9 10 0} {
     lassign [rpad $a $top] xa ya
     lassign [rpad $b $top] xb yb
     lay::rect m1 $xa [expr {$ya-0.4}] $xb [expr {$ya+0.4}]
 }
-lassign [rpad 4 1] xa ya
-lassign [rpad 6 1] xb yb
+lassign [rpad 5 1] xa ya
+lassign [rpad 7 1] xb yb
 lay::via1 $xa $ya
 lay::via1 $xb $yb
 lay::hm2 $xa $xb $ya 0.4
-# RSS top and RBR9 top to the ring's top side (VSS)
-foreach k {5 9} {
+# RSS top, RBR9 top and the dummies' upper ends to the ring's top side (VSS)
+foreach k {6 10 0 11} {
     lassign [rpad $k 1] xa ya
     lay::rect m1 [expr {$xa-0.4}] $ya [expr {$xa+0.4}] [expr {$H-0.2}]
+}
+# the dummies' lower ends to the ring's bottom side
+foreach k {0 11} {
+    lassign [rpad $k 0] xa ya
+    lay::rect m1 [expr {$xa-0.4}] 0.2 [expr {$xa+0.4}] $ya
 }
 
 # ================= NMOS row =================
@@ -258,14 +263,14 @@ foreach xd [list [expr {$xab - 4*2.29/2.0 - 0.145 - 0.3 - 1.29}] [expr {$xab + 4
 lassign [dict get $ms dn] a b c d
 lay::via1 [expr {$c+0.3}] [expr {($a+$b)/2}]
 lay::rect m2 [expr {$c+0.3-0.16}] 1.35 [expr {$c+0.3+0.16}] [expr {($a+$b)/2}]
-lassign [rpad 5 0] xr yr
+lassign [rpad 6 0] xr yr
 lay::via1 $xr $yr
 lay::rect m2 [expr {$xr-0.16}] 1.35 [expr {$xr+0.16}] $yr
 lay::hm2 [expr {$xr-0.16}] [expr {$c+0.46}] 1.5 0.3
 lassign [dict get $mbr dn] a b c d
 lay::via1 $c [expr {($a+$b)/2}]
 lay::rect m2 [expr {$c-0.16}] 0.75 [expr {$c+0.16}] [expr {($a+$b)/2}]
-lassign [rpad 0 0] xr yr
+lassign [rpad 1 0] xr yr
 lay::via1 $xr $yr
 lay::rect m2 [expr {$xr-0.16}] 0.75 [expr {$xr+0.16}] $yr
 lay::hm2 [expr {$xr-0.16}] [expr {$c+0.16}] 0.9 0.3
