@@ -21,7 +21,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here ratio_array.tcl]
 set out [file normalize [file join $here .. build layout]]
 file mkdir $out
-foreach f [glob -nocomplain [file join $out *.mag]] { file delete $f }
+# a stale top cell would be loaded and painted over: start from none (the generated
+# device cells are rewritten; the other half's cells in the same folder are left alone)
+file delete -force [file join $out vga_half_n.mag]
 cd $out
 
 units internal
