@@ -10,7 +10,8 @@
 #           (one row, one orientation), the reference pair MN2/MN3 (A B B A with dummies),
 #           cascodes MK2/MK3, and the replica's MOS capacitor XCBD at the right end.
 #           MF, MS and MN2/MN3 sit side by side: Y (YA, YB) stays a few um long (R20).
-#   middle: a channel of metal2 buses (YA IN NB VCN HA VBP VCP OUTP VSS), metal3 drops.
+#   middle: a channel of metal2 buses (YA IN NB VCN HA HB VBP VCP OUTP VSS), metal3 drops;
+#           the N row and the PMOS row reach them by metal3 drops, the array by its own tracks.
 #   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5,
 #           MBP, and the cascodes MKD, MC0, MKQ and the steering pair MSP/MSM under the
 #           array, each under the array track it connects to (short NT, DPD, NC, NS, NQN).
