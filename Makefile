@@ -1,6 +1,9 @@
 # babyscan_tgc_vga: make targets.
 #   make setup    installs the Python packages the project imports
-#   make tt       the main job at the typical corner: every bench, then the plots
+#   make tt       the main job at the typical corner: make layout, every bench of
+#                 signoff/vga.toml (drawn halves extracted), then the plots
+#   make review   the design-review benches that probe inside the halves (shares, paths),
+#                 on the schematic at the five corners (benches/review.toml), outside CI
 #   make test     the tests of the project's own measurement code
 #   make layout   runs every layout/vga_half_*.tcl with Magic (batch) into build/layout/
 #   make layout-png  pictures of the drawn cells, docs/layout_CELL.png (after make layout)
@@ -15,19 +18,26 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/vga_half_*.tcl)
 DRAWN := $(notdir $(LAYOUTS:.tcl=))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr paths
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
+REVIEW := shares paths
+CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 
-.PHONY: setup tt test signoff plots crossings layout layout-png
+.PHONY: setup tt test signoff plots crossings layout layout-png review
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-tt:
+tt: layout
 	@mkdir -p build/tt
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b (tt)"; signoff sim signoff/vga.toml $$b --corner tt | tee build/tt/$$b.log; done
 	$(MAKE) plots
+
+review:
+	@mkdir -p build/review
+	signoff sim benches/review.toml $(REVIEW) --schematic --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/review | tee build/review.log
 
 plots:
 	$(PYTHON) docs/make_plots.py
@@ -54,7 +64,7 @@ signoff: layout
 
 # Each crossing is one signoff sim run of every bench; a missed row does not stop
 # the others (its status is in the table). The table quotes signoff's own tables.
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do echo "== $$c"; \
 	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \

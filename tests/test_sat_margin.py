@@ -95,3 +95,18 @@ def test_cut_names_and_bad_exemptions():
     assert sat_margin.device_path("m.x1.xbias.xmfp3.msky", "x1.xbias.xmfp3:pshort") == "x1.xbias.xmfp3"
     assert sat_margin.matches("x1.xgc.xmt*", "x1.xgc.xmt12")
     assert not sat_margin.matches("x1.x*", "x1.xgc.xmt12")      # * stays within one level
+
+
+def test_shorted_device_not_judged(tmp_path, triode):
+    """Without its exemption line, the case's MOS capacitor (drain = source = bulk) is
+    recognised by its zero VDS and current, printed as shorted, and not judged."""
+    folder, (deck, _) = triode
+    text = open(deck).read()
+    assert "* exempt: x3 all" in text
+    deck2 = os.path.join(str(tmp_path), "no_exempt.sp")
+    open(deck2, "w").write(text.replace("* exempt: x3 all MOS capacitor of the test case\n", ""))
+    lines = sat_margin.analyse(deck2, folder)
+    assert "* devices judged: 2 of 3 at three gains" in lines
+    assert any(l.startswith("* shorted") and l.endswith(": 1: x3") for l in lines)
+    # the diode and the triode device are still judged, the triode one still the worst
+    assert figures(lines)["sat_margin_min_mv"] < -50

@@ -30,6 +30,13 @@ give finite numbers: anything else is an error (exit 1), never a skip. An exempt
 path that matches no device is printed as a note, since a drawn block renames
 its devices.
 
+A device whose drain, source and channel carry nothing (|VDS| under 1 uV and
+|ID| under 1 pA, at every gain) has its drain and source on one net: a MOS
+capacitor or a dummy. It has no saturation to judge; such devices are counted
+and printed (`* shorted ...`), not judged. This is what lets the drawn halves'
+extraction (devices X0, X1, ... with dummies beside the arrays) be read by the
+same rules as the schematic; that no real device is shorted is LVS's to show.
+
 Usage: sat_margin.py DECK [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
 """
 import fnmatch
@@ -154,8 +161,25 @@ def matches(pattern, key):
     return re.fullmatch(regex, key) is not None
 
 
-def margins(tables, exempt):
-    """[(margin V, path, gain)] over the devices that count, and the exempt patterns used."""
+SHORT_V = 1e-6    # |VDS| below this, V
+SHORT_I = 1e-12   # and |ID| below this, A: drain and source on one net
+
+
+def shorted(tables):
+    """Paths of the devices with no VDS and no current at every gain (MOS capacitors, dummies)."""
+    keys = set.intersection(*(set(t) for t in tables.values()))
+    out = set()
+    for key in keys:
+        values = [t[key] for t in tables.values()]
+        if all(math.isfinite(v["vds"]) and math.isfinite(v["id"]) and abs(v["vds"]) < SHORT_V
+               and abs(v["id"]) < SHORT_I for v in values):
+            out.add(key)
+    return out
+
+
+def margins(tables, exempt, skip=frozenset()):
+    """[(margin V, path, gain)] over the devices that count, and the exempt patterns used.
+    SKIP: paths not judged (shorted devices)."""
     used = set()
     out = []
     for gain, devices in tables.items():
@@ -163,6 +187,8 @@ def margins(tables, exempt):
             hit = [p for p, gains, _ in exempt if gain in gains and matches(p, key)]
             if hit:
                 used.update(hit)
+                continue
+            if key in skip:
                 continue
             vds, vdsat = values["vds"], values["vdsat"]
             if not (math.isfinite(vds) and math.isfinite(vdsat)):
@@ -177,7 +203,8 @@ def analyse(deck, folder):
     keys = [set(t) for t in tables.values()]
     if any(k != keys[0] for k in keys):
         raise Garbled("the three tables do not list the same devices")
-    rows, used = margins(tables, exempt)
+    short = shorted(tables)
+    rows, used = margins(tables, exempt, short)
     if not rows:
         raise Garbled("no device left to judge")
     lines = []
@@ -198,6 +225,10 @@ def analyse(deck, folder):
     for pattern, _, _ in exempt:
         if pattern not in used:
             lines.append(f"* note: exempt path {pattern} matched no device")
+    lone = sorted(k for k in short if not any(matches(p, k) for p, _, _ in exempt))
+    if lone:
+        lines.append(f"* shorted (capacitor or dummy: no VDS, no current), not judged: {len(lone)}: "
+                     + " ".join(lone))
     lines.append(f"* devices judged: {len({r[1] for r in rows})} of {len(keys[0])} at three gains")
     return lines
 
