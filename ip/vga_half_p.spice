@@ -93,30 +93,4 @@ XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTN
 XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* wire-load estimate on internal nets (to be removed once the half is drawn)
-CWNC NC VSS 3f
-CWP2 DMP2 VSS 2f
-CWNS NS VSS 5f
-CWBD PBD VSS 2f
-CWBS PBS VSS 2f
-CWSS PSS VSS 2f
-CWQS NQS VSS 2f
-* resistor-chain taps of the replicas (1 fF each) and the feed's source
-CWPBR1 PBR1 VSS 1f
-CWPBR2 PBR2 VSS 1f
-CWPBR3 PBR3 VSS 1f
-CWPBR4 PBR4 VSS 1f
-CWPBR5 PBR5 VSS 1f
-CWPBR6 PBR6 VSS 1f
-CWPBR7 PBR7 VSS 1f
-CWPBR8 PBR8 VSS 1f
-CWPFR1 PFR1 VSS 1f
-CWPFR2 PFR2 VSS 1f
-CWPFR3 PFR3 VSS 1f
-CWPFR4 PFR4 VSS 1f
-CWPFR5 PFR5 VSS 1f
-CWPFR6 PFR6 VSS 1f
-CWPFR7 PFR7 VSS 1f
-CWPFR8 PFR8 VSS 1f
-CWPFS PFS VSS 2f
 .ends vga_half_p

@@ -1,0 +1,326 @@
+# vga_half_p.tcl: layout of vga_half_p (P-side FVF current sensor of babyscan_tgc_vga).
+# Run from the tree's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vga_half_p.tcl
+# writes build/layout/vga_half_p.mag and its generated device cells.
+#
+# Floorplan (um, origin lower left, about 70 x 98):
+#   top     the shared PMOS-LVT ratio array (MP2, MR0, MR1-9, sense finger MQS), ratio_array.tcl
+#   y 68-91 cascodes MKP, MC0, MQC and the steering pair MSM/MSP, under the array's track ends
+#   y 57-68 source units MT1-9 with their replica MTR (one row, dummies at both ends);
+#           MOS capacitor XCBD at the right; one n-well on VDD over all of it
+#   y 0-56  p-substrate: the resistor arrays RTF1-9 and RTR1-9 + RTS, the feed MTF, and the
+#           follower MF in its isolated p-well (deep n-well), 4.5 um clear of the n-well above
+# Routing: metal1 inside a group, metal2 along rows, metal3 between groups.
+
+source layout/ratio_array.tcl
+
+file mkdir build/layout
+cd build/layout
+drc off
+units internal
+snap internal
+cellname rename (UNNAMED) vga_half_p
+load vga_half_p
+box values 0 0 0 0
+
+# ---- small helpers (um) ----------------------------------------------------------------
+# a wire of width W (um) on LAYER from x1 y1 to x2 y2 (horizontal or vertical)
+proc wire {layer x1 y1 x2 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    lay::rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
+                     [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+}
+# metal1 to metal3 at one point
+proc via13 {x y} { lay::via1 $x $y; lay::via2 $x $y }
+
+# Generator MOS, one finger (nf=1, as in the schematic); records the geometry that the
+# wiring needs: strip x of both sides, strip y range, gate-bar y (top, bottom), ring half size.
+proc mos {name type w l x y args} {
+    lay::dev $type $name $x $y w $w l $l nf 1 m 1 guard 1 {*}$args
+    set sd [expr {$l / 2.0 + 0.145}]
+    set gb [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set ::G($name,xl) [expr {$x - $sd}]
+    set ::G($name,xr) [expr {$x + $sd}]
+    set ::G($name,gt) [expr {$y + $w / 2.0 + $gb}]
+    set ::G($name,gb) [expr {$y - $w / 2.0 - $gb}]
+    set ::G($name,rb) [expr {$y - $w / 2.0 - ([string match p* $type] ? 0.83 : 0.785)}]
+    set ::G($name,x) $x
+    set ::G($name,y) $y
+}
+proc g {name key} { return $::G($name,$key) }
+
+# ---- ratio array (shared with vga_half_n): MP2 reference, R0 fixed, R1-9 steered, MQS ----
+# Gate ZB; drains DMP2 (reference), NC (fixed), NS (steered), NQS (sense). Drawn exactly as in
+# the N half, so that Z here and the turnaround's gate there carry the same array.
+set AY 91.0
+set A [ratio_array 0.8 $AY ZB DMP2 NC NS NQS 0]
+proc track {net} { return [lindex [dict get $::A $net] 2] }
+set aring [expr {$AY + 0.405}]     ;# the array ring's bottom side (metal1, VDD)
+
+# ---- source units MT1-9 and replica MTR: one row of W=8 L=2 cells, rings shared -------------
+# The replica sits in the middle of its nine units (the copy ratio 9:1 is set by their
+# match); a dummy at each end gives the end units the same neighbours.
+set Yr 62.4
+set MTP 3.43
+set row {XDT1 XMT1 XMT2 XMT3 XMT4 XMTR XMT5 XMT6 XMT7 XMT8 XMT9 XDT2}
+set k 0
+foreach n $row {
+    mos $n pfet_01v8_lvt 8 2 [expr {3.0 + $k * $MTP}] $Yr viagb 80 viagt 80
+    incr k
+}
+set x0 [expr {[g XDT1 x] - 1.365}]
+set x1 [expr {[g XDT2 x] + 1.365}]
+# VDD rails over the ring's top and bottom sides; the bottom one runs on under XCBD's ring
+set vb [expr {$Yr - 4.83}]
+set vt [expr {$Yr + 4.83}]
+lay::rect m1 $x0 [expr {$vb - 0.115}] 69.2 [expr {$vb + 0.115}]
+lay::rect m1 $x0 [expr {$vt - 0.115}] $x1 [expr {$vt + 0.115}]
+# PBD: one metal1 bar over the top gate pads of MT1-9 and MTR
+set ypbd [expr {$Yr + 4.32}]
+lay::rect m1 [expr {[g XMT1 x] - 0.98}] [expr {$ypbd - 0.115}] [expr {[g XMT9 x] + 0.98}] [expr {$ypbd + 0.115}]
+# dummies: drains, sources and gate to the VDD rail
+foreach n {XDT1 XDT2} {
+    lay::rect m1 [expr {[g $n x] - 1.26}] [expr {$Yr + 3.8}] [expr {[g $n x] + 1.26}] [expr {$vt + 0.115}]
+}
+# units: sources on PSS (metal2 at +2.5), drains on ZA (metal2 at -2.5)
+set ypss [expr {$Yr + 2.5}]
+set yza  [expr {$Yr - 2.5}]
+set ypbs [expr {$Yr + 1.0}]
+foreach n {XMT1 XMT2 XMT3 XMT4 XMT5 XMT6 XMT7 XMT8 XMT9} {
+    lay::via1 [g $n xl] $ypss
+    lay::via1 [g $n xr] $yza
+}
+wire m2 [g XMT1 xl] $ypss [g XMT9 xl] $ypss
+set xza 45.5
+wire m2 [g XMT1 xr] $yza $xza $yza
+# replica: drain to its gate (diode), source to PBS
+lay::rect m1 [expr {[g XMTR xr] - 0.115}] [expr {$Yr + 3.8}] [expr {[g XMTR xr] + 0.115}] [expr {$ypbd + 0.115}]
+lay::via1 [g XMTR xl] $ypbs
+set xpbs 43.005
+wire m2 [g XMTR xl] $ypbs $xpbs $ypbs
+
+# ---- MOS capacitor XCBD on PBD (W=30 L=20), right of the row in the same n-well ------------
+mos XCBD pfet_01v8_lvt 30 20 58.5 73.4 viagb 80 viagl 80 viagr 80
+foreach s {xl xr} sgn {-1 1} {
+    set xs [g XCBD $s]
+    set xr [expr {[g XCBD x] + $sgn * 10.715}]
+    lay::rect m1 [expr {min($xs,$xr) - 0.115}] [expr {[g XCBD y] - 5.0}] [expr {max($xs,$xr) + 0.115}] [expr {[g XCBD y] + 5.0}]
+}
+# gate (bottom pad) to the PBD bar of the row
+set xg1 [expr {[g XMT9 x] + 0.7}]
+lay::via1 $xg1 $ypbd
+lay::via1 49.5 [g XCBD gb]
+wire m2 $xg1 $ypbd 46.8 $ypbd
+wire m2 46.8 $ypbd 46.8 [g XCBD gb]
+wire m2 46.8 [g XCBD gb] 49.5 [g XCBD gb]
+
+# ---- cascodes and steering pair, under the array ----------------------------------------
+# Each drain of the array leaves its metal2 track by a short metal3 drop to its device.
+# MKP, MC0, MQC share VCP on one bar over their top gate pads (tops aligned).
+set ytop 90.33
+mos XMSM pfet_01v8_lvt 20 0.5 32.0   [expr {$ytop - 10.83}] viagb 80
+mos XMSP pfet_01v8_lvt 20 0.5 34.73  [expr {$ytop - 10.83}] viagb 80
+mos XMC0 pfet_01v8_lvt 8 0.5  37.46  [expr {$ytop - 4.83}] viagb 80
+mos XMQC pfet_01v8_lvt 2 0.5  40.19  [expr {$ytop - 1.83}] viagb 80
+mos XMKP pfet_01v8_lvt 8 0.5  42.92  [expr {$ytop - 4.83}] viagb 80
+# VCP
+set yvcp [g XMC0 gt]
+lay::rect m1 [expr {[g XMC0 x] - 0.23}] [expr {$yvcp - 0.115}] [expr {[g XMKP x] + 0.23}] [expr {$yvcp + 0.115}]
+# NS: both steering sources, then up to the array's steered track
+set yns 75.0
+lay::via1 [g XMSM xl] $yns
+via13 [g XMSP xl] $yns
+wire m2 [g XMSM xl] $yns [g XMSP xl] $yns
+wire m3 [g XMSP xl] $yns [g XMSP xl] [track NS]
+lay::via2 [g XMSP xl] [track NS]
+# OUTN: MSP's and MC0's drains
+set yout 83.0
+lay::via1 [g XMSP xr] $yout
+lay::via1 [g XMC0 xr] $yout
+wire m2 [g XMSP xr] $yout [g XMC0 xr] $yout
+# NC, NQS, DMP2: sources of the cascodes up to their tracks
+foreach n {XMC0 XMQC XMKP} net {NC NQS DMP2} yv {87.0 88.5 87.0} {
+    via13 [g $n xl] $yv
+    wire m3 [g $n xl] $yv [g $n xl] [track $net]
+    lay::via2 [g $n xl] [track $net]
+}
+# IQS
+lay::via1 [g XMQC xr] 88.5
+# MSM's drain to VSS: metal3 down to the resistor ring
+set xvss [g XMSM xr]
+via13 $xvss 72.0
+wire m3 $xvss 72.0 $xvss 44.145
+via13 $xvss 44.145
+# VDD: the cells' ring bottoms on metal2, a metal3 drop from the array ring to the row rail
+set xvdd 30.5
+via13 $xvdd $aring
+wire m3 $xvdd $aring $xvdd $vb
+via13 $xvdd $vb
+set yr1 [g XMSM rb]
+foreach n {XMSM XMSP} { lay::via1 [g $n x] $yr1 }
+via13 $xvdd $yr1
+wire m2 $xvdd $yr1 [g XMSP x] $yr1
+set yr2 [g XMC0 rb]
+foreach n {XMC0 XMKP} { lay::via1 [g $n x] $yr2 }
+lay::via2 $xvdd $yr2
+wire m2 $xvdd $yr2 [g XMKP x] $yr2
+lay::rect m1 [expr {[g XMQC x] - 0.15}] [expr {$yr2 - 0.1}] [expr {[g XMQC x] + 0.15}] [g XMQC rb]
+lay::via1 [g XMQC x] $yr2
+# gate pads of the steering pair (bottom) for VSP and VSM
+lay::via1 [g XMSP x] [g XMSP gb]
+lay::via1 [g XMSM x] [g XMSM gb]
+
+# ---- resistor arrays (p-substrate, body VSS) --------------------------------------------
+# RTR1-9 and RTS: ten 1.41 um strips l=37 in one cell, so the replica's chain and the units'
+# degeneration match; RTS (strip 0) and the chain's top end come out at the top, next to
+# the row above. RTF1-9: nine strips l=49.2 under the feed MTF.
+proc res {name nx l x y} {
+    lay::dev res_high_po_1p41 $name $x $y w 1.41 l $l nx $nx m 1 guard 1 viagb 80 viagt 80
+}
+# head centres: x of strip i, y of top (+) or bottom (-) contact
+set RRx 34.5; set RRy 23.0
+res XRTR 10 37 $RRx $RRy
+proc rrx {i} { return [expr {$::RRx - 8.505 + 1.89 * $i}] }
+set rrt [expr {$RRy + 19.4975}]
+set rrb [expr {$RRy - 19.4975}]
+# bridges: bottoms 0-1 (VDD), 2-3, 4-5, 6-7, 8-9; tops 1-2, 3-4, 5-6, 7-8
+foreach {a b} {0 1 2 3 4 5 6 7 8 9} { lay::rect m1 [rrx $a] [expr {$rrb - 0.4}] [rrx $b] [expr {$rrb + 0.4}] }
+foreach {a b} {1 2 3 4 5 6 7 8} { lay::rect m1 [rrx $a] [expr {$rrt - 0.4}] [rrx $b] [expr {$rrt + 0.4}] }
+# VDD into the bottom bridge 0-1, up to the row's rail
+set xrv 27.4
+via13 $xrv $rrb
+wire m3 $xrv $rrb $xrv $vb
+via13 $xrv $vb
+# PSS (strip 0 top) up to the units' source bus
+set xpss 26.4
+via13 $xpss $rrt
+wire m3 $xpss $rrt $xpss $ypss
+lay::via2 $xpss $ypss
+# PBS (strip 9 top) up to the replica's source
+via13 [rrx 9] $rrt
+wire m3 [rrx 9] $rrt $xpbs $ypbs
+lay::via2 $xpbs $ypbs
+
+set RFx 10.0; set RFy 28.0
+res XRTF 9 49.2 $RFx $RFy
+# chain strip k sits at j = 8 - k, so that the chain's top (PFS) is next to MTF
+proc rfx {k} { return [expr {$::RFx - 7.56 + 1.89 * (8 - $k)}] }
+set rft [expr {$RFy + 25.5975}]
+set rfb [expr {$RFy - 25.5975}]
+foreach {a b} {0 1 2 3 4 5 6 7} { lay::rect m1 [rfx $b] [expr {$rfb - 0.4}] [rfx $a] [expr {$rfb + 0.4}] }
+foreach {a b} {1 2 3 4 5 6 7 8} { lay::rect m1 [rfx $b] [expr {$rft - 0.4}] [rfx $a] [expr {$rft + 0.4}] }
+# chain's end (strip 8 bottom) to the ring (VSS)
+lay::rect m1 [expr {[rfx 8] - 0.3}] [expr {$RFy - 27.245}] [expr {[rfx 8] + 0.3}] $rfb
+lay::rect m1 [expr {[rfx 8] - 0.3}] [expr {$RFy - 27.36}] [expr {[rfx 8] + 1.0}] [expr {$RFy - 27.13}]
+
+# ---- feed MTF (nfet W=2 L=2, gate NB) over RTF -------------------------------------------
+mos XMTF nfet_01v8 2 2 21.2 50.0 viagb 80
+# PFS: chain top to MTF's source
+lay::via1 [rfx 0] $rft
+lay::via1 [g XMTF xl] 50.0
+wire m2 [rfx 0] $rft [g XMTF xl] $rft
+wire m2 [g XMTF xl] $rft [g XMTF xl] 50.0
+# PBD: MTF's drain up to the row's PBD bar
+via13 [g XMTF xr] 50.0
+wire m3 [g XMTF xr] 50.0 [g XMTF xr] $ypbd
+via13 [g XMTF xr] $ypbd
+# NB
+lay::via1 [g XMTF x] [g XMTF gt]
+wire m2 [g XMTF x] [g XMTF gt] [g XMTF x] 52.2
+
+# VSS: the rings of RTF, RTR and MTF on metal2
+lay::via1 $RFx [expr {$RFy - 27.245}]
+lay::via1 $RRx [expr {$RRy - 21.145}]
+wire m2 $RFx [expr {$RFy - 27.245}] $RRx [expr {$RFy - 27.245}]
+wire m2 $RRx [expr {$RFy - 27.245}] $RRx [expr {$RRy - 21.145}]
+lay::via1 [g XMTF x] [g XMTF rb]
+lay::via1 28.5 [expr {$RRy + 21.145}]
+wire m2 [g XMTF x] [g XMTF rb] [g XMTF x] 46.0
+wire m2 [g XMTF x] 46.0 28.5 46.0
+wire m2 28.5 46.0 28.5 [expr {$RRy + 21.145}]
+
+# ---- follower MF: nfet_01v8_lvt W=24 L=0.5 in an isolated p-well on IN -------------------
+# deep n-well 1.03 um past the cell's p-well, n-well ring over its edge tapped to VDD,
+# the cell's own ring (p-tap) is the isolated well's tap, on IN with the source
+set FX 56.0; set FY 36.0
+mos XMF nfet_01v8_lvt 24 0.5 $FX $FY viagl 80 viagr 80
+set dx 2.26; set dy 14.08
+lay::rect dnwell [expr {$FX-$dx}] [expr {$FY-$dy}] [expr {$FX+$dx}] [expr {$FY+$dy}]
+set ox [expr {$dx+0.40}]; set oy [expr {$dy+0.40}]
+set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
+lay::rect nwell [expr {$FX-$ox}] [expr {$FY-$oy}] [expr {$FX+$ox}] [expr {$FY-$iy}]
+lay::rect nwell [expr {$FX-$ox}] [expr {$FY+$iy}] [expr {$FX+$ox}] [expr {$FY+$oy}]
+lay::rect nwell [expr {$FX-$ox}] [expr {$FY-$oy}] [expr {$FX-$ix}] [expr {$FY+$oy}]
+lay::rect nwell [expr {$FX+$ix}] [expr {$FY-$oy}] [expr {$FX+$ox}] [expr {$FY+$oy}]
+set tx [expr {$ox-0.3}]; set ty [expr {$oy-0.3}]
+lay::ring nsd nsc [expr {$FX-$tx}] [expr {$FY-$ty}] [expr {$FX+$tx}] [expr {$FY+$ty}]
+# the n-well ring's tap to VDD: metal3 up to the row's rail
+set xfv 57.0
+set yft [expr {$FY+$ty-0.205}]
+via13 $xfv $yft
+wire m3 $xfv $yft $xfv $vb
+via13 $xfv $vb
+# IN: source strip and body ring joined, then metal3/metal2 to MKP's drain
+lay::rect m1 [expr {$FX-1.08}] [expr {$FY-6.0}] [g XMF xl] [expr {$FY+6.0}]
+lay::rect m1 [expr {$FX-1.08}] [expr {$FY-6.0}] [expr {[g XMF xl]+0.115}] [expr {$FY+6.0}]
+set xin1 55.3; set xin 44.4; set yin 52.0
+via13 $xin1 [expr {$FY+4.0}]
+wire m3 $xin1 [expr {$FY+4.0}] $xin1 $yin
+lay::via2 $xin1 $yin
+wire m2 $xin1 $yin $xin $yin
+lay::via2 $xin $yin
+wire m3 $xin $yin $xin 84.0
+lay::via2 $xin 84.0
+lay::via1 [g XMKP xr] 84.0
+wire m2 [g XMKP xr] 84.0 $xin 84.0
+# ZA: drain up to the units' drain bus, and on to the port next to ZB
+set yzf 46.5
+lay::via1 [g XMF xr] $yzf
+wire m2 [g XMF xr] $yzf $xza $yzf
+lay::via2 $xza $yzf
+wire m3 $xza $yzf $xza 90.3
+lay::via2 $xza $yza
+# GP
+lay::via1 $FX [g XMF gt]
+
+# ZB: the array's gate track down to its port, beside ZA's
+set xzb 46.3
+lay::via2 $xzb [track ZB]
+wire m3 $xzb [track ZB] $xzb 90.3
+
+# ---- one n-well on VDD over the rows, the capacitor, the cascodes and the array -----------
+lay::rect nwell 0.8 57.0 70.0 $AY
+
+# ---- ports ----------------------------------------------------------------------------------
+lay::pin VDD m1 5.0 $vb
+lay::pin VSS m2 20.0 [expr {$RFy - 27.245}]
+lay::pin IN m3 $xin 60.0
+wire m2 $FX [g XMF gt] [expr {$FX+1.2}] [g XMF gt] 0.26
+lay::pin GP m2 [expr {$FX+1.0}] [g XMF gt]
+lay::pin OUTN m2 36.5 $yout
+wire m2 [g XMQC xr] 88.5 [g XMQC xr] 87.3
+lay::pin IQS m2 [g XMQC xr] 87.4
+lay::pin NB m2 [g XMTF x] 52.2
+wire m2 [g XMSP x] [g XMSP gb] [g XMSP x] 70.8
+lay::pin VSP m2 [g XMSP x] 70.7
+wire m2 [g XMSM x] [g XMSM gb] [g XMSM x] 70.8
+lay::pin VSM m2 [g XMSM x] 70.7
+lay::pin ZA m3 $xza 90.2
+lay::pin ZB m3 $xzb 90.5
+lay::pin VCP m1 [g XMQC x] $yvcp
+# ports with no device in this half: short metal2 stubs
+foreach p {VBN VBP VCN} yy {3.0 4.0 5.0} {
+    wire m2 47.0 $yy 48.0 $yy
+    lay::pin $p m2 47.5 $yy
+}
+
+# ---- check and save -------------------------------------------------------------------------
+select top cell
+
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "vga_half_p DRC errors: [drc count total]"
+writeall force
+quit -noprompt
