@@ -49,6 +49,11 @@ proc mos {name type w l x y args} {
 }
 proc g {name key} { return $::G($name,$key) }
 
+# RTR's cell position (below) and its strip x: the VDD drop runs from its first strip
+set RRx 38.7; set RRy 23.0
+proc rrx {p} { return [expr {$::RRx - 10.395 + 1.89 * $p}] }
+set xvdd [rrx 1]
+
 # ---- ratio array (shared with vga_half_n): MP2 reference, R0 fixed, R1-9 steered, MQS ----
 # Gate ZB; drains DMP2 (reference), NC (fixed), NS (steered), NQS (sense). Drawn exactly as in
 # the N half, so that Z here and the turnaround's gate there carry the same array.
@@ -91,13 +96,11 @@ foreach n {XMT1 XMT2 XMT3 XMT4 XMT5 XMT6 XMT7 XMT8 XMT9} {
     lay::via1 [g $n xr] $yza
 }
 wire m2 [g XMT1 xl] $ypss [g XMT9 xl] $ypss
-set xza 45.5
+set xza 46.0
 wire m2 [g XMT1 xr] $yza $xza $yza
 # replica: drain to its gate (diode), source to PBS
 lay::rect m1 [expr {[g XMTR xr] - 0.115}] [expr {$Yr + 3.8}] [expr {[g XMTR xr] + 0.115}] [expr {$ypbd + 0.115}]
 lay::via1 [g XMTR xl] $ypbs
-set xpbs 43.005
-wire m2 [g XMTR xl] $ypbs $xpbs $ypbs
 
 # ---- MOS capacitor XCBD on PBD (W=30 L=20), right of the row in the same n-well ------------
 mos XCBD pfet_01v8_lvt 30 20 58.5 73.4 viagb 80 viagl 80 viagr 80
@@ -110,9 +113,9 @@ foreach s {xl xr} sgn {-1 1} {
 set xg1 [expr {[g XMT9 x] + 0.7}]
 lay::via1 $xg1 $ypbd
 lay::via1 49.5 [g XCBD gb]
-wire m2 $xg1 $ypbd 46.8 $ypbd
-wire m2 46.8 $ypbd 46.8 [g XCBD gb]
-wire m2 46.8 [g XCBD gb] 49.5 [g XCBD gb]
+wire m2 $xg1 $ypbd 48.0 $ypbd
+wire m2 48.0 $ypbd 48.0 [g XCBD gb]
+wire m2 48.0 [g XCBD gb] 49.5 [g XCBD gb]
 
 # ---- cascodes and steering pair, under the array ----------------------------------------
 # Each drain of the array leaves its metal2 track by a short metal3 drop to its device.
@@ -152,10 +155,6 @@ via13 $xvss 72.0
 wire m3 $xvss 72.0 $xvss 44.145
 via13 $xvss 44.145
 # VDD: the cells' ring bottoms on metal2, a metal3 drop from the array ring to the row rail
-set xvdd 30.5
-via13 $xvdd $aring
-wire m3 $xvdd $aring $xvdd $vb
-via13 $xvdd $vb
 set yr1 [g XMSM rb]
 foreach n {XMSM XMSP} { lay::via1 [g $n x] $yr1 }
 via13 $xvdd $yr1
@@ -171,50 +170,68 @@ lay::via1 [g XMSP x] [g XMSP gb]
 lay::via1 [g XMSM x] [g XMSM gb]
 
 # ---- resistor arrays (p-substrate, body VSS) --------------------------------------------
-# RTR1-9 and RTS: ten 1.41 um strips l=37 in one cell, so the replica's chain and the units'
-# degeneration match; RTS (strip 0) and the chain's top end come out at the top, next to
-# the row above. RTF1-9: nine strips l=49.2 under the feed MTF.
+# RTR1-9 and RTS: one cell of twelve 1.41 um strips (l=37): a dummy at each end, RTS in the
+# middle of the replica's chain, so that the units' degeneration and the replica's nine
+# resistors match (the copy ratio rests on it). RTF1-9: eleven strips (l=49.2), dummies at
+# the ends. Chains run serpentine, top to bottom, joined head to head on metal1.
 proc res {name nx l x y} {
     lay::dev res_high_po_1p41 $name $x $y w 1.41 l $l nx $nx m 1 guard 1 viagb 80 viagt 80
 }
-# head centres: x of strip i, y of top (+) or bottom (-) contact
-set RRx 34.5; set RRy 23.0
-res XRTR 10 37 $RRx $RRy
-proc rrx {i} { return [expr {$::RRx - 8.505 + 1.89 * $i}] }
+# a dummy strip: both heads to the ring (VSS); yh head centre, yg ring centre, d toward the ring's bar
+proc tie {x yh yg d} {
+    lay::rect m1 [expr {$x - 0.3}] [expr {min($yh,$yg)}] [expr {$x + 0.3}] [expr {max($yh,$yg)}]
+    lay::rect m1 [expr {min($x, $x + $d*1.6) - 0.3}] [expr {$yg - 0.115}] [expr {max($x, $x + $d*1.6) + 0.3}] [expr {$yg + 0.115}]
+}
+res XRTR 12 37 $RRx $RRy
 set rrt [expr {$RRy + 19.4975}]
 set rrb [expr {$RRy - 19.4975}]
-# bridges: bottoms 0-1 (VDD), 2-3, 4-5, 6-7, 8-9; tops 1-2, 3-4, 5-6, 7-8
-foreach {a b} {0 1 2 3 4 5 6 7 8 9} { lay::rect m1 [rrx $a] [expr {$rrb - 0.4}] [rrx $b] [expr {$rrb + 0.4}] }
-foreach {a b} {1 2 3 4 5 6 7 8} { lay::rect m1 [rrx $a] [expr {$rrt - 0.4}] [rrx $b] [expr {$rrt + 0.4}] }
-# VDD into the bottom bridge 0-1, up to the row's rail
-set xrv 27.4
-via13 $xrv $rrb
-wire m3 $xrv $rrb $xrv $vb
-via13 $xrv $vb
-# PSS (strip 0 top) up to the units' source bus
-set xpss 26.4
+set rgt [expr {$RRy + 21.145}]
+set rgb [expr {$RRy - 21.145}]
+# strips: 0 dummy, 1-4 RTR1-4, 5 RTS, 6-10 RTR5-9, 11 dummy
+foreach {a b} {2 3 7 8 9 10} { lay::rect m1 [rrx $a] [expr {$rrb - 0.4}] [rrx $b] [expr {$rrb + 0.4}] }
+foreach {a b} {1 2 3 4 6 7 8 9} { lay::rect m1 [rrx $a] [expr {$rrt - 0.4}] [rrx $b] [expr {$rrt + 0.4}] }
+foreach p {0 11} d {1 -1} { tie [rrx $p] $rrt $rgt $d; tie [rrx $p] $rrb $rgb $d }
+# over RTS's bottom head on metal2: RTR4 to RTR5 (PBR4), and VDD from RTR1 to RTS
+foreach p {4 6} { lay::via1 [rrx $p] [expr {$rrb + 0.5}] }
+wire m2 [rrx 4] [expr {$rrb + 0.5}] [rrx 6] [expr {$rrb + 0.5}]
+lay::via1 [rrx 5] [expr {$rrb - 0.5}]
+wire m2 [rrx 1] [expr {$rrb - 0.5}] [rrx 5] [expr {$rrb - 0.5}]
+# VDD: metal3 from RTR1's bottom head up through the row's rail to the array's ring
+via13 $xvdd [expr {$rrb - 0.5}]
+wire m3 $xvdd [expr {$rrb - 0.5}] $xvdd $aring
+via13 $xvdd $vb
+# onto a source strap of the array (R0-REF, x = 30.455), which meets its ring there
+wire m3 $xvdd $aring 30.455 $aring
+via13 30.455 $aring
+# PSS (RTS's top) up to the units' source bus
+set xpss [rrx 5]
 via13 $xpss $rrt
 wire m3 $xpss $rrt $xpss $ypss
 lay::via2 $xpss $ypss
-# PBS (strip 9 top) up to the replica's source
-via13 [rrx 9] $rrt
-wire m3 [rrx 9] $rrt $xpbs $ypbs
+wire m2 [g XMT9 xl] $ypss $xpss $ypss
+# PBS (RTR9's top) up to the replica's source
+set xpbs [rrx 10]
+via13 $xpbs $rrt
+wire m3 $xpbs $rrt $xpbs $ypbs
 lay::via2 $xpbs $ypbs
+wire m2 [g XMTR xl] $ypbs $xpbs $ypbs
 
-set RFx 10.0; set RFy 28.0
-res XRTF 9 49.2 $RFx $RFy
-# chain strip k sits at j = 8 - k, so that the chain's top (PFS) is next to MTF
-proc rfx {k} { return [expr {$::RFx - 7.56 + 1.89 * (8 - $k)}] }
+set RFx 11.0; set RFy 28.0
+res XRTF 11 49.2 $RFx $RFy
+# chain strip k (RTF k+1) sits at j = 9 - k: the chain's top (PFS) is next to MTF
+proc rfx {k} { return [expr {$::RFx - 9.45 + 1.89 * (9 - $k)}] }
 set rft [expr {$RFy + 25.5975}]
 set rfb [expr {$RFy - 25.5975}]
+set fgt [expr {$RFy + 27.245}]
+set fgb [expr {$RFy - 27.245}]
 foreach {a b} {0 1 2 3 4 5 6 7} { lay::rect m1 [rfx $b] [expr {$rfb - 0.4}] [rfx $a] [expr {$rfb + 0.4}] }
 foreach {a b} {1 2 3 4 5 6 7 8} { lay::rect m1 [rfx $b] [expr {$rft - 0.4}] [rfx $a] [expr {$rft + 0.4}] }
-# chain's end (strip 8 bottom) to the ring (VSS)
-lay::rect m1 [expr {[rfx 8] - 0.3}] [expr {$RFy - 27.245}] [expr {[rfx 8] + 0.3}] $rfb
-lay::rect m1 [expr {[rfx 8] - 0.3}] [expr {$RFy - 27.36}] [expr {[rfx 8] + 1.0}] [expr {$RFy - 27.13}]
+# chain's end (RTF9 bottom) to the ring (VSS); dummies (k = 9 and -1) to the ring
+tie [rfx 8] $rfb $fgb 1
+foreach k {9 -1} d {1 -1} { tie [rfx $k] $rft $fgt $d; tie [rfx $k] $rfb $fgb $d }
 
-# ---- feed MTF (nfet W=2 L=2, gate NB) over RTF -------------------------------------------
-mos XMTF nfet_01v8 2 2 21.2 50.0 viagb 80
+# ---- feed MTF (nfet W=2 L=2, gate NB) beside RTF's top ----------------------------------
+mos XMTF nfet_01v8 2 2 24.5 50.0 viagb 80
 # PFS: chain top to MTF's source
 lay::via1 [rfx 0] $rft
 lay::via1 [g XMTF xl] 50.0
@@ -229,15 +246,15 @@ lay::via1 [g XMTF x] [g XMTF gt]
 wire m2 [g XMTF x] [g XMTF gt] [g XMTF x] 52.2
 
 # VSS: the rings of RTF, RTR and MTF on metal2
-lay::via1 $RFx [expr {$RFy - 27.245}]
-lay::via1 $RRx [expr {$RRy - 21.145}]
-wire m2 $RFx [expr {$RFy - 27.245}] $RRx [expr {$RFy - 27.245}]
-wire m2 $RRx [expr {$RFy - 27.245}] $RRx [expr {$RRy - 21.145}]
+lay::via1 $RFx $fgb
+lay::via1 $RRx $rgb
+wire m2 $RFx $fgb $RRx $fgb
+wire m2 $RRx $fgb $RRx $rgb
 lay::via1 [g XMTF x] [g XMTF rb]
-lay::via1 28.5 [expr {$RRy + 21.145}]
+lay::via1 31.0 $rgt
 wire m2 [g XMTF x] [g XMTF rb] [g XMTF x] 46.0
-wire m2 [g XMTF x] 46.0 28.5 46.0
-wire m2 28.5 46.0 28.5 [expr {$RRy + 21.145}]
+wire m2 [g XMTF x] 46.0 31.0 46.0
+wire m2 31.0 46.0 31.0 $rgt
 
 # ---- follower MF: nfet_01v8_lvt W=24 L=0.5 in an isolated p-well on IN -------------------
 # deep n-well 1.03 um past the cell's p-well, n-well ring over its edge tapped to VDD,
@@ -261,18 +278,14 @@ via13 $xfv $yft
 wire m3 $xfv $yft $xfv $vb
 via13 $xfv $vb
 # IN: source strip and body ring joined, then metal3/metal2 to MKP's drain
-lay::rect m1 [expr {$FX-1.08}] [expr {$FY-6.0}] [g XMF xl] [expr {$FY+6.0}]
 lay::rect m1 [expr {$FX-1.08}] [expr {$FY-6.0}] [expr {[g XMF xl]+0.115}] [expr {$FY+6.0}]
-set xin1 55.3; set xin 44.4; set yin 52.0
-via13 $xin1 [expr {$FY+4.0}]
-wire m3 $xin1 [expr {$FY+4.0}] $xin1 $yin
-lay::via2 $xin1 $yin
-wire m2 $xin1 $yin $xin $yin
+# (metal3 straight up over XCBD, clear of ZA's metal3: IN-ZA coupling sits across MF)
+set xin 55.3; set yin 84.0
+via13 $xin [expr {$FY+4.0}]
+wire m3 $xin [expr {$FY+4.0}] $xin $yin
 lay::via2 $xin $yin
-wire m3 $xin $yin $xin 84.0
-lay::via2 $xin 84.0
-lay::via1 [g XMKP xr] 84.0
-wire m2 [g XMKP xr] 84.0 $xin 84.0
+lay::via1 [g XMKP xr] $yin
+wire m2 [g XMKP xr] $yin $xin $yin
 # ZA: drain up to the units' drain bus, and on to the port next to ZB
 set yzf 46.5
 lay::via1 [g XMF xr] $yzf
@@ -284,7 +297,7 @@ lay::via2 $xza $yza
 lay::via1 $FX [g XMF gt]
 
 # ZB: the array's gate track down to its port, beside ZA's
-set xzb 46.3
+set xzb 46.9
 lay::via2 $xzb [track ZB]
 wire m3 $xzb [track ZB] $xzb 90.3
 
@@ -321,6 +334,6 @@ drc style drc(full)
 drc on
 drc check
 drc catchup
-puts "vga_half_p DRC errors: [drc count total]"
+drc count total
 writeall force
 quit -noprompt
