@@ -12,10 +12,11 @@
 #           follower MF in its isolated p-well (deep n-well), 4.5 um clear of the n-well above
 # Routing: metal1 inside a group, metal2 along rows, metal3 between groups.
 
-source layout/ratio_array.tcl
-
-file mkdir build/layout
-cd build/layout
+set here [file dirname [file normalize [info script]]]
+source [file join $here ratio_array.tcl]
+set out [file normalize [file join $here .. build layout]]
+file mkdir $out
+cd $out
 drc off
 units internal
 snap internal
