@@ -5,12 +5,16 @@
 #
 # Floorplan (um, origin lower left, about 70 x 98):
 #   top     the shared PMOS-LVT ratio array (MP2, MR0, MR1-9, sense finger MQS), ratio_array.tcl
-#   y 68-91 cascodes MKP, MC0, MQC and the steering pair MSM/MSP, under the array's track ends
+#   y 68-91 cascodes MKP, MC0, MQC and the steering pair MSM/MSP under the array, each with a
+#           metal3 drop to its drain's track (DMP2, NC, NQS, NS stay a few um off the array)
 #   y 57-68 source units MT1-9 with their replica MTR (one row, dummies at both ends);
 #           MOS capacitor XCBD at the right; one n-well on VDD over all of it
 #   y 0-56  p-substrate: the resistor arrays RTF1-9 and RTR1-9 + RTS, the feed MTF, and the
 #           follower MF in its isolated p-well (deep n-well), 4.5 um clear of the n-well above
 # Routing: metal1 inside a group, metal2 along rows, metal3 between groups.
+# Parasitics (design review R20): Z is the array's gate (ZB, fixed by the shared array, as the
+# N half's turnaround gate) plus ZA, kept to MF's drain, the units' drain bus and one metal3
+# run to the port pair; IN's metal3 runs apart from ZA's. ZA and ZB are labelled side by side.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here ratio_array.tcl]
@@ -35,7 +39,10 @@ proc wire {layer x1 y1 x2 y2 {w 0.3}} {
 proc via13 {x y} { lay::via1 $x $y; lay::via2 $x $y }
 
 # Generator MOS, one finger (nf=1, as in the schematic); records the geometry that the
-# wiring needs: strip x of both sides, strip y range, gate-bar y (top, bottom), ring half size.
+# wiring needs, as the kit's generator draws it (read from its cells on this machine):
+# source/drain metal1 strips 0.23 wide at +-(L/2 + 0.145), W - 0.12 long; gate pads 0.23 high
+# centred W/2 + 0.32 (pfet) or + 0.275 (nfet) off the centre; ring centre line W/2 + 0.83
+# (pfet) or + 0.785 (nfet) off the centre, L/2 + 0.715 at the sides.
 proc mos {name type w l x y args} {
     lay::dev $type $name $x $y w $w l $l nf 1 m 1 guard 1 {*}$args
     set sd [expr {$l / 2.0 + 0.145}]
@@ -155,7 +162,8 @@ set xvss [g XMSM xr]
 via13 $xvss 72.0
 wire m3 $xvss 72.0 $xvss 44.145
 via13 $xvss 44.145
-# VDD: the cells' ring bottoms on metal2, a metal3 drop from the array ring to the row rail
+# VDD: the cells' ring bottoms on metal2, to the VDD metal3 (xvdd) that runs from RTR1 through
+# the row's rail to the array's ring (drawn with the resistors below)
 set yr1 [g XMSM rb]
 foreach n {XMSM XMSP} { lay::via1 [g $n x] $yr1 }
 via13 $xvdd $yr1
