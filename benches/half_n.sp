@@ -38,9 +38,10 @@
 * 0.947 V, GN 0.330 / 0.152 / 0.555 V, Y 0.627 / 0.660 / 0.584 V, NT 1.213 /
 * 0.992 / 1.482 V, IQ_N 7.68 / 7.80 / 7.51 uA (sense x 4: 7.73 / 7.64 / 7.74)
 * at tt / ss_cold / ff_hot. This bench (schematic) gives IN, GN within 1 mV,
-* Y within 12 mV, NT within 11 mV of those, and IQ_N 8.23 / 8.15 / 8.31 uA:
-* ~7% above the whole VGA's, whose balance clamp MCL carries ~0.2 uA into IQS
-* at the working point, so IQ there sits ~5% under four VBN units.
+* Y within 12 mV, NT within 11 mV of those, and IQ_N 8.23 / 8.15 / 8.31 uA.
+* Those whole-VGA figures were taken while the balance's anti-windup clamp
+* still carried ~0.2 uA into IQS (IQ ~5% under four VBN units); with the clamp
+* off the whole VGA's IQ_N is 7.99 / 8.18 / 7.70 uA (startup bench, iqn_ua).
 .include ../ip/vga_bias.spice
 .include ../ip/vga_biasamp_n.spice
 .include ../ip/vga_gainctl.spice

@@ -40,9 +40,10 @@
 * 0.993 / 0.868 V, IQ_P 7.66 / 7.85 / 7.49 uA (sense x 4: 7.73 / 7.75 / 7.69)
 * at tt / ss_cold / ff_hot. This bench (schematic) gives IN at VSET (the VGA:
 * VSET + 0 to 9 mV), GP within 10 mV, Z within 11 mV, NB and the follower's
-* current equal, and IQ_P 8.21 / 8.21 / 8.27 uA: ~7% above the whole VGA's,
-* whose balance clamp MCL carries ~0.2 uA into IQS at the working point, so
-* IQ there sits ~5% under four VBN units.
+* current equal, and IQ_P 8.21 / 8.21 / 8.27 uA. Those whole-VGA figures were
+* taken while the balance's anti-windup clamp still carried ~0.2 uA into IQS
+* (IQ ~5% under four VBN units); with the clamp off the whole VGA's IQ_P is
+* 7.99 / 8.31 / 7.64 uA (startup bench, iqp_ua).
 .include ../ip/vga_bias.spice
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_p.spice
