@@ -57,10 +57,11 @@ XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 p
 XMPC VCN VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * replica of the load cascode: W=2 L=1 diode at 2 uA
 XMNC VCN VCN SCN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* triode device gated by VCN: long L so that 2 uA drops ~0.23 V across it (L=7:
-* the halves' cascodes under MN2 and MN3 then sit ~0.21 V, which leaves the N
-* turnaround's node room at ss/0 C; L=10.5 gave ~0.3 V)
-XMNCB SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* triode device gated by VCN: long L so that 2 uA drops ~0.25 V across it (L=8.5:
+* the halves' cascodes under MN2 and MN3 then sit at 0.22 to 0.27 V, so MN2 and
+* MN3 are >= 70 mV past VDSAT at every corner (L=7, ~0.21 V, left 42 mV at sf;
+* design review R6), and MK3 keeps 65 mV at ss/0 C; L=10.5 gave ~0.3 V)
+XMNCB SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * decoupling of VCN to VSS (~0.4 pF), VGS ~1 V
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

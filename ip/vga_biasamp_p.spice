@@ -71,9 +71,9 @@ XMCL VDD VCL IQS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 * replica of the P follower (nfet_01v8_lvt W/L 24/0.5 at 18 uA): W/L 8/0.5 at
 * ~6 uA, body on its source (isolated p-well, as the follower's on IN)
 XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* replica of the N follower (pfet_01v8_lvt W/L 12/0.5 at 18 uA): W/L 4/0.5, body
+* replica of the N follower (pfet_01v8_lvt W/L 18/0.5 at 18 uA): W/L 6/0.5, body
 * on its source (own n-well), gate GN as the follower's
-XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * drain load: an NMOS-LVT diode at MN2's current density (W/L 3/2 at ~6 uA against
 * MN2's 4/2 at 8 uA) puts D2 where Y sits, so the replica's VSD is the follower's
 * (IN - Y) at every corner

@@ -17,8 +17,11 @@
 * of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.23 V).
 .subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
-* removes the body effect (design review R7); W/L 12/0.5 for gm ~ 0.25 mS
-XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* removes the body effect (design review R7). W/L 18/0.5 (two 9 um fingers, drain
+* YA in the middle): its VSD is only VDD/2 - VGS(MN2) (~0.2 V at ss/1.71 V/0 C), and
+* at W/L 12/0.5 it sat 42 mV past VDSAT there (R6 asks 50); at 18 it has 65 mV,
+* and its larger gm lowers Rin ~10% and lifts HD2 and bandwidth (supply, ac, hd2)
+XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 * follower sink, 18 uA: nine W=2 L=2 units on a shared degeneration resistor
 * (the replica's gate NB is also a port: vga_half_p derives its follower source's
 * current from it, so that both followers carry one current, design review R13)
@@ -61,7 +64,7 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
-* (~0.21 V at tt, within 5 mV at every corner) wherever IN and HA sit, so the
+* (~0.24 V at tt, 0.22 to 0.27 V over the corners, the two within 6 mV) wherever IN and HA sit, so the
 * 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast
 * (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
 XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

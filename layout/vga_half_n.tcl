@@ -198,15 +198,17 @@ foreach k {0 11} {
 
 # ================= NMOS row =================
 set dbn 3.0           ;# diffusion bottom of the NMOS row
-# --- follower MF: pfet_01v8_lvt W12 L0.5 (one 12 um finger, as in the schematic), in its own
-# n-well with its own n-tap ring, both on IN (body on IN, design review R7)
-set xmf [expr {$X0 + 2.2}]
-set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 12 0.5 1 {IN YA} GN {IN dn YA 6.0}]
+# --- follower MF: pfet_01v8_lvt W18 L0.5 as two 9 um fingers (as in the schematic: drain YA
+# in the middle, so Y sees one drain strip), in its own n-well with its own n-tap ring, both
+# on IN (body on IN, design review R7). 9 um fingers keep the device under the channel.
+set xmf [expr {$X0 + 2.6}]
+set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 9 0.5 2 {IN YA IN} GN {IN dn YA 6.0}]
 # ring: 0.45 um clear of the diffusion at the sides, below the source bar, over the gate
-set mfl [expr {$xmf - 0.54 - 0.5 - 0.41}]
-set mfr [expr {$xmf + 0.54 + 0.5 + 0.41 + 1.0}]
+# (the diffusion reaches 0.79 + 0.145 um either side of the centre)
+set mfl [expr {$xmf - 0.935 - 0.5 - 0.41}]
+set mfr [expr {$xmf + 0.935 + 0.5 + 0.41 + 1.0}]
 set mfb [expr {$dbn - 0.64 - 0.45 - 0.41}]
-set mft [expr {$dbn + 12 + 0.49 + 0.4 + 0.41}]
+set mft [expr {$dbn + 9 + 0.49 + 0.4 + 0.41}]
 lay::ring nsd nsc $mfl $mfb $mfr $mft
 lay::rect nwell [expr {$mfl-0.2}] [expr {$mfb-0.2}] [expr {$mfr+0.2}] [expr {$mft+0.2}]
 # source bar to the ring's left side (IN)

@@ -9,12 +9,14 @@ sensors share the input current and feed opposite output sides, so their
 second-order terms cancel in the differential output. Gain is set by the ratio of
 output to reference devices (1 fixed + 9 steered units per side), untrimmed.
 
-State: the whole VGA works on transistors (schematic, with junction areas and
-wire-load estimates) and meets every locked row at the five corners of the
-specification, with the 20-sample mismatch run at tt; the crossings are run and
-tabled. The project row `output_offset_mismatch` is unmet (3.75 uA against 3,
-six attempts recorded). The layout, the model and the datasheet are not built
-yet. Everything open is in `signoff/pending`.
+State: the whole VGA works on transistors, and its core, the two sensor halves
+`vga_half_n` and `vga_half_p`, is drawn in Magic Tcl from the kit's generators,
+DRC-clean, LVS-matched and extracted (C only). Every locked row is met with both
+halves extracted inside the VGA at the five corners of the specification and in
+the 20-sample mismatch run at tt; each half alone meets its bandwidth row on its
+extraction. The project row `output_offset_mismatch` is unmet (4.74 uA on the
+extracted core against 3, six attempts recorded). The model and the datasheet are
+not built yet. Everything open is in `signoff/pending`.
 
 ## Block diagram
 
@@ -47,72 +49,147 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 
 ## Results
 
-Every figure below is **schematic** (no layout yet). The five corners are
-those of the locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V,
-85 C; sf; fs; res/cap as locked). Runs: `signoff sim signoff/vga.toml ac noise
-hd2 loops step tgc sweep startup supply paths --corner tt,ss_cold,ff_hot,sf,fs
---samples 0` on commit 0a29fba (one bench at one corner a run), and for the
-mismatch rows the same command with `hd2 supply --corner tt` (20 fixed-seed
-samples). The crossing rows are read at their own corner (ff_hot at 1.71 V;
-ss_cold at 85 C; ff_hot at 1.89 V and 0 C). CI's `signoff run` gives the same
-table in build/signoff/vga/spec/table.md.
+Two columns per row: **schematic** (the halves' netlists, no wiring) and
+**extraction** (both halves from their layouts, capacitance only, inside
+vga_top; the other blocks are schematic). The five corners are those of the
+locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V, 85 C; sf; fs;
+res/cap as locked). Runs, on commit 04d3a0f, after `make layout`:
+- extraction: `signoff sim signoff/vga.toml ac noise hd2 loops step startup supply
+  tgc sweep psrr --samples 0` (each row at its own corners; one bench at one corner
+  a run), and for the mismatch rows `signoff sim signoff/vga.toml hd2 supply
+  --corner tt` (20 fixed-seed samples);
+- schematic: the same commands with `--schematic`.
+The crossing rows are read at their own corner (ff_hot at 1.71 V; ss_cold at
+85 C; ff_hot at 1.89 V and 0 C). CI's `signoff run` gives the extraction's table
+in build/signoff/vga/spec/table.md.
 
-| row | limit | bench | tt | worst (corner) | met |
-|---|---|---|---|---|---|
-| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.23 dB (ff_hot) | yes |
-| gain_20db | 18.5 to 21.5 dB | ac | 19.83 dB | 19.34 dB (ff_hot) | yes |
-| bw_20db | >= 10 MHz | ac | 36.3 MHz | 31.9 MHz (fs) | yes |
-| noise | <= 5 pA/rtHz | noise | 3.49 | 4.10 (ff_hot) | yes |
-| hd2 | <= -38 dBc | hd2 | -48.9 dBc | -46.5 dBc (fs) | yes |
-| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -46.9 dBc | | yes |
-| rin | <= 1000 Ohm | ac | 610 Ohm | 740 Ohm (fs) | yes |
-| pm_bias | >= 45 deg | loops | 90.5 deg | 89.8 deg (ff_hot) | yes |
-| settle | <= 60 ns | step | 6.2 ns | 7.4 ns (ff_hot) | yes |
-| idd | <= 350 uA at tt | supply | 308.5 uA | | yes |
-| tgc_tt | <= 1.5 dB at tt | tgc | 0.22 dB | | yes |
-| tgc | <= 1.5 dB | tgc | 0.22 dB | 0.60 dB (ff_hot) | yes |
-| pm_local | >= 45 deg | loops | 52.5 deg | 49.0 deg (ff_hot) | yes |
-| startup | <= 30 us | startup | 16.3 us | 20.0 us (ss_cold) | yes |
-| model_gain | <= 0.5 dB | model | | | not built (pending) |
-| hd2_stretch | <= -46 dBc at tt | hd2 | -48.9 dBc | | yes (stretch) |
-| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.49 | | no (stretch) |
-| gain_slope (project) | <= 100 dB/V | sweep | 69.0 dB/V | 72.3 dB/V (sf) | yes |
-| gain_monotonic (project) | step >= -0.01 dB | sweep | -1e-9 dB | -1e-9 dB (tt) | yes |
-| output_offset (project, R13) | -2 to 2 uA | supply | +0.06 uA | -1.18 uA (ss_cold) | yes |
-| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.75 uA | | **no** (pending, docs/attempts) |
-| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac | | 837 Ohm | yes |
-| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac | | 883 Ohm | yes |
-| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops | | 49.3 deg | yes |
-| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup | | 19.0 us | yes |
-| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup | | 14.4 us | yes |
+| row | limit | bench | tt schematic | tt extraction | worst schematic | worst extraction | met |
+|---|---|---|---|---|---|---|---|
+| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.10 dB | -0.21 dB (ff_hot) | -0.22 dB (ff_hot) | yes |
+| gain_20db | 18.5 to 21.5 dB | ac | 19.82 dB | 19.80 dB | 19.33 dB (ff_hot) | 19.30 dB (ff_hot) | yes |
+| bw_20db | >= 10 MHz | ac | 35.7 MHz | 33.9 MHz | 30.7 MHz (fs) | 29.0 MHz (fs) | yes |
+| noise | <= 5 pA/rtHz | noise | 3.49 | 3.54 | 4.12 (ff_hot) | 4.19 (ff_hot) | yes |
+| hd2 | <= -38 dBc | hd2 | -49.0 dBc | -48.4 dBc | -46.3 dBc (fs) | -46.0 dBc (fs) | yes |
+| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | | worst -46.9 dBc | | | yes |
+| rin | <= 1000 Ohm | ac | 625 Ohm | 669 Ohm | 764 Ohm (fs) | 823 Ohm (fs) | yes |
+| pm_bias | >= 45 deg | loops | 90.5 deg | 90.4 deg | 89.7 deg (ff_hot) | 89.8 deg (ff_hot) | yes |
+| settle | <= 60 ns | step | 6.3 ns | 6.5 ns | 7.5 ns (ff_hot) | 7.7 ns (ff_hot) | yes |
+| idd | <= 350 uA at tt | supply | 315.3 uA | 315.3 uA | | | yes |
+| tgc_tt | <= 1.5 dB at tt | tgc | 0.22 dB | 0.27 dB | | | yes |
+| tgc | <= 1.5 dB | tgc | 0.22 dB | 0.27 dB | 0.63 dB (ff_hot) | 0.67 dB (ff_hot) | yes |
+| pm_local | >= 45 deg | loops | 53.2 deg | 54.5 deg | 48.6 deg (ff_hot) | 46.5 deg (ff_hot) | yes |
+| startup | <= 30 us | startup | 16.4 us | 16.1 us | 21.2 us (ss_cold) | 21.3 us (ss_cold) | yes |
+| model_gain | <= 0.5 dB | model | | | | | not built (pending) |
+| hd2_stretch | <= -46 dBc at tt | hd2 | -49.0 dBc | -48.4 dBc | | | yes (stretch) |
+| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.49 | 3.54 | | | no (stretch) |
+| gain_slope (project) | <= 100 dB/V | sweep | 69.7 dB/V | 69.7 dB/V | 73.5 dB/V (sf) | 73.0 dB/V (sf) | yes |
+| gain_monotonic (project) | step >= -0.01 dB | sweep | 6e-11 dB | 0 dB | -2.4e-5 dB (ff_hot) | -3e-9 dB (sf) | yes |
+| output_offset (project, R13) | -2 to 2 uA | supply | +0.02 uA | +0.02 uA | -1.30 uA (ss_cold) | -1.26 uA (ss_cold) | yes |
+| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.73 uA | 4.74 uA | | | **no** (pending, docs/attempts) |
+| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac | | | 851 Ohm | 907 Ohm | yes |
+| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac | | | 911 Ohm | 982 Ohm | yes |
+| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops | | | 49.4 deg | 49.7 deg | yes |
+| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup | | | 19.5 us | 19.5 us | yes |
+| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup | | | 14.7 us | 14.4 us | yes |
 
-Also printed by the benches (same runs): peaking at 20 dB 0.82 dB at tt, 1.32
-dB at ff_hot (ac); IQ 7.67 uA at tt, 7.38 to 7.90 uA over the corners, IQ_N and
-IQ_P within 0.12 uA of each other (startup); V(IN) - VDD/2 +8.0 mV (VSET - VDD/2
-+3.9 mV), GN 0.33 V, GP 1.43 V at tt, GN 0.15 V at ss_cold and 80 mV above the
-servo's output limit; the smallest VDS - VDSAT over every device of every block
-at three gains 56 mV at tt, 27 mV at ss_cold (the converter's tail), and at
-least 52 mV for every device of the halves at ss_cold and fs (supply); the five
-largest noise contributors at tt (MN3 1.52, MN2 1.51, the sink's resistor 1.14,
-the N follower 1.06, the turnaround 1.03 pA/rtHz) and each block's part
-(current balance 0.23, servo 0.43) (noise); each loop's margin by name, at 0 dB
-and tt: servo 90.5, balance 105.6, bias buffer 71.7, gate helper 58.6, N FVF
-92.4, P FVF 100.9, both FVF loops together 52.5 deg (loops); N and P paths'
-phase difference at 10 MHz 5.2 deg at tt, at most 5.6 deg over the corners
-(paths); supply rejection at 20 dB and 1 MHz: 1.98 uA/V at the input and 19.4
-uA/V differential at the output, 146 uA/V of output common mode at tt (psrr, no
-row; 2.18 uA/V input-referred worst, ff_hot). The `sweep` bench writes the gain
-law, `ac` the three responses and `hd2` the output waveform for the plots below.
+Each half alone (its own configuration, kind analog: DRC, LVS, extraction and the
+bench `half`, `signoff run signoff/vga_half_n.toml` and `vga_half_p.toml`, same
+commit):
+
+| row | limit | bench | tt | ss_cold | ff_hot | met |
+|---|---|---|---|---|---|---|
+| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 28.4 MHz | 21.5 MHz | 28.3 MHz | yes |
+| bw_20db, vga_half_p (extraction) | >= 10 MHz | half_p | 20.3 MHz | 20.4 MHz | 17.9 MHz | yes |
+
+The extracted core's figures sit close to the schematic's: the wiring costs ~5%
+of bandwidth, adds ~7% to the input resistance (IN, Y and Z wiring) and 2 deg of
+the gate-helper loop's margin at ff_hot (NT drawn at 75 fF against the 30 fF
+estimate); DC figures do not move (extraction adds capacitance only).
+`output_offset_mismatch` reads 4.74 uA on the extraction against 3.73 on the
+schematic. The cause is not traced. In the extraction each drawn finger is its
+own device with its own mismatch draw, so the 20 fixed seeds fall on other
+devices; four separate 3 um fingers against one four-finger device gave the same
+spread in an own scratch run (sigma 0.27 against 0.29 uA of 9 uA, 40 samples),
+and a sigma estimated from 20 samples is itself uncertain by ~16%, so the
+difference may be the draw; it was not run with more samples.
+
+Also printed by the benches (same runs, extraction unless named): peaking at
+20 dB 0.59 dB at tt, 1.22 dB at ff_hot, 0.97 dB at sf (ac); IQ 7.98 uA at tt, 7.79
+to 8.07 uA over the corners, IQ_N and IQ_P within 0.12 uA of each other
+(startup); V(IN) - VDD/2 +8.1 mV at tt (supply); the smallest VDS - VDSAT over
+every device of every block at three gains 49 mV at tt, 27 mV at ss_cold (the
+converter's tail), and at least 42 mV for every device of the halves at every
+corner (supply; the halves' MOS capacitors and dummies, read by their zero VDS
+and current, are counted and not judged); the five largest noise contributors at
+tt (the N sink's resistor RSS 1.16, the N follower 1.09, two fingers of MN3 1.09
+each and one of MN2 1.08, pA/rtHz) (noise); each loop's margin by name at tt: servo 90.4, balance
+101.2, bias buffer 71.7, gate helper 54.6, N FVF 95.6, P FVF 99.1, both FVF loops
+together 54.5 deg (loops); supply rejection at 20 dB and 1 MHz: 2.11 uA/V at the
+input, 20.6 uA/V differential and 138 uA/V of output common mode at the output
+(tt), 2.37 uA/V input-referred at ff_hot (psrr, no row). The `sweep` bench writes
+the gain law, `ac` the three responses and `hd2` the output waveform for the
+plots below.
 
 ![gain against VCTRL](docs/gain_vs_vctrl.png)
 ![magnitude response](docs/magnitude.png)
 ![HD2 spectrum at 0 dB](docs/hd2_spectrum.png)
 
-The plots are made by `docs/make_plots.py` from the tt runs (`make tt`), schematic.
+The plots are made by `docs/make_plots.py` from the tt runs (`make tt`, extraction).
 
 The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
 low and ff with high resistors and capacitors) are in `docs/crossings.md`,
-made by `make crossings` (outside CI).
+made by `make crossings` (outside CI; every bench of `signoff/vga.toml`, so on
+the extracted core).
+
+## Layout
+
+Both halves are drawn by Magic Tcl scripts from the kit's device generators
+(`layout/vga_half_n.tcl`, `layout/vga_half_p.tcl`); `make layout` runs them into
+`build/layout/` (generated .mag/.gds are not committed). The shared PMOS-LVT
+ratio array is one procedure, `layout/ratio_array.tcl`, called by both halves:
+the reference unit, the fixed unit R0, the nine steered units and the one-finger
+IQ sense device in one common-centroid row
+`D S S S S S S S S S R0 REF Q | REF R0 S S S S S S S S S D` (each 12 um unit two
+cells of two 3 um fingers placed mirror-wise about the centre, the sense finger Q
+on the centre line, dummy fingers at both ends, one n-well and n-tap ring on
+VDD), so that the two halves' arrays, and with them NT and Z, are drawn alike.
+
+| cell | area (um2) | wiring_fF | checks | extracted loop nodes (fF) |
+|---|---|---|---|---|
+| vga_half_n | 6568.5 | 400.0 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 14.8, NT 75.4, HA 13.4, IN 21.7 |
+| vga_half_p | 6718.9 | 613.3 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Z = ZA + ZB 82.9, IN 27.4, PBD 57.6, NS 43.5 |
+
+Area and wiring_fF are signoff's figures (`signoff run signoff/vga_half_X.toml`,
+commit 04d3a0f); the node capacitances are read from the extracted netlists
+(`signoff extract`).
+
+- **vga_half_n**: the sink's resistor bank (RBR1-9 with RSS in the middle and a
+  dummy bar at each end) on the left; an NMOS row with the follower MF in its own
+  n-well on IN, the sink units MS1-9 beside their replica, the reference pair
+  MN2/MN3 as A B B A with dummies (each now two 2 um fingers), the cascodes and
+  the replica's MOS capacitor; a channel of metal2 buses; a PMOS row with the gate
+  helper MH in its own n-well on NT, its bias, the cascodes and the steering pair,
+  each under the array track it joins; the ratio array on top; the helper loop's
+  RZ and MIM capacitor at the right. One p-tap ring on VSS round the cell. MF,
+  the sink and MN2/MN3 sit side by side so that Y stays ~15 fF (R20).
+- **vga_half_p**: the ratio array on top; under it the cascodes MKP, MC0, MQC and
+  the steering pair; the source row MT1-9 with its replica MTR in the middle and
+  dummies at both ends, and the replica's MOS capacitor, in one n-well on VDD; the
+  two resistor arrays (RTR1-9 with RTS in the middle; RTF1-9), each with dummies
+  and its own p-tap ring on VSS; the feed MTF; the follower MF in an isolated
+  p-well (deep n-well) on IN, its n-well ring tapped to VDD.
+
+![vga_half_n layout](docs/layout_vga_half_n.png)
+![vga_half_p layout](docs/layout_vga_half_p.png)
+
+The pictures are made by `make layout-png` (`layout/png.py`, KLayout with the
+kit's layer colours) from the GDS of `make layout`.
+
+Planted layout faults: `tests/faults/array_steered_on_fixed.patch` (one steered
+cell's drain on the fixed unit's track in the shared array; `signoff/vga_half_p.toml`,
+LVS must fail) and `tests/faults/n_half_no_turnaround.patch` (the N half's copy
+MK3 strapped to OUTP instead of its turnaround; `signoff/vga.toml`, the extracted
+core's gain_0db must fail). Both rebuild the layout in signoff's copy (`make layout`).
 
 ## How to run
 
@@ -155,30 +232,33 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 
 The findings of the plan's design review (R1 to R11) and of the review of the
 first landing (R12 to R21), each with the run that shows it. Runs are those of
-the table of results unless named; schematic; tt unless a corner is named.
+the table of results unless named (commit 04d3a0f), on the extracted core unless
+marked schematic; tt unless a corner is named. `make review` runs the two benches
+that probe inside the halves by name (shares, paths) on the schematic, since the
+extraction renames the halves' devices (benches/review.toml).
 
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
-| R1 | input current must split equally between the halves | hd2 (shares at 5 and 10 MHz) | N/P 0.57 at 5 MHz, 54 deg apart, 1.02 at 10 MHz (tt); 0.74 (sf), 0.45 (fs) at 5 MHz | unmet, pending; HD2 -48.9 dBc (tt), -46.5 dBc (fs) |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 52.5 deg (49.9 sf); peaking 0.82 dB (1.32 at ff_hot); Rin 610 Ohm (740 at fs); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot, sf) are not |
+| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.52 at 5 MHz, 54 deg apart, 0.94 at 10 MHz (tt); 0.46 (ss_cold), 0.75 (ff_hot), 0.70 (sf), 0.41 (fs) at 5 MHz | unmet, pending; HD2 -48.4 dBc (tt), -46.0 dBc (fs), extraction |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 54.5 deg (51.4 sf); peaking 0.59 dB (1.22 at ff_hot); Rin 669 Ohm (823 at fs, 982 at ss/1.71 V/85 C with high passives); BW >= 29.0 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
 | R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.5 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.51 at ff_hot) | met |
-| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 102.9 to 108.5 deg; start-up <= 20.0 us | met |
+| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 99.3 to 101.2 deg; start-up <= 21.3 us | met |
 | R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.23 pA/rtHz (0.20 to 0.31 over the corners) | met |
-| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 52 mV at ss_cold and fs (P follower 58 mV at ss_cold) | met |
+| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 42 mV at the five corners (N half's MN3 at fs; P half 54 mV at ss_cold) | the halves' devices are 42 to 50 mV past VDSAT at ss_cold, sf and fs, under the review's 50 mV; no row |
 | R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.15 V at ss_cold, 80 mV above the servo's output limit; GP 1.44 V, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
 | R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +8.0 mV (tt), +14.0 (ss_cold), +2.3 (ff_hot) | met |
 | R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.49 pA/rtHz (tt), 4.10 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
 | R10 | gain settles fast after a downward step | step | down 3.7 ns, up 6.2 ns (tt); worst 7.4 ns (ff_hot) | met |
 | R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias) and HA/HB (the gate helper); each loop printed by name | met |
-| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.0 us (ss_cold), <= 18.2 us at the crossings (docs/crossings.md); Rin <= 740 Ohm (fs), 883 Ohm at ss/1.71 V/85 C | met |
-| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.12 uA at every corner; output DC -1.18 to +0.51 uA; spread 3.75 uA (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
-| R14 | references and ratio devices at different VDS | paths (r14_*) | MN3 - MN2 -1.1 mV, MPD - MR0/MR1 +8.6/+2.3 mV, MP2 - MR0/MR1 +2.8/-3.5 mV (tt); gain ends -0.09 and 19.83 dB | met |
-| R15 | N path pole near 27 MHz | paths | N - P phase at 10 MHz 5.2 deg (tt), 5.1 (sf), 5.4 (fs), at most 5.6 over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
-| R16 | bias devices outside saturation | supply (sat_margin) | every device of every block at three gains: >= 27 mV at the five corners, >= 16 mV at the crossings (docs/crossings.md) | met |
-| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.38 to 7.90 uA over the corners | met |
+| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 21.3 us (ss_cold), crossings in docs/crossings.md; Rin <= 823 Ohm (fs), 982 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
+| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.12 uA at every corner; output DC -1.26 to +0.59 uA; spread 4.74 uA on the extraction, 3.73 uA on the schematic (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
+| R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 -1.1 mV, MPD - MR0 +8.8 mV (tt), at most 21 mV over the corners (ss_cold); gain ends -0.10 and 19.80 dB (extraction) | met |
+| R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 4.8 deg (tt), at most 5.2 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
+| R16 | bias devices outside saturation | supply (sat_margin) | every device of every block at three gains: >= 27 mV at the five corners (the converter's tail at ss_cold); crossings in docs/crossings.md | met |
+| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.79 to 8.07 uA over the corners (the balance's clamp no longer conducts at the working point) | met |
 | R18 | crossings not run | make crossings | docs/crossings.md (commit 0a29fba): every locked and project row met at the five crossings (Rin <= 883 Ohm, start-up <= 18.2 us, pm_local >= 49.1 deg; stretch rows aside); five cases kept as rows (rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv) | met |
-| R19 | supply rejection unmeasured | psrr | 1.98 uA/V input-referred, 146 uA/V output common mode at 1 MHz (tt); 2.18 uA/V worst (ff_hot) | figure recorded (no row) |
-| R20 | loop nodes sensitive to layout | own scratch copies of the loops, hd2 and ac decks with capacitance added at Y, Z, NT (tt, sf, fs) | +50 fF on Y: FVF loops 48.0 deg (tt), 46.3 (sf), BW 30.0 MHz (fs); +0.45 pF (~50%) on Z: HD2 -48.0 dBc (tt), BW 25.9 MHz (fs); +0.4 pF (~50%) on NT: BW up (gate helper), margin 46.6 deg (fs) | margin left; Y stays the node to keep short; on the extracted core with the layout |
+| R19 | supply rejection unmeasured | psrr | 2.11 uA/V input-referred, 138 uA/V output common mode at 1 MHz (tt); 2.37 uA/V worst (ff_hot) | figure recorded (no row) |
+| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit) | drawn: Y 14.8 fF, Z 82.9 fF, NT 75.4 fF (estimate 30). FVF loops together 53.2 -> 54.5 deg (tt); N FVF 96.6 -> 95.6, P FVF 98.0 -> 99.1; gate helper 58.9 -> 54.6 (tt), 48.6 -> 46.5 deg (ff_hot, the row's worst); HD2 -49.0 -> -48.4 dBc (tt), -46.3 -> -46.0 (fs); BW 35.7 -> 33.9 MHz (tt), 30.7 -> 29.0 (fs) | rows met on the extraction; the gate helper's margin at ff_hot is the thinnest (1.5 deg) |
 | R21 | the gain law is ratiometric to VDD | sweep | the converter's taps are fractions of VDD (vga_gainctl) | stated here; the model's law takes VDD when the model is built |
 
 ## Where the design leaves the plan
