@@ -74,7 +74,9 @@ def main(argv):
                 rows.append(row)
     out = ["# Crossings (design review R18)", "",
            "Each bench of `signoff/vga.toml` run once at each crossing that the specification's",
-           "ranges allow, outside CI, on the schematic. Made by `make crossings`:",
+           "ranges allow, outside CI, with the cells as signoff/vga.toml gives them (the drawn",
+           "halves from their extracted layouts; signoff's status words say \"schematic\" for",
+           "every kind-models run). Made by `make crossings` (after `make layout`):",
            "", "```",
            f"signoff sim benches/crossings.toml BENCHES --corner CORNER --samples 0 --out {folder}/CORNER",
            "```", "",

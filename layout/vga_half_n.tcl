@@ -389,10 +389,11 @@ foreach m [list $mhbd $mbp] {
 # above XCBD, under the array's right end
 set xrz [expr {$xcb - 13.0}]
 set yrz 37.0
-lay::dev res_high_po_0p35 XRZ $xrz $yrz l 12 guard 0
-# terminals of the 0.35 x 12 bar: metal1 pads centred 7.0 um from its centre
-set rzt [expr {$yrz + 7.0}]
-set rzb [expr {$yrz - 7.0}]
+set lrz 15
+lay::dev res_high_po_0p35 XRZ $xrz $yrz l $lrz guard 0
+# terminals of the 0.35 x LRZ bar: metal1 pads centred LRZ/2 + 1.0 um from its centre
+set rzt [expr {$yrz + $lrz/2.0 + 1.0}]
+set rzb [expr {$yrz - $lrz/2.0 - 1.0}]
 set xcz $xcb
 set ycz 40.0
 lay::dev cap_mim_m3_1 XCZ $xcz $ycz w 6.4 l 6.4

@@ -1,13 +1,15 @@
 # Crossings (design review R18)
 
 Each bench of `signoff/vga.toml` run once at each crossing that the specification's
-ranges allow, outside CI, on the schematic. Made by `make crossings`:
+ranges allow, outside CI, with the cells as signoff/vga.toml gives them (the drawn
+halves from their extracted layouts; signoff's status words say "schematic" for
+every kind-models run). Made by `make crossings` (after `make layout`):
 
 ```
 signoff sim benches/crossings.toml BENCHES --corner CORNER --samples 0 --out build/crossings/CORNER
 ```
 
-on commit `0a29fba`. The corners are defined in `benches/crossings.toml`:
+on commit `bd2d7e7`. The corners are defined in `benches/crossings.toml`:
 x_ss_hot_lv (ss, 1.71 V, 85 C), x_ff_cold_hv (ff, 1.89 V, 0 C), x_ff_hot_lv (ff, 1.71 V, 85 C),
 passives typical; x_ss_cold_rlo (ss, 1.71 V, 0 C, res/cap low) and x_ff_hot_rhi
 (ff, 1.89 V, 85 C, res/cap high). Each cell is signoff's value and its status
@@ -17,42 +19,42 @@ for information.
 
 | row | limit | unit | x_ss_hot_lv | x_ff_cold_hv | x_ff_hot_lv | x_ss_cold_rlo | x_ff_hot_rhi |
 |---|---|---|---|---|---|---|---|
-| Gain at the low control end (VCTRL = 0.3 V), 1 MHz, differential output current over input current; target 0 dB | at least -1.5, at most 1.5 | dB | -0.10429 | -0.082461 | -0.29138 | -0.10466 | -0.33164 |
-| Gain at the high control end (VCTRL = 1.3 V), 1 MHz; target 20 dB | at least 18.5, at most 21.5 | dB | 19.664 | 19.886 | 19.476 | 19.59 | 19.638 |
-| -3 dB bandwidth at 20 dB gain | at least 10 | MHz | 27.577 | 39.41 | 29.821 | 33.878 | 33.578 |
-| Input-referred noise current at 5 MHz and 20 dB gain, from .noise | at most 5 | pA/rtHz | 3.675 | 3.4563 | 3.7718 | 3.3441 | 3.9109 |
-| HD2 at 5 MHz, 1 uA peak differential output, 0 dB gain | at most -38 | dBc | -45.18 | -50.586 | -45.657 | -52.378 | -48.707 |
-| Input resistance, largest \|Zin\| from 10 kHz to 10 MHz over low, middle and high gain | at most 1000 | Ohm | 883.11 | 510.71 | 835.44 | 665.19 | 668.88 |
-| Phase margin, smallest over the active-bias loops (the IN servo through vga_biasamp_n, the current-balance trim through vga_biasamp_p) at low, middle and high gain | at least 45 | deg | 91.462 | 90.291 | 90.752 | 92.306 | 90.04 |
-| Gain and output DC within 5% after a full-range control step, up and down | at most 60 | ns | 7.119 | 6.059 | 6.442 | 6.45 | 6.926 |
-| Supply current at 20 dB gain, from a transient | at most 350 | uA | 312.53 | 303.28 | 309.7 | 298.57 | 314.61 |
-| Time-gain compensation on transistors: worst gain error of a 0 dB burst and a 20 dB-faded burst across a control ramp | at most 1.5 | dB | 0.30063 | 0.14791 | 0.42 | 0.5848 | 0.26462 |
-| The same time-gain compensation run at every corner | at most 1.5 | dB | 0.30063 | 0.14791 | 0.42 | 0.5848 | 0.26462 |
-| Phase margin, smallest over every other feedback loop: the bias buffer and each sensor's own FVF loop, at low, middle and high gain | at least 45 | deg | 55.162 | 49.099 | 55.305 | 54.152 | 51.663 |
-| From a 1 us supply ramp, time until the input node, the reference current IQ and the gain are within 5% of their working values | at most 30 | us | 17.26 | 17.8 | 16.35 | 16.495 | 15.809 |
-| HD2 stretch target | at most -46 | dBc | -45.18 **missed on the schematic (stretch)** | -50.586 | -45.657 **missed on the schematic (stretch)** | -52.378 | -48.707 |
-| Noise stretch target | at most 3 | pA/rtHz | 3.675 **missed on the schematic (stretch)** | 3.4563 **missed on the schematic (stretch)** | 3.7718 **missed on the schematic (stretch)** | 3.3441 **missed on the schematic (stretch)** | 3.9109 **missed on the schematic (stretch)** |
-| Continuous control: largest slope of the gain over VCTRL 0.3-1.3 V, 25 mV steps | at most 100 | dB/V | 54.947 | 64.278 | 55.342 | 74.286 | 54.758 |
-| Monotonic control: smallest gain step over VCTRL 0.3-1.3 V in 25 mV steps (0.01 dB of numerical tolerance) | at least -0.01 | dB | 1.6252e-07 | -9.2477e-10 | 1.065e-05 | -1.3614e-09 | 1.295e-06 |
-| Differential output DC, I(OUTP) - I(OUTN), at 20 dB with no input, from the supply bench's transient | at least -2, at most 2 | uA | -0.22121 | 0.54022 | -0.51442 | -0.77586 | -0.77144 |
-| Input resistance at ff, 1.71 V, 85 C | at most 1000 | Ohm | 883.11 | 622.13 | 835.44 | 665.19 | 834.62 |
-| Input resistance at ss, 1.71 V, 85 C | at most 1000 | Ohm | 883.11 | 669.62 | 835.44 | 883.86 | 668.88 |
-| Phase margin of the FVF loops and bias buffer at ff, 1.89 V, 0 C | at least 45 | deg | 49.24 | 49.099 | 49.099 | 49.415 | 48.932 |
-| Start-up at ss, 1.71 V, 85 C | at most 30 | us | 17.26 | 11.121 | 16.35 | 15.389 | 15.809 |
-| Start-up at ff, 1.71 V, 85 C | at most 30 | us | 17.26 | 16.358 | 16.35 | 16.495 | 18.15 |
+| Gain at the low control end (VCTRL = 0.3 V), 1 MHz, differential output current over input current; target 0 dB | at least -1.5, at most 1.5 | dB | -0.11561 | -0.091024 | -0.27251 | -0.11731 | -0.30998 |
+| Gain at the high control end (VCTRL = 1.3 V), 1 MHz; target 20 dB | at least 18.5, at most 21.5 | dB | 19.649 | 19.859 | 19.465 | 19.548 | 19.649 |
+| -3 dB bandwidth at 20 dB gain | at least 10 | MHz | 28.236 | 40.413 | 31.323 | 33.615 | 34.444 |
+| Input-referred noise current at 5 MHz and 20 dB gain, from .noise | at most 5 | pA/rtHz | 3.7388 | 3.5806 | 3.9017 | 3.4026 | 4.022 |
+| HD2 at 5 MHz, 1 uA peak differential output, 0 dB gain | at most -38 | dBc | -45.92 | -51.377 | -47.332 | -52.614 | -49.088 |
+| Input resistance, largest \|Zin\| from 10 kHz to 10 MHz over low, middle and high gain | at most 1000 | Ohm | 880.7 | 506.74 | 802.37 | 678.88 | 651.95 |
+| Phase margin, smallest over the active-bias loops (the IN servo through vga_biasamp_n, the current-balance trim through vga_biasamp_p) at low, middle and high gain | at least 45 | deg | 91.252 | 90.091 | 90.508 | 91.066 | 89.941 |
+| Gain and output DC within 5% after a full-range control step, up and down | at most 60 | ns | 7.403 | 6.363 | 6.792 | 6.834 | 7.229 |
+| Supply current at 20 dB gain, from a transient | at most 350 | uA | 313.57 | 320.41 | 318.2 | 306.41 | 322.91 |
+| Time-gain compensation on transistors: worst gain error of a 0 dB burst and a 20 dB-faded burst across a control ramp | at most 1.5 | dB | 0.42395 | 0.23578 | 0.52368 | 0.68133 | 0.31117 |
+| The same time-gain compensation run at every corner | at most 1.5 | dB | 0.42395 | 0.23578 | 0.52368 | 0.68133 | 0.31117 |
+| Phase margin, smallest over every other feedback loop: the bias buffer and each sensor's own FVF loop, at low, middle and high gain | at least 45 | deg | 52.037 | 51.043 | 51.931 | 50.71 | 52.987 |
+| From a 1 us supply ramp, time until the input node, the reference current IQ and the gain are within 5% of their working values | at most 30 | us | 15.944 | 17.544 | 14.321 | 16.69 | 11.7 |
+| HD2 stretch target | at most -46 | dBc | -45.92 **missed on the schematic (stretch)** | -51.377 | -47.332 | -52.614 | -49.088 |
+| Noise stretch target | at most 3 | pA/rtHz | 3.7388 **missed on the schematic (stretch)** | 3.5806 **missed on the schematic (stretch)** | 3.9017 **missed on the schematic (stretch)** | 3.4026 **missed on the schematic (stretch)** | 4.022 **missed on the schematic (stretch)** |
+| Continuous control: largest slope of the gain over VCTRL 0.3-1.3 V, 25 mV steps | at most 100 | dB/V | 54.9 | 63.846 | 55.222 | 75.484 | 54.901 |
+| Monotonic control: smallest gain step over VCTRL 0.3-1.3 V in 25 mV steps (0.01 dB of numerical tolerance) | at least -0.01 | dB | 1.6867e-07 | -2.3759e-09 | 1.2171e-05 | -1.9481e-09 | 1.4772e-06 |
+| Differential output DC, I(OUTP) - I(OUTN), at 20 dB with no input, from the supply bench's transient | at least -2, at most 2 | uA | -0.22206 | 0.52746 | -0.45007 | -0.8153 | -0.68155 |
+| Input resistance at ff, 1.71 V, 85 C | at most 1000 | Ohm | 880.7 | 617.33 | 802.37 | 678.88 | 801 |
+| Input resistance at ss, 1.71 V, 85 C | at most 1000 | Ohm | 880.7 | 652.18 | 802.37 | 881.95 | 651.95 |
+| Phase margin of the FVF loops and bias buffer at ff, 1.89 V, 0 C | at least 45 | deg | 51.828 | 51.043 | 51.043 | 50.487 | 50.941 |
+| Start-up at ss, 1.71 V, 85 C | at most 30 | us | 15.944 | 11.225 | 14.321 | 14.254 | 11.7 |
+| Start-up at ff, 1.71 V, 85 C | at most 30 | us | 15.944 | 16.133 | 14.321 | 16.69 | 16.223 |
 
 Figures with no row (supply and loops benches):
 
 | figure | x_ss_hot_lv | x_ff_cold_hv | x_ff_hot_lv | x_ss_cold_rlo | x_ff_hot_rhi |
 |---|---|---|---|---|---|
-| sat_margin_min_mv | 15.911 | 54.247 | 30.053 | 37.071 | 49.177 |
+| sat_margin_min_mv | 49.928 | 69.088 | 26.474 | 48.683 | 52.462 |
 | sat_xbias_mv | 260.63 | 352.67 | 230.95 | 239.2 | 232.03 |
-| sat_xsrv_mv | 152.06 | 261.15 | 293.22 | 48.214 | 366.68 |
-| sat_xtrm_mv | 15.911 | 148.64 | 37.626 | 37.071 | 129.03 |
-| sat_xhn_mv | 31.64 | 54.247 | 30.537 | 54.653 | 58.848 |
-| sat_xhp_mv | 90.308 | 242.47 | 30.053 | 62.047 | 49.177 |
-| sat_xgc_mv | 49.928 | 153.1 | 87.029 | 55.037 | 147.01 |
-| gn_headroom_mv | 188.2 | 349.22 | 366.7 | 78.868 | 461.82 |
-| vin_off_mv | 8.1766 | 6.4886 | 3.9973 | 13.004 | 2.7436 |
-| pm_bias_deg | 91.462 | 90.291 | 90.752 | 92.306 | 90.04 |
-| pm_local_deg | 55.162 | 49.099 | 55.305 | 54.152 | 51.663 |
+| sat_xsrv_mv | 152.31 | 261.36 | 293.44 | 48.683 | 366.74 |
+| sat_xtrm_mv | 58.991 | 191.12 | 87.236 | 71.318 | 179.28 |
+| sat_xhn_mv | 54.954 | 69.088 | 26.898 | 65.205 | 62.879 |
+| sat_xhp_mv | 89.885 | 229.06 | 26.474 | 56.789 | 52.462 |
+| sat_xgc_mv | 49.928 | 153.1 | 87.029 | 55.035 | 147.01 |
+| gn_headroom_mv | 229.95 | 385.08 | 411.38 | 111.56 | 505.62 |
+| vin_off_mv | 7.4541 | 5.8806 | 3.3006 | 11.955 | 2.0468 |
+| pm_bias_deg | 91.252 | 90.091 | 90.508 | 91.066 | 89.941 |
+| pm_local_deg | 52.037 | 51.043 | 51.931 | 50.71 | 52.987 |

@@ -148,13 +148,59 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    names). *Fix:* the N sense is a finger of the turnaround's array on NT, which
    the gate helper drives, and no longer a finger of MN2 with its own mirror:
    both FVF loops together 52.5 deg at tt (49.9 before), 48.0 with 50 fF more on Y.
+30. **The balance's anti-windup clamp conducted at the working point.** MCL, meant
+   to be off once the sensors run, carried 0.19 to 0.20 uA into IQS at tt, ss_cold
+   and ff_hot, and the balance held IQ ~5% under 8 uA (found while biasing the half
+   benches against a whole-VGA operating point; supply bench's device tables). The
+   clamp's replica assumed MC at ~3 uA; the replica stack takes ~6.5 of the fixed
+   8 uA, so MC carries 1.2 to 1.5 uA and IQS rested only ~40 mV over the clamp's
+   level. *Fix:* the replica's resistor RCR from RC/2 to RC/4: 2 to 8 nA in the
+   clamp, IQ 7.7 to 8.3 uA over the corners, start-up still <= 21.3 us.
+31. **With IQ at its 8 uA, the halves fell under R6's 50 mV of saturation margin**
+   (42 mV for the N follower MF at ss_cold, 42 mV for MN3 at sf; supply bench), which
+   the clamp's leak had hidden. MF's VSD is VDD/2 - VGS(MN2) and MN2's VDS is VCN's
+   cascode level. *Fix:* MF W/L 12/0.5 to 18/0.5 (two 9 um fingers; its replica in
+   the balance 4/0.5 to 6/0.5) and VCN's replica triode device L 7 to 8.5 (cascode
+   level ~0.21 to ~0.24 V): every device of the halves >= 54 mV at the five corners;
+   Rin at ss/1.71 V/85 C 911 to 823 Ohm, HD2 at fs -46.3 to -48.0 dBc (schematic).
 
-## The balance's anti-windup clamp conducted at the working point
-- Failed: the clamp MCL, meant to be off once the sensors run, carried 0.19 to 0.20 uA into IQS at
-  tt, ss_cold and ff_hot, so the balance held IQ about 5% under its 8 uA (IQ_N 7.5 to 7.8 uA; found
-  while biasing the half benches against a full-VGA operating point; supply bench's device tables).
-- Cause: the clamp's replica assumed MC at ~3 uA; the replica stack takes ~6.5 of the fixed 8 uA, so
-  MC carries only 1.2 to 1.5 uA and IQS rests ~40 mV over the clamp's level instead of ~0.25 V.
-- Fix: the replica's resistor RCR from RC/2 to RC/4 (l = 65 to 32): 23 to 35 nA in the clamp, IQ
-  7.7 to 8.2 uA at the five corners; start-up 21.1 us at ss_cold (was 20.0), 19.4 and 14.7 us at the
-  two start-up crossings (startup bench, rows startup, startup_ss_hot, startup_ff_lv).
+Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
+
+32. **Ring contacts met at the corners** (mcon.2, licon.2): contact strips stopped
+   0.41 um from a ring's corner. *Fix:* stop them 0.55 um short.
+33. **A stale top cell was painted over**: Magic loaded the previous run's .mag and
+   DRC reported old errors. *Fix:* each script deletes its own top cell's .mag first
+   (and only its own: the other half's generated cells share the folder).
+34. **Tap strips broke li.5** (local interconnect short of the contact's ends).
+   *Fix:* contacts inset 0.2 um along the strip.
+35. **A via1 beside a ring corner made a metal1 notch** (met1.2). *Fix:* via moved
+   0.15 um inward; in the P half, a VDD via 0.015 um from an array source strap,
+   moved onto the strap.
+36. **Dummies too close to the pair** (diff/tap.3): their offsets were taken from the
+   finger pitch. *Fix:* placed from the diffusion's edge plus 0.3 um.
+37. **Latch-up (LU.2)**: the 30 um tall MOS capacitor's diffusion was more than 15 um
+   from a p-tap. *Fix:* a p-tap column beside it.
+38. **YB shorted to VSS in the extraction**: a dummy's gate loop overlapped the
+   reference pair's gate bar. *Fix:* each dummy's loop runs on its outer side.
+39. **signoff could not read the device cells**: `writeall force CELL` writes only
+   the top cell. *Fix:* plain `writeall force`.
+40. **IN shorted to MKP's drain (LVS)**: a via sat below the drain strip, which spans
+   only W - 0.12 um. *Fix:* via inside the strip.
+41. **RTF's chain end not on VSS (LVS)**: with `viagb 80` the ring's metal1 bar covers
+   only 80% of the side. *Fix:* the tie runs along the ring.
+42. **"port ZA has no label on a drawn shape"**: a label past the end of its wire,
+   which Magic moved into empty space. *Fix:* labels on the wires.
+43. **Magic in batch exits 0 after a Tcl error** (it stops sourcing and reads EOF).
+   *Fix:* `layout/batch.tcl` sources the script in `catch` and exits 1; `make layout`
+   also checks that the .mag exists.
+44. **Benches that probe inside a half broke on its extraction**: hd2 and paths read
+   `@m.x1.xhn.xmn2...` and inner nets, and the supply bench exempted MOS capacitors by
+   name; the extraction names devices X0, X1, ... *Fix:* hd2 reads ports only; the
+   share and path figures moved to `benches/review.toml` (`make review`, schematic);
+   the saturation post counts devices with no VDS and no current (capacitors, dummies)
+   apart instead of judging them.
+45. **The planted turnaround fault patched the schematic**, which is no longer what
+   vga.toml simulates. *Fix:* the fault patches the layout script (MK3's drain onto
+   the OUTP bus) and rebuilds the layout in signoff's copy.
+46. **`mag_path` under a `[[cell]]` is refused** by signoff (the tool notes say it is
+   a cell key); it is a `[library]` key.
