@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots of babyscan_tgc_vga from the benches' tt runs (schematic).
+"""Datasheet plots of babyscan_tgc_vga from the benches' tt runs.
 
 Reads the files that the benches write in their run folders (signoff sim ...
 --corner tt leaves them in build/signoff/vga.sim.BENCH/spec/BENCH/tt/) and draws:
@@ -7,6 +7,10 @@ Reads the files that the benches write in their run folders (signoff sim ...
     docs/gain_vs_vctrl.png   gain against VCTRL, 0.3 to 1.3 V      (bench sweep)
     docs/magnitude.png       |gain| against frequency, 3 settings  (bench ac)
     docs/hd2_spectrum.png    output spectrum at 0 dB, 5 MHz        (bench hd2)
+
+Each plot's title says which netlist it came from, read from the run's own
+cells.spice (the cells signoff gave the deck): "halves extracted" when both
+drawn halves came from their layouts, "schematic" when neither did.
 
 Usage: make_plots.py [BUILD_DIR]   (default build/signoff). Exits 1 when a file
 is missing or garbled; nothing is drawn from a partial set.
@@ -61,6 +65,20 @@ def harmonic_dbc(freqs, amps, f0, k):
     return 20 * np.log10(amps[k * bin1] / amps[bin1])
 
 
+def netlist_note(run_dir):
+    """Which netlist a run simulated, from the cells file signoff wrote beside it."""
+    path = os.path.join(run_dir, "cells.spice")
+    if not os.path.exists(path):
+        raise Garbled(f"{path} is missing: cannot tell which netlist the run used")
+    text = open(path).read()
+    drawn = [h for h in ("vga_half_n", "vga_half_p") if f"* {h}, extracted by Magic" in text]
+    if len(drawn) == 2:
+        return "halves extracted"
+    if not drawn:
+        return "schematic"
+    return f"{drawn[0]} extracted"
+
+
 def main(argv):
     build = argv[1] if len(argv) > 1 else "build/signoff"
     run = lambda bench: os.path.join(build, f"vga.sim.{bench}", "spec", bench, "tt")
@@ -70,6 +88,9 @@ def main(argv):
                   for label, mv in (("VCTRL 0.3 V", 300), ("VCTRL 0.8 V", 800), ("VCTRL 1.3 V", 1300))}
         wave = load(os.path.join(run("hd2"), "hd2_out.txt"), 2)
         freqs, amps = spectrum(wave[:, 0], wave[:, 1], 5e6, 3e-6, 5e-6)
+        notes = {netlist_note(run(b)) for b in ("sweep", "ac", "hd2")}
+        if len(notes) != 1:
+            raise Garbled(f"the three runs used different netlists: {sorted(notes)}")
     except Garbled as error:
         print(f"make_plots.py: {error}", file=sys.stderr)
         return 1
@@ -77,7 +98,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    note = "schematic, tt (27 C, 1.8 V)"
+    note = f"{notes.pop()}, tt (27 C, 1.8 V)"
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
     ax.plot(sweep[:, 0], sweep[:, 1], "o-", ms=3)
     ax.set(xlabel="VCTRL (V)", ylabel="gain (dB)", title=f"Gain against control voltage\n(bench sweep, {note})")

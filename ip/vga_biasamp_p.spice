@@ -15,8 +15,8 @@
 * of the N follower (PMOS-LVT, gate GN, body on its source), each at the
 * followers' current density and drain voltage. T - GN therefore tracks the sum
 * of the two followers' gate-source voltages over process, supply and
-* temperature (the stack needs 5.7 to 6.1 uA at the five corners and the
-* crossings), and the trim only corrects the remainder. RF and C_GG carry T to
+* temperature (the stack takes 6.1 to 6.3 uA at the five corners; supply
+* bench's device tables), and the trim only corrects the remainder. RF and C_GG carry T to
 * GP and filter the stack's noise; no DC current flows in RF.
 * Polarity: IQ low -> IQS falls -> MC takes less -> the stack's VGS and GP - GN
 * rise -> more current circulates through MP2, IN and MN2 -> IQ rises.
@@ -43,8 +43,8 @@ XCI4 VDD ICI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=20 nf=1 ad=26.10 as=26.1
 *---------------------------------------------------------------- trim
 * T sits one stack above GN (~1.46 V at tt), too close to VDD for a degenerated
 * source: the fixed part (four VBP units, 8 uA) sources into T and MC, a
-* degenerated NMOS, takes the trim back out of it: the stack takes ~6.5 uA at
-* tt, ss_cold and ff_hot (its replicas track the followers), so MC carries ~1.2-1.5 uA
+* degenerated NMOS, takes the trim back out of it: the stack takes 6.1 to 6.3 uA
+* at the five corners (its replicas track the followers), so MC carries 1.3 to 1.8 uA
 * over RC (120 kOhm, gm ~ 1/RC ~ 8 uS) and IQS rests near 0.8-0.9 V, inside the window
 * where the sense devices stay saturated (0.3 V to VDD - 0.55 V)
 XMC T IQS SC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,10 +58,10 @@ XMLB4 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 * one VBP unit (2 uA) through MCR2 (MC's device over RCR = RC/4) and MCR1
 * (MCL's device at 4x its size) puts VCL one VGS above VCR ~ VGS(MC) + 2 uA x RC/4;
 * MCL, a quarter of MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR.
-* At the working point MC carries only ~1.2-1.5 uA (the stack takes ~6.5 uA of
+* At the working point MC carries only 1.3 to 1.8 uA (the stack takes ~6.2 uA of
 * the 8), so IQS rests ~0.16 V over VGS(MC): with RCR = RC/2 the clamp still
 * carried 0.19 uA there and held IQ ~5% under 8 uA; with RC/4 it carries
-* 23-35 nA (supply bench, tt, ss_cold, ff_hot)
+* 2 to 10 nA at the five corners (supply bench's device tables)
 XMCB VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR1 VCL VCL VCR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

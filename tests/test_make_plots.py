@@ -52,3 +52,17 @@ def test_missing_and_garbled_files_fail(tmp_path):
     bad.write_text("1 2\n3 x\n")
     with pytest.raises(make_plots.Garbled):
         make_plots.load(str(bad), 2)
+
+
+def test_netlist_note(tmp_path):
+    """The note names the extraction only where the cells file says so."""
+    (tmp_path / "cells.spice").write_text("* vga_half_n, extracted by Magic\n.subckt vga_half_n A\n.ends\n"
+                                          "* vga_half_p, extracted by Magic\n.subckt vga_half_p A\n.ends\n")
+    assert make_plots.netlist_note(str(tmp_path)) == "halves extracted"
+    (tmp_path / "cells.spice").write_text(".subckt vga_half_n A\n.ends\n.subckt vga_half_p A\n.ends\n")
+    assert make_plots.netlist_note(str(tmp_path)) == "schematic"
+    (tmp_path / "cells.spice").write_text("* vga_half_p, extracted by Magic\n.subckt vga_half_p A\n.ends\n")
+    assert make_plots.netlist_note(str(tmp_path)) == "vga_half_p extracted"
+    os.remove(tmp_path / "cells.spice")
+    with pytest.raises(make_plots.Garbled):
+        make_plots.netlist_note(str(tmp_path))

@@ -14,7 +14,7 @@ State: the whole VGA works on transistors, and its core, the two sensor halves
 DRC-clean, LVS-matched and extracted (C only). Every locked row is met with both
 halves extracted inside the VGA at the five corners of the specification and in
 the 20-sample mismatch run at tt; each half alone meets its bandwidth row on its
-extraction. The project row `output_offset_mismatch` is unmet (4.74 uA on the
+extraction. The project row `output_offset_mismatch` is unmet (4.65 uA on the
 extracted core against 3, six attempts recorded). The model and the datasheet are
 not built yet. Everything open is in `signoff/pending`.
 
@@ -53,7 +53,7 @@ Two columns per row: **schematic** (the halves' netlists, no wiring) and
 **extraction** (both halves from their layouts, capacitance only, inside
 vga_top; the other blocks are schematic). The five corners are those of the
 locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V, 85 C; sf; fs;
-res/cap as locked). Runs, on commit 04d3a0f, after `make layout`:
+res/cap as locked). Runs, on commit 78f8230, after `make layout`:
 - extraction: `signoff sim signoff/vga.toml ac noise hd2 loops step startup supply
   tgc sweep psrr --samples 0` (each row at its own corners; one bench at one corner
   a run), and for the mismatch rows `signoff sim signoff/vga.toml hd2 supply
@@ -65,70 +65,71 @@ in build/signoff/vga/spec/table.md.
 
 | row | limit | bench | tt schematic | tt extraction | worst schematic | worst extraction | met |
 |---|---|---|---|---|---|---|---|
-| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.10 dB | -0.21 dB (ff_hot) | -0.22 dB (ff_hot) | yes |
+| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.10 dB | -0.20 dB (ff_hot) | -0.21 dB (ff_hot) | yes |
 | gain_20db | 18.5 to 21.5 dB | ac | 19.82 dB | 19.80 dB | 19.33 dB (ff_hot) | 19.30 dB (ff_hot) | yes |
-| bw_20db | >= 10 MHz | ac | 35.7 MHz | 33.9 MHz | 30.7 MHz (fs) | 29.0 MHz (fs) | yes |
-| noise | <= 5 pA/rtHz | noise | 3.49 | 3.54 | 4.12 (ff_hot) | 4.19 (ff_hot) | yes |
-| hd2 | <= -38 dBc | hd2 | -49.0 dBc | -48.4 dBc | -46.3 dBc (fs) | -46.0 dBc (fs) | yes |
-| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | | worst -46.9 dBc | | | yes |
-| rin | <= 1000 Ohm | ac | 625 Ohm | 669 Ohm | 764 Ohm (fs) | 823 Ohm (fs) | yes |
-| pm_bias | >= 45 deg | loops | 90.5 deg | 90.4 deg | 89.7 deg (ff_hot) | 89.8 deg (ff_hot) | yes |
-| settle | <= 60 ns | step | 6.3 ns | 6.5 ns | 7.5 ns (ff_hot) | 7.7 ns (ff_hot) | yes |
-| idd | <= 350 uA at tt | supply | 315.3 uA | 315.3 uA | | | yes |
-| tgc_tt | <= 1.5 dB at tt | tgc | 0.22 dB | 0.27 dB | | | yes |
-| tgc | <= 1.5 dB | tgc | 0.22 dB | 0.27 dB | 0.63 dB (ff_hot) | 0.67 dB (ff_hot) | yes |
-| pm_local | >= 45 deg | loops | 53.2 deg | 54.5 deg | 48.6 deg (ff_hot) | 46.5 deg (ff_hot) | yes |
-| startup | <= 30 us | startup | 16.4 us | 16.1 us | 21.2 us (ss_cold) | 21.3 us (ss_cold) | yes |
+| bw_20db | >= 10 MHz | ac | 38.5 MHz | 36.6 MHz | 34.1 MHz (fs) | 32.6 MHz (fs) | yes |
+| noise | <= 5 pA/rtHz | noise | 3.54 | 3.59 | 4.15 (ff_hot) | 4.23 (ff_hot) | yes |
+| hd2 | <= -38 dBc | hd2 | -50.3 dBc | -49.6 dBc | -48.0 dBc (fs) | -47.8 dBc (fs) | yes |
+| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -49.0 dBc | worst -47.9 dBc | | | yes |
+| rin | <= 1000 Ohm | ac | 573 Ohm | 610 Ohm | 687 Ohm (fs) | 734 Ohm (fs) | yes |
+| pm_bias | >= 45 deg | loops | 90.3 deg | 90.3 deg | 89.6 deg (ff_hot) | 89.6 deg (ff_hot) | yes |
+| settle | <= 60 ns | step | 6.3 ns | 6.5 ns | 7.5 ns (ff_hot) | 7.8 ns (ff_hot) | yes |
+| idd | <= 350 uA at tt | supply | 317.1 uA | 317.1 uA |  |  | yes |
+| tgc_tt | <= 1.5 dB at tt | tgc | 0.27 dB | 0.32 dB |  |  | yes |
+| tgc | <= 1.5 dB | tgc | 0.27 dB | 0.32 dB | 0.67 dB (ff_hot) | 0.71 dB (ff_hot) | yes |
+| pm_local | >= 45 deg | loops | 53.6 deg | 54.7 deg | 50.5 deg (ff_hot) | 48.0 deg (ff_hot) | yes |
+| startup | <= 30 us | startup | 15.4 us | 15.0 us | 20.5 us (ss_cold) | 20.5 us (ss_cold) | yes |
 | model_gain | <= 0.5 dB | model | | | | | not built (pending) |
-| hd2_stretch | <= -46 dBc at tt | hd2 | -49.0 dBc | -48.4 dBc | | | yes (stretch) |
-| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.49 | 3.54 | | | no (stretch) |
-| gain_slope (project) | <= 100 dB/V | sweep | 69.7 dB/V | 69.7 dB/V | 73.5 dB/V (sf) | 73.0 dB/V (sf) | yes |
-| gain_monotonic (project) | step >= -0.01 dB | sweep | 6e-11 dB | 0 dB | -2.4e-5 dB (ff_hot) | -3e-9 dB (sf) | yes |
-| output_offset (project, R13) | -2 to 2 uA | supply | +0.02 uA | +0.02 uA | -1.30 uA (ss_cold) | -1.26 uA (ss_cold) | yes |
-| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.73 uA | 4.74 uA | | | **no** (pending, docs/attempts) |
-| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac | | | 851 Ohm | 907 Ohm | yes |
-| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac | | | 911 Ohm | 982 Ohm | yes |
-| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops | | | 49.4 deg | 49.7 deg | yes |
-| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup | | | 19.5 us | 19.5 us | yes |
-| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup | | | 14.7 us | 14.4 us | yes |
+| hd2_stretch | <= -46 dBc at tt | hd2 | -50.3 dBc | -49.6 dBc |  |  | yes (stretch) |
+| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.54 | 3.59 |  |  | no (stretch) |
+| gain_slope (project) | <= 100 dB/V | sweep | 69.8 dB/V | 69.8 dB/V | 73.8 dB/V (sf) | 73.3 dB/V (sf) | yes |
+| gain_monotonic (project) | step >= -0.01 dB | sweep | 8e-10 dB | 4e-09 dB | -9e-10 dB (sf) | -4e-09 dB (sf) | yes |
+| output_offset (project, R13) | -2 to 2 uA | supply | +0.04 uA | +0.04 uA | -1.23 uA (ss_cold) | -1.20 uA (ss_cold) | yes |
+| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.75 uA | 4.65 uA | | | **no** (pending, docs/attempts) |
+| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac |  |  | 760 Ohm | 804 Ohm | yes |
+| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac |  |  | 823 Ohm | 880 Ohm | yes |
+| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops |  |  | 50.3 deg | 51.0 deg | yes |
+| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup |  |  | 17.4 us | 17.5 us | yes |
+| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup |  |  | 12.7 us | 11.7 us | yes |
 
 Each half alone (its own configuration, kind analog: DRC, LVS, extraction and the
-bench `half`, `signoff run signoff/vga_half_n.toml` and `vga_half_p.toml`, same
-commit):
+bench `half`; `signoff run signoff/vga_half_n.toml` and `signoff/vga_half_p.toml`,
+same commit):
 
 | row | limit | bench | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|---|
-| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 28.4 MHz | 21.5 MHz | 28.3 MHz | yes |
+| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 32.3 MHz | 26.7 MHz | 31.7 MHz | yes |
 | bw_20db, vga_half_p (extraction) | >= 10 MHz | half_p | 20.3 MHz | 20.4 MHz | 17.9 MHz | yes |
 
 The extracted core's figures sit close to the schematic's: the wiring costs ~5%
-of bandwidth, adds ~7% to the input resistance (IN, Y and Z wiring) and 2 deg of
-the gate-helper loop's margin at ff_hot (NT drawn at 75 fF against the 30 fF
-estimate); DC figures do not move (extraction adds capacitance only).
-`output_offset_mismatch` reads 4.74 uA on the extraction against 3.73 on the
-schematic. The cause is not traced. In the extraction each drawn finger is its
-own device with its own mismatch draw, so the 20 fixed seeds fall on other
-devices; four separate 3 um fingers against one four-finger device gave the same
-spread in an own scratch run (sigma 0.27 against 0.29 uA of 9 uA, 40 samples),
-and a sigma estimated from 20 samples is itself uncertain by ~16%, so the
-difference may be the draw; it was not run with more samples.
+of bandwidth, adds ~7% to the input resistance (IN, Y and Z wiring) and 2.5 deg
+of the gate-helper loop's margin at ff_hot (NT drawn at 75 fF); DC figures do not
+move (the extraction adds capacitance only). `output_offset_mismatch` reads
+4.65 uA on the extraction against 3.75 on the schematic. The cause is not traced.
+In the extraction each drawn finger is its own device with its own mismatch draw,
+so the 20 fixed seeds fall on other devices; four separate 3 um fingers against
+one four-finger device gave the same spread in an own scratch run (sigma 0.27
+against 0.29 uA of 9 uA, 40 samples), and a sigma estimated from 20 samples is
+itself uncertain by ~16%, so the difference may be the draw; it was not run with
+more samples.
 
 Also printed by the benches (same runs, extraction unless named): peaking at
-20 dB 0.59 dB at tt, 1.22 dB at ff_hot, 0.97 dB at sf (ac); IQ 7.98 uA at tt, 7.79
-to 8.07 uA over the corners, IQ_N and IQ_P within 0.12 uA of each other
-(startup); V(IN) - VDD/2 +8.1 mV at tt (supply); the smallest VDS - VDSAT over
-every device of every block at three gains 49 mV at tt, 27 mV at ss_cold (the
-converter's tail), and at least 42 mV for every device of the halves at every
-corner (supply; the halves' MOS capacitors and dummies, read by their zero VDS
-and current, are counted and not judged); the five largest noise contributors at
-tt (the N sink's resistor RSS 1.16, the N follower 1.09, two fingers of MN3 1.09
-each and one of MN2 1.08, pA/rtHz) (noise); each loop's margin by name at tt: servo 90.4, balance
-101.2, bias buffer 71.7, gate helper 54.6, N FVF 95.6, P FVF 99.1, both FVF loops
-together 54.5 deg (loops); supply rejection at 20 dB and 1 MHz: 2.11 uA/V at the
-input, 20.6 uA/V differential and 138 uA/V of output common mode at the output
-(tt), 2.37 uA/V input-referred at ff_hot (psrr, no row). The `sweep` bench writes
-the gain law, `ac` the three responses and `hd2` the output waveform for the
-plots below.
+20 dB 0.63 dB at tt, 1.27 dB at ff_hot, 0.92 dB at sf (ac); IQ 8.06 uA at tt,
+7.89 to 8.14 uA over the corners, IQ_N and IQ_P within 0.13 uA of each other
+(startup); V(IN) - VDD/2 +7.4 mV at tt, +12.9 mV at ss_cold (supply); the
+smallest VDS - VDSAT over every device of every block at three gains 79 mV at tt,
+27 mV at ss_cold (the converter's tail), and at least 54 mV for every device of
+the halves at every corner (supply; the halves' MOS capacitors and dummies, read
+by their zero VDS and current, are counted and not judged); the largest noise
+contributors at tt (the N sink's resistor RSS 1.18, the fingers of MN3 1.12 each
+and of MN2 1.11 each, pA/rtHz) and each block's part (N half 2.91, P half 1.25,
+servo 0.43, balance 0.20) (noise); each loop's margin by name at tt: servo 90.3,
+balance 101.7, bias buffer 71.7, gate helper 55.4, N FVF 86.1, P FVF 102.9, both
+FVF loops together 54.7 deg (loops); supply rejection at 20 dB and 1 MHz: 2.22
+uA/V at the input, 21.7 uA/V differential and 157 uA/V of output common mode at
+the output (tt), 2.52 uA/V input-referred at ff_hot (psrr, no row). The `sweep`
+bench writes the gain law, `ac` the three responses and `hd2` the output waveform
+for the plots below.
 
 ![gain against VCTRL](docs/gain_vs_vctrl.png)
 ![magnitude response](docs/magnitude.png)
@@ -156,16 +157,16 @@ VDD), so that the two halves' arrays, and with them NT and Z, are drawn alike.
 
 | cell | area (um2) | wiring_fF | checks | extracted loop nodes (fF) |
 |---|---|---|---|---|
-| vga_half_n | 6568.5 | 400.0 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 14.8, NT 75.4, HA 13.4, IN 21.7 |
+| vga_half_n | 6614.2 | 400.2 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 14.7, NT 75.4, HA 13.3, IN 21.3 |
 | vga_half_p | 6718.9 | 613.3 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Z = ZA + ZB 82.9, IN 27.4, PBD 57.6, NS 43.5 |
 
 Area and wiring_fF are signoff's figures (`signoff run signoff/vga_half_X.toml`,
-commit 04d3a0f); the node capacitances are read from the extracted netlists
+commit 78f8230); the node capacitances are read from the extracted netlists
 (`signoff extract`).
 
 - **vga_half_n**: the sink's resistor bank (RBR1-9 with RSS in the middle and a
   dummy bar at each end) on the left; an NMOS row with the follower MF in its own
-  n-well on IN, the sink units MS1-9 beside their replica, the reference pair
+  n-well on IN (two 9 um fingers, drain YA in the middle), the sink units MS1-9 beside their replica, the reference pair
   MN2/MN3 as A B B A with dummies (each now two 2 um fingers), the cascodes and
   the replica's MOS capacitor; a channel of metal2 buses; a PMOS row with the gate
   helper MH in its own n-well on NT, its bias, the cascodes and the steering pair,
@@ -199,8 +200,9 @@ sign-off: only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
 ```
-make setup && make tt     # set up, then the main job: every bench at tt and the plots
+make setup && make tt     # set up, then the main job: draw the halves, every bench at tt, the plots
 make test                 # the tests of the project's own measurement code
+make review               # outside CI: the benches that probe inside the halves (shares, paths), schematic
 make crossings            # outside CI: every bench at the crossings, docs/crossings.md
 make layout               # the drawn halves from layout/vga_half_*.tcl (Magic, batch) into build/layout/
 make layout-png           # docs/layout_CELL.png of each drawn half (KLayout, the kit's colours)
@@ -213,52 +215,55 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 
 | path | what |
 |---|---|
-| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, paths, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row) |
+| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
 | `benches/post/tian.py` | loop gain and phase margin from the loops deck's probe data |
 | `benches/post/noise_top.py` | the largest noise contributors at 5 MHz and each block's part |
 | `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
 | `benches/crossings.toml` | the crossing corners (outside `signoff/`, so CI does not run them); `make crossings` writes `docs/crossings.md` |
-| `signoff/vga.toml` | the configuration (kind models): cells, benches, project rows, the planted fault; includes the locked `signoff/vga.limits.toml` |
+| `benches/review.toml` | the review benches that read inside the halves (shares, paths), run on the schematic by `make review`, outside CI |
+| `layout/vga_half_n.tcl`, `layout/vga_half_p.tcl`, `layout/ratio_array.tcl` | the halves drawn from the kit's generators (Magic Tcl); the shared PMOS-LVT ratio array as one procedure |
+| `signoff/vga.toml` | the configuration (kind models): cells (both halves from their layouts), benches, project rows, the planted fault; includes the locked `signoff/vga.limits.toml` |
 | `signoff/vga_half_n.toml`, `signoff/vga_half_p.toml` | the drawn halves (kind analog): DRC, LVS, C extraction and the bench `half` on the extracted half; include the locked `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` |
 | `layout/batch.tcl`, `layout/png.py` | run one layout script in Magic with a failing exit status on error; render a drawn cell's GDS to a picture |
 | `signoff/pending` | every row not met and every part not built yet |
-| `tests/` | tests of the post scripts, the plot and table code on own cases; `tests/faults/` the planted fault |
+| `tests/` | tests of the post scripts, the plot and table code on own cases; `tests/faults/` the planted faults (patches of the layout scripts) |
 | `docs/failures.md` | design failures met, with cause and fix |
 | `docs/attempts/` | recorded attempts at rows still unmet |
-| `docs/crossings.md` | the crossings table (generated by `make crossings`, with its command and commit) |
+| `docs/crossings.md` | the crossings table (generated by `make crossings` with `docs/crossings_table.py`, with its command and commit) |
+| `docs/layout_vga_half_n.png`, `docs/layout_vga_half_p.png` | pictures of the drawn halves (generated by `make layout-png` with `layout/png.py`) |
 | `docs/design_review.rst` | the second review of the plan, case by case |
 
 ## Design review (R1 to R21)
 
 The findings of the plan's design review (R1 to R11) and of the review of the
 first landing (R12 to R21), each with the run that shows it. Runs are those of
-the table of results unless named (commit 04d3a0f), on the extracted core unless
+the table of results unless named (commit 78f8230), on the extracted core unless
 marked schematic; tt unless a corner is named. `make review` runs the two benches
 that probe inside the halves by name (shares, paths) on the schematic, since the
 extraction renames the halves' devices (benches/review.toml).
 
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
-| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.52 at 5 MHz, 54 deg apart, 0.94 at 10 MHz (tt); 0.46 (ss_cold), 0.75 (ff_hot), 0.70 (sf), 0.41 (fs) at 5 MHz | unmet, pending; HD2 -48.4 dBc (tt), -46.0 dBc (fs), extraction |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 54.5 deg (51.4 sf); peaking 0.59 dB (1.22 at ff_hot); Rin 669 Ohm (823 at fs, 982 at ss/1.71 V/85 C with high passives); BW >= 29.0 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
-| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.5 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.51 at ff_hot) | met |
-| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 99.3 to 101.2 deg; start-up <= 21.3 us | met |
-| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.23 pA/rtHz (0.20 to 0.31 over the corners) | met |
-| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 42 mV at the five corners (N half's MN3 at fs; P half 54 mV at ss_cold) | the halves' devices are 42 to 50 mV past VDSAT at ss_cold, sf and fs, under the review's 50 mV; no row |
-| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.15 V at ss_cold, 80 mV above the servo's output limit; GP 1.44 V, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
-| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +8.0 mV (tt), +14.0 (ss_cold), +2.3 (ff_hot) | met |
-| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.49 pA/rtHz (tt), 4.10 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
-| R10 | gain settles fast after a downward step | step | down 3.7 ns, up 6.2 ns (tt); worst 7.4 ns (ff_hot) | met |
+| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.62 at 5 MHz, 55 deg apart, 1.13 at 10 MHz (tt); 0.57 (ss_cold), 0.87 (ff_hot), 0.79 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.6 dBc (tt), -47.8 dBc (fs), extraction |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 54.7 deg (52.1 sf); peaking 0.63 dB (1.27 at ff_hot); Rin 610 Ohm (734 at fs, 880 at ss/1.71 V/85 C with high passives); BW >= 32.6 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
+| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.3 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
+| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 96.5 to 102.0 deg; start-up <= 20.5 us | met |
+| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.17 to 0.29 over the corners) | met |
+| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 54 mV at the five corners (P follower 54.8 mV at ss_cold; N follower, now W/L 18/0.5, 65 mV) | met |
+| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.18 V at ss_cold, 113 mV above the servo's output limit; GP 1.43 V at tt, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
+| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +7.4 mV (tt), +12.9 (ss_cold), +1.7 (ff_hot) | met |
+| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.59 pA/rtHz (tt), 4.23 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
+| R10 | gain settles fast after a downward step | step | down 5.6 ns, up 6.5 ns (tt); worst 7.8 ns (ff_hot) | met |
 | R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias) and HA/HB (the gate helper); each loop printed by name | met |
-| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 21.3 us (ss_cold), crossings in docs/crossings.md; Rin <= 823 Ohm (fs), 982 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
-| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.12 uA at every corner; output DC -1.26 to +0.59 uA; spread 4.74 uA on the extraction, 3.73 uA on the schematic (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
-| R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 -1.1 mV, MPD - MR0 +8.8 mV (tt), at most 21 mV over the corners (ss_cold); gain ends -0.10 and 19.80 dB (extraction) | met |
-| R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 4.8 deg (tt), at most 5.2 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
+| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), <= 17.5 us at the crossings (docs/crossings.md); Rin <= 734 Ohm (fs), 880 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
+| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.13 uA at every corner; output DC -1.20 to +0.60 uA; spread 4.65 uA on the extraction, 3.75 uA on the schematic (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
+| R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 within 5.5 mV; each reference against its fixed unit within 21 mV; against the steered units (drain NS, under the steering pair) up to 60 mV (N) and 75 mV (P) at ff_hot, 4.5 and -1.5 mV at tt; gain ends -0.10 and 19.80 dB (extraction, tt), within their rows at every corner | met (the ac rows the review names) |
+| R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 4.6 deg (tt), at most 5.0 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
 | R16 | bias devices outside saturation | supply (sat_margin) | every device of every block at three gains: >= 27 mV at the five corners (the converter's tail at ss_cold); crossings in docs/crossings.md | met |
-| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.79 to 8.07 uA over the corners (the balance's clamp no longer conducts at the working point) | met |
-| R18 | crossings not run | make crossings | docs/crossings.md (commit 0a29fba): every locked and project row met at the five crossings (Rin <= 883 Ohm, start-up <= 18.2 us, pm_local >= 49.1 deg; stretch rows aside); five cases kept as rows (rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv) | met |
-| R19 | supply rejection unmeasured | psrr | 2.11 uA/V input-referred, 138 uA/V output common mode at 1 MHz (tt); 2.37 uA/V worst (ff_hot) | figure recorded (no row) |
-| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit) | drawn: Y 14.8 fF, Z 82.9 fF, NT 75.4 fF (estimate 30). FVF loops together 53.2 -> 54.5 deg (tt); N FVF 96.6 -> 95.6, P FVF 98.0 -> 99.1; gate helper 58.9 -> 54.6 (tt), 48.6 -> 46.5 deg (ff_hot, the row's worst); HD2 -49.0 -> -48.4 dBc (tt), -46.3 -> -46.0 (fs); BW 35.7 -> 33.9 MHz (tt), 30.7 -> 29.0 (fs) | rows met on the extraction; the gate helper's margin at ff_hot is the thinnest (1.5 deg) |
+| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.89 to 8.14 uA over the corners (the balance's clamp no longer conducts at the working point) | met |
+| R18 | crossings not run | make crossings | docs/crossings.md (commit 78f8230, extracted core): every locked and project row met at the five crossings (Rin <= 882 Ohm, start-up <= 17.5 us, pm_local >= 51.0 deg; stretch rows aside); five cases kept as rows (rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv); the halves' devices 27 mV past VDSAT at ff/1.71 V/85 C (no row) | met |
+| R19 | supply rejection unmeasured | psrr | 2.22 uA/V input-referred, 157 uA/V output common mode at 1 MHz (tt); 2.52 uA/V worst (ff_hot) | figure recorded (no row) |
+| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit) | drawn: Y 14.7 fF, Z 82.9 fF, NT 75.4 fF (estimate 30). FVF loops together 53.6 -> 54.7 deg (tt); N FVF 86.7 -> 86.1, P FVF 102.2 -> 102.9; gate helper 59.6 -> 55.4 (tt), 50.5 -> 48.0 deg (ff_hot, the row's worst); HD2 -50.3 -> -49.6 dBc (tt), -48.0 -> -47.8 (fs); BW 38.5 -> 36.6 MHz (tt), 34.1 -> 32.6 (fs) | rows met on the extraction; the gate helper at ff_hot is the thinnest margin (3.0 deg) |
 | R21 | the gain law is ratiometric to VDD | sweep | the converter's taps are fractions of VDD (vga_gainctl) | stated here; the model's law takes VDD when the model is built |
 
 ## Where the design leaves the plan
@@ -269,7 +274,7 @@ extraction renames the halves' devices (benches/review.toml).
   follower (NMOS-LVT diode) over a replica of the N follower (PMOS-LVT, gate GN),
   each at the followers' current density and drain voltage, so the stack tracks
   the spacing the followers need over process, supply and temperature (its
-  current varies 5.7 to 6.1 uA). A PI integrator (C_I ~60 pF, RZ) on IQS trims the
+  current is 6.1 to 6.3 uA at the five corners). A PI integrator (C_I ~60 pF, RZ) on IQS trims the
   stack's current; IQS sums one 3 um finger of each reference array (IQ_N/4 from
   the N turnaround's array, IQ_P/4 from MP2's), which carries no signal to the
   extent that the shares match, against two VBN units. An anti-windup clamp holds
@@ -303,13 +308,17 @@ extraction renames the halves' devices (benches/review.toml).
   (noise); their resistors are 1.41 um poly, the replicas' nine units in series.
 - **vga_bias has two more ports, XA and XB**, its VSET buffer's FVF break pair, so
   that the loops bench can measure that loop as it does the halves'. Its VCN
-  replica puts the NMOS cascodes' sources at ~0.2 V.
-- **No gate pad on the N side** (R1): the shares still differ (N/P 0.57 at 5 MHz).
+  replica puts the NMOS cascodes' sources at ~0.24 V (0.22 to 0.27 V).
+- **N follower** is pfet_01v8_lvt W/L 18/0.5 (two 9 um fingers), not the plan's
+  12/0.5: its VSD is VDD/2 - VGS(MN2), and at 12/0.5 it sat 42 mV past VDSAT at
+  ss_cold (R6). The balance's replica of it follows (6/0.5).
+- **MN2 and MN3 are each two 2 um fingers** (W = 4 um, nf = 2), so that the pair
+  is drawn A B B A.
+- **No gate pad on the N side** (R1): the shares still differ (N/P 0.62 at 5 MHz at tt, bench shares).
 
 ## Not done yet
 
-The layout of both halves (and the rows on the extracted core, second review S1),
-the model and its bench, the layout and model faults and the datasheet are
-listed in `signoff/pending`, with the unmet row `output_offset_mismatch` and
-review item R1. The model's command bench, the echo make target and the drawn
-halves' configurations of kind analog come with them.
+The model and its bench, the model fault and the datasheet are listed in
+`signoff/pending`, with the unmet row `output_offset_mismatch` and review items R1
+and R15's pole. The model's command bench and the echo make target come with the
+model.

@@ -154,7 +154,7 @@ signoff/vga.toml BENCH --corner tt` on the schematic unless said otherwise.
    benches against a whole-VGA operating point; supply bench's device tables). The
    clamp's replica assumed MC at ~3 uA; the replica stack takes ~6.5 of the fixed
    8 uA, so MC carries 1.2 to 1.5 uA and IQS rested only ~40 mV over the clamp's
-   level. *Fix:* the replica's resistor RCR from RC/2 to RC/4: 2 to 8 nA in the
+   level. *Fix:* the replica's resistor RCR from RC/2 to RC/4: 2 to 10 nA in the
    clamp, IQ 7.7 to 8.3 uA over the corners, start-up still <= 21.3 us.
 31. **With IQ at its 8 uA, the halves fell under R6's 50 mV of saturation margin**
    (42 mV for the N follower MF at ss_cold, 42 mV for MN3 at sf; supply bench), which
