@@ -127,6 +127,23 @@ proc lay::mos {dev name x dbot w l nf strips gate trk} {
     return $res
 }
 
+# A PMOS drawn by lay::mos (returned dict MOS, centre X, diffusion bottom DBOT, width W,
+# diffusion half-width HW about X) in its own n-well with an n-tap ring, 0.45 um clear of
+# the diffusion at the sides, below the source bar and over the gate, XR um more on the
+# right (where the gate track leaves); the source bar (dn) runs to the ring's left side,
+# so the ring, the well and the sources are one net. Returns {left bottom right top}.
+proc lay::ownwell {mos x hw dbot w xr} {
+    set l [expr {$x - $hw - 0.5 - 0.41}]
+    set r [expr {$x + $hw + 0.5 + 0.41 + $xr}]
+    set b [expr {$dbot - 0.64 - 0.45 - 0.41}]
+    set t [expr {$dbot + $w + 0.49 + 0.4 + 0.41}]
+    lay::ring nsd nsc $l $b $r $t
+    lay::rect nwell [expr {$l-0.2}] [expr {$b-0.2}] [expr {$r+0.2}] [expr {$t+0.2}]
+    lassign [dict get $mos dn] a bb c d
+    lay::rect m1 [expr {$l+0.06}] $a $d $bb
+    return [list $l $b $r $t]
+}
+
 # A dummy finger (nf=1): gate, source and drain on metal1 to a bar under it, the gate
 # carried round the finger's outer SIDE (left or right), away from the array it ends.
 proc lay::dummy {dev name x dbot w l side} {
@@ -203,17 +220,9 @@ set dbn 3.0           ;# diffusion bottom of the NMOS row
 # on IN (body on IN, design review R7). 9 um fingers keep the device under the channel.
 set xmf [expr {$X0 + 2.6}]
 set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 9 0.5 2 {IN YA IN} GN {IN dn YA 6.0}]
-# ring: 0.45 um clear of the diffusion at the sides, below the source bar, over the gate
-# (the diffusion reaches 0.79 + 0.145 um either side of the centre)
-set mfl [expr {$xmf - 0.935 - 0.5 - 0.41}]
-set mfr [expr {$xmf + 0.935 + 0.5 + 0.41 + 1.0}]
-set mfb [expr {$dbn - 0.64 - 0.45 - 0.41}]
-set mft [expr {$dbn + 9 + 0.49 + 0.4 + 0.41}]
-lay::ring nsd nsc $mfl $mfb $mfr $mft
-lay::rect nwell [expr {$mfl-0.2}] [expr {$mfb-0.2}] [expr {$mfr+0.2}] [expr {$mft+0.2}]
-# source bar to the ring's left side (IN)
-lassign [dict get $mf dn] a b c d
-lay::rect m1 [expr {$mfl+0.06}] $a $d $b
+# own n-well and ring on IN, sources to the ring (the diffusion reaches 0.79 + 0.145 um
+# either side of the centre)
+lassign [lay::ownwell $mf $xmf 0.935 $dbn 9 1.0] mfl mfb mfr mft
 # gate GN: the track runs right over the ring to a port stub
 lassign [dict get $mf GN] gy gx1 gx2
 lay::hm2 $gx1 [expr {$mfr + 0.8}] $gy
@@ -330,14 +339,7 @@ set dtp [expr {$AB - 0.75}]          ;# diffusion top of the PMOS row (gates fac
 # --- gate helper MH: pfet_01v8_lvt W20 L0.38, body on its source NT: own n-well and n-tap ring
 set mh [lay::mos pfet_01v8_lvt XMH $xmh [expr {$dtp - 20 - 1.3}] 20 0.38 1 {NT VSS} HB {NT dn VSS 3.0}]
 set mhb [expr {$dtp - 20 - 1.3}]
-set mhl [expr {$xmh - 0.48 - 0.5 - 0.41}]
-set mhr [expr {$xmh + 0.48 + 0.5 + 0.41 + 0.6}]
-set mhbt [expr {$mhb - 0.64 - 0.45 - 0.41}]
-set mhtp [expr {$mhb + 20 + 0.49 + 0.4 + 0.41}]
-lay::ring nsd nsc $mhl $mhbt $mhr $mhtp
-lay::rect nwell [expr {$mhl-0.2}] [expr {$mhbt-0.2}] [expr {$mhr+0.2}] [expr {$mhtp+0.2}]
-lassign [dict get $mh dn] a b c d
-lay::rect m1 [expr {$mhl+0.06}] $a $d $b
+lassign [lay::ownwell $mh $xmh 0.48 $mhb 20 0.6] mhl mhbt mhr mhtp
 # NT: from the ring's top side up to the array's NT track, extended left over MH
 lay::via1 [expr {$mhl + 0.7}] [expr {$mhtp - 0.2}]
 lay::hm2 [expr {$mhl + 0.5}] [expr {$AL + 0.5}] [atrack NT]
