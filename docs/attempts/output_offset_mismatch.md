@@ -35,3 +35,18 @@ array loads NT, which the gate helper must then drive with more current (about
 twice its 42 uA). Reaching 3 uA needs about twice the area in all
 three arrays with the sensors' speed kept, i.e. more current in both sensors,
 which the supply budget (310 uA of 350 at fs) does not leave.
+
+## Status on the drawn core (layout step)
+
+No new attempt was made in the layout step. With both halves drawn and
+extracted, the row reads 4.65 uA (sigma, the same 20 fixed seeds at tt, bench
+supply, commit 78f8230), and 3.75 uA on the schematic of the same commit (its
+halves now carry the N follower at W/L 18/0.5, MN2/MN3 as two 2 um fingers each,
+and IQ at its 8 uA, after the balance's clamp stopped conducting). The extraction
+splits each array unit into its drawn fingers, each with its own mismatch draw;
+an own scratch run of four separate 3 um pfet_01v8_lvt fingers against one
+four-finger device gave the same current spread (sigma 0.27 against 0.29 uA of
+9 uA, 40 samples), so the difference is not traced to the model's handling of
+fingers, and a sigma from 20 samples is itself uncertain by about 16%. It was not
+run with more samples. The analysis above stands; the row stays pending with
+4.65 uA on the extracted core as its figure.
