@@ -12,8 +12,13 @@
 * reads the three tables and prints the smallest |VDS| - |VDSAT| over every
 * device of every block of vga_top (sat_margin_min_mv), each block's smallest
 * (sat_<block>_mv) and the worst device by name. Every device in the tables
-* counts, except those listed below; a device it cannot read is an error.
+* counts, except those listed below and the shorted ones (below); a device it
+* cannot read is an error.
 *
+* The drawn halves are simulated from their extraction (devices X0, X1, ...), so no
+* line below names a device of theirs: their MOS capacitors and dummies are
+* the devices with no VDS and no current, which sat_margin.py counts apart; every
+* other device of the halves is judged, the steering pair's off side too.
 * Devices exempt from the saturation check (read by benches/post/sat_margin.py:
 * "exempt:" instance path, the gains it applies to, the reason). Paths are the
 * flattened instance names below X1; * matches within one level.
@@ -27,8 +32,6 @@
 * exempt: x1.xtrm.xci*    all    MOS capacitor, the trim's integrator
 * exempt: x1.xtrm.xcgg*   all    MOS capacitors C_GG between GN and GP
 * exempt: x1.xtrm.xmcl    all    anti-windup clamp of the balance integrator: off (cut off) at the working point by design
-* exempt: x1.xhn.xcbd     all    MOS capacitor on the follower sink's bias
-* exempt: x1.xhp.xcbd     all    MOS capacitor on the follower source's bias
 * exempt: x1.xgc.xmcv*    all    MOS capacitor, divider tap decoupling
 * exempt: x1.xgc.xmcnr*   all    MOS capacitor, NR reservoir
 * exempt: x1.xgc.xmup     all    switch: pulls VSP to NR below VL (on, triode, at 0.3 V; off otherwise)
@@ -47,10 +50,6 @@
 * exempt: x1.xgc.xmnp     v1300  V->I input past full steering (VCTRL 1.3 V against VSP ~0.7 V): a closed switch carrying the whole tail, in triode by design; x is then held by MUM
 * GN and the servo's output limit (R7): margin of the servo's output device
 * report: gn_headroom x1.xsrv.xml2 v1300
-* exempt: x1.xhn.xmsm     v1300  steering dump device: off at 20 dB
-* exempt: x1.xhp.xmsm     v1300  steering dump device: off at 20 dB
-* exempt: x1.xhn.xmsp     v300   steering output device: off at 0 dB
-* exempt: x1.xhp.xmsp     v300   steering output device: off at 0 dB
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u
