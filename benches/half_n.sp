@@ -46,6 +46,7 @@
 .include ../ip/vga_biasamp_n.spice
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_n.spice
+.include half_dc.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 RIREF vdd iref 100meg
@@ -62,21 +63,8 @@ XDUT vdd 0 in gn outp iqn nb vsp vsm y y h h vbn vbp vcn vcp vga_half_n
 VMQ iqn iqv 0
 VIQ iqv 0 0.85
 * copy of the P half's DC current into IN: follower source (nine sink units
-* on NB over RSS's copy) and IQ_P (four VBN units)
-XMC1 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC5 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC6 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC7 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC8 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC9 nc nb ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCS ncs 0 0 sky130_fd_pr__res_high_po_1p41 l=49.2
-XMQ1 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ2 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ3 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ4 nc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* on NB over RSS's copy) and IQ_P (four VBN units), benches/half_dc.spice
+XDC nc nb vbn 0 half_dc
 VNC nc 0 {vdd/2}
 * the copy's current (out of VNC's + node) turned round into IN
 FFEED in vdd VNC 1

@@ -47,6 +47,7 @@
 .include ../ip/vga_bias.spice
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_p.spice
+.include half_dc.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 RIREF vdd iref 100meg
@@ -75,21 +76,8 @@ XRBR8 nbr7 nbr8 0 sky130_fd_pr__res_high_po_1p41 l=49.2
 XRBR9 nbr8 0 0 sky130_fd_pr__res_high_po_1p41 l=49.2
 XCBD 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 * the N half's DC sink on IN: follower sink (nine units on NB over RSS's
-* copy) and IQ_N (four VBN units)
-XMS1 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS5 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS6 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS7 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS8 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS9 in nb nss 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSS nss 0 0 sky130_fd_pr__res_high_po_1p41 l=49.2
-XMQ1 in vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ2 in vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ3 in vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ4 in vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy) and IQ_N (four VBN units), benches/half_dc.spice
+XDC in nb vbn 0 half_dc
 * GP: integrator holding IN at VSET (IN low -> GPI rises -> GP and IN rise);
 * RGPI only gives the node a DC path (error ~0.1 mV)
 GGP 0 gpi vset in 10u

@@ -215,7 +215,7 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 
 | path | what |
 |---|---|
-| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
+| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
 | `benches/post/tian.py` | loop gain and phase margin from the loops deck's probe data |
 | `benches/post/noise_top.py` | the largest noise contributors at 5 MHz and each block's part |
 | `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
