@@ -34,14 +34,12 @@
 *   (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot, whole VGA at 20 dB); its cascode
 *   makes the current insensitive to the exact level.
 * - The break pairs are joined as in vga_top: YA-YB (Y), HA-HB (H).
-* The whole VGA at 20 dB (schematic, operating point): IN 0.908 / 0.869 /
-* 0.947 V, GN 0.330 / 0.152 / 0.555 V, Y 0.627 / 0.660 / 0.584 V, NT 1.213 /
-* 0.992 / 1.482 V, IQ_N 7.68 / 7.80 / 7.51 uA (sense x 4: 7.73 / 7.64 / 7.74)
-* at tt / ss_cold / ff_hot. This bench (schematic) gives IN, GN within 1 mV,
-* Y within 12 mV, NT within 11 mV of those, and IQ_N 8.23 / 8.15 / 8.31 uA.
-* Those whole-VGA figures were taken while the balance's anti-windup clamp
-* still carried ~0.2 uA into IQS (IQ ~5% under four VBN units); with the clamp
-* off the whole VGA's IQ_N is 7.99 / 8.18 / 7.70 uA (startup bench, iqn_ua).
+* Against the whole VGA at 20 dB (both halves extracted, commit 78f8230; supply
+* bench's vin_end and gn_v, startup bench's iqn_ua), at tt / ss_cold / ff_hot:
+* this bench (extracted half) gives IN 0.907 / 0.868 / 0.947 V and GN 0.366 /
+* 0.184 / 0.599 V, both within 1 mV of the VGA's, and IQ_N 8.28 / 8.15 / 8.41 uA
+* against the VGA's 8.06 / 8.08 / 7.91 uA: the bench holds IQ at four VBN units,
+* the VGA's balance at the average of both references, which sits up to 6% lower.
 .include ../ip/vga_bias.spice
 .include ../ip/vga_biasamp_n.spice
 .include ../ip/vga_gainctl.spice

@@ -35,15 +35,13 @@
 * - IQS (IQ_P/4, sourced) goes into 0.85 V, where IQS rests in vga_top
 *   (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot, whole VGA at 20 dB).
 * - The break pair is joined as in vga_top: ZA-ZB (Z).
-* The whole VGA at 20 dB (schematic, operating point): IN 0.908 / 0.869 /
-* 0.947 V, GP 1.431 / 1.437 / 1.409 V, Z 1.213 / 0.991 / 1.483 V, NB 0.937 /
-* 0.993 / 0.868 V, IQ_P 7.66 / 7.85 / 7.49 uA (sense x 4: 7.73 / 7.75 / 7.69)
-* at tt / ss_cold / ff_hot. This bench (schematic) gives IN at VSET (the VGA:
-* VSET + 0 to 9 mV), GP within 10 mV, Z within 11 mV, NB and the follower's
-* current equal, and IQ_P 8.21 / 8.21 / 8.27 uA. Those whole-VGA figures were
-* taken while the balance's anti-windup clamp still carried ~0.2 uA into IQS
-* (IQ ~5% under four VBN units); with the clamp off the whole VGA's IQ_P is
-* 7.99 / 8.31 / 7.64 uA (startup bench, iqp_ua).
+* Against the whole VGA at 20 dB (both halves extracted, commit 78f8230; supply
+* bench's vin_end and gp_v, startup bench's iqp_ua), at tt / ss_cold / ff_hot:
+* this bench (extracted half) holds IN at VSET, 0.904 / 0.860 / 0.948 V (the
+* VGA's IN is 1 to 8 mV higher), gives GP 1.427 / 1.428 / 1.409 V (within 8 mV of
+* the VGA's) and IQ_P 8.28 / 8.28 / 8.35 uA against the VGA's 8.06 / 8.20 /
+* 7.86 uA: the bench holds IQ at four VBN units, the VGA's balance at the average
+* of both references, which sits up to 6% lower.
 .include ../ip/vga_bias.spice
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_p.spice
