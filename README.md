@@ -249,7 +249,7 @@ extraction renames the halves' devices (benches/review.toml).
 | R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.3 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
 | R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 96.5 to 102.0 deg; start-up <= 20.5 us | met |
 | R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.17 to 0.29 over the corners) | met |
-| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 54 mV at the five corners (P follower 54.8 mV at ss_cold; N follower, now W/L 18/0.5, 65 mV) | met |
+| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 54 mV at the five corners (P follower 54.8 mV at ss_cold; N follower, now W/L 18/0.5, 67 mV) | met |
 | R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.18 V at ss_cold, 113 mV above the servo's output limit; GP 1.43 V at tt, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
 | R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +7.4 mV (tt), +12.9 (ss_cold), +1.7 (ff_hot) | met |
 | R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.59 pA/rtHz (tt), 4.23 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
@@ -274,8 +274,8 @@ extraction renames the halves' devices (benches/review.toml).
   follower (NMOS-LVT diode) over a replica of the N follower (PMOS-LVT, gate GN),
   each at the followers' current density and drain voltage, so the stack tracks
   the spacing the followers need over process, supply and temperature (its
-  current is 6.1 to 6.3 uA at the five corners). A PI integrator (C_I ~60 pF, RZ) on IQS trims the
-  stack's current; IQS sums one 3 um finger of each reference array (IQ_N/4 from
+  current is 6.1 to 6.3 uA at the five corners: supply bench's device tables,
+  extraction). A PI integrator (C_I ~60 pF, RZ) on IQS trims the stack's current; IQS sums one 3 um finger of each reference array (IQ_N/4 from
   the N turnaround's array, IQ_P/4 from MP2's), which carries no signal to the
   extent that the shares match, against two VBN units. An anti-windup clamp holds
   IQS near a replica of its working level at power-up. Ports: vga_biasamp_p is
@@ -291,30 +291,30 @@ extraction renames the halves' devices (benches/review.toml).
   VCN cascodes, MP2 and the turnaround MPD under twins of the output cascode
   (VCP). MPD is not a diode: a PMOS-LVT source follower (the gate helper MH,
   ~42 uA) drives NT, the eleven unit gates, and the helper loop (MPD, its
-  cascode, MH) is compensated on HA with ~90 fF and ~11 kOhm. vga_half_n has a
+  cascode, MH) is compensated on HA with ~90 fF and ~14 kOhm. vga_half_n has a
   break pair HA/HB for that loop, joined in vga_top.
 - **Array units as four fingers.** Each unit of the reference arrays (MP2, MPD and
   the ratio units, W/L 12/1) is four 3 um fingers (nf=4), so the sense finger is
   the same device; a single 12 um finger carries 28% less current density in
   the kit's models (own run).
 - **IN servo** is a single-stage OTA rather than a folded cascode, so that GN
-  can go down to ~0.15 V (ss_cold): a weak-inversion PMOS-LVT pair with a tail
+  can go down to ~0.18 V (ss_cold, supply bench): a weak-inversion PMOS-LVT pair with a tail
   each (~1.3 uA) and a poly resistor between the sources that sets its Gm, into a
   weak-inversion NMOS mirror (output limit ~0.07 V at ss_cold).
 - **P follower** is nfet_01v8_lvt W/L 24/0.5 (the plan's 12/0.5 left it 23 mV past
-  VDSAT at ss_cold; R6).
-- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2.
+  VDSAT at ss_cold; R6, supply bench, schematic).
+- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2, each two
+  2 um fingers (nf = 2), so that the pair is drawn A B B A.
 - **Follower sources** are degenerated and replica-biased inside each half
   (noise); their resistors are 1.41 um poly, the replicas' nine units in series.
 - **vga_bias has two more ports, XA and XB**, its VSET buffer's FVF break pair, so
   that the loops bench can measure that loop as it does the halves'. Its VCN
-  replica puts the NMOS cascodes' sources at ~0.24 V (0.22 to 0.27 V).
+  replica puts the NMOS cascodes' sources at ~0.24 V (0.22 to 0.27 V over the
+  corners; supply bench's device tables).
 - **N follower** is pfet_01v8_lvt W/L 18/0.5 (two 9 um fingers), not the plan's
   12/0.5: its VSD is VDD/2 - VGS(MN2), and at 12/0.5 it sat 42 mV past VDSAT at
-  ss_cold (R6). The balance's replica of it follows (6/0.5).
-- **MN2 and MN3 are each two 2 um fingers** (W = 4 um, nf = 2), so that the pair
-  is drawn A B B A.
-- **No gate pad on the N side** (R1): the shares still differ (N/P 0.62 at 5 MHz at tt, bench shares).
+  ss_cold (R6; supply bench, schematic); at 18/0.5 67 mV (extraction). The balance's replica of it follows (6/0.5).
+- **No gate pad on the N side** (R1): the shares still differ (N/P 0.62 at 5 MHz at tt; bench shares, make review, schematic).
 
 ## Not done yet
 
