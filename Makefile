@@ -10,6 +10,9 @@
 #   make signoff  make layout, then signoff run on each configuration in signoff/ (all corners)
 #   make crossings  every bench at the specification's crossings (benches/crossings.toml),
 #                 outside CI; writes docs/crossings.md (a few minutes)
+#   make echo     the model bench at the five corners (drawn halves extracted), then an
+#                 echo train that fades 20 dB through the model under a gain ramp:
+#                 docs/echo.md and docs/echo.png (about two minutes)
 PYTHON ?= python3
 # the Python with the klayout module (layout pictures)
 PYTHON_EXE ?= python3
@@ -24,7 +27,7 @@ CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 
-.PHONY: setup tt test signoff plots crossings layout layout-png review
+.PHONY: setup tt test signoff plots crossings layout layout-png review echo
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
@@ -70,3 +73,10 @@ crossings: layout
 	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "   (rows missed or a run failed: see build/crossings/$$c.log)"; done
 	$(PYTHON) docs/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff || echo '+changes')" $(CROSSINGS) > docs/crossings.md
+
+# The model's parameters at each corner come from the model bench's block runs; the
+# echo train runs through the model (model/echo.py) and its misses are printed.
+echo: layout
+	@rm -rf build/echo
+	signoff sim signoff/vga.toml model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/echo | tee build/echo.log
+	$(PYTHON) model/echo.py build/echo/spec/model "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff model || echo '+changes')" docs/echo.md docs/echo.png

@@ -45,32 +45,7 @@
 .include ../ip/vga_gainctl.spice
 .include ../ip/vga_half_n.spice
 .include half_dc.spice
-VDD vdd 0 {vdd}
-IREF vdd iref 10u
-RIREF vdd iref 100meg
-XBIAS vdd 0 iref vset vbn vbp vcn vcp x x vga_bias
-XSRV vdd 0 in vset gn vbn vbp vcn vcp vga_biasamp_n
-VCS vcs 0 dc 1.3
-RCTRL vcs vctrl 1k
-XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
-* CMUT element: current source with 5 pF in shunt
-IIN 0 in dc 0 ac 1
-CMUT in 0 5p
-XDUT vdd 0 in gn outp iqn nb vsp vsm y y h h vbn vbp vcn vcp vga_half_n
-* IQ sense into its working level (ammeter VMQ)
-VMQ iqn iqv 0
-VIQ iqv 0 0.85
-* copy of the P half's DC current into IN: follower source (nine sink units
-* on NB over RSS's copy) and IQ_P (four VBN units), benches/half_dc.spice
-XDC nc nb vbn 0 half_dc
-VNC nc 0 {vdd/2}
-* the copy's current (out of VNC's + node) turned round into IN
-FFEED in vdd VNC 1
-* output into the specification's load
-VOP outp lp 0
-RLP lp vcm 1k
-CLP lp vcm 1p
-VCM vcm 0 0.9
+.include half_n_fixture.spice
 .control
 op
 let iq_ua = 4e6 * i(vmq)
