@@ -1,7 +1,7 @@
 # babyscan_tgc_vga: make targets.
 #   make setup    installs the Python packages the project imports
 #   make tt       the main job at the typical corner: make layout, every bench of
-#                 signoff/vga.toml (drawn halves extracted), then the plots
+#                 signoff/vga.toml and the model (drawn halves extracted), then the plots
 #   make review   the design-review benches that probe inside the halves (shares, paths),
 #                 on the schematic at the five corners (benches/review.toml), outside CI
 #   make test     the tests of the project's own measurement code
@@ -13,6 +13,9 @@
 #   make echo     the model bench at the five corners (drawn halves extracted), then an
 #                 echo train that fades 20 dB through the model under a gain ramp:
 #                 docs/echo.md and docs/echo.png (about two minutes)
+#   make datasheet  signoff run signoff/vga.toml and the psrr bench at the five corners,
+#                 the echo train on that run's model parameters, and docs/datasheet.md
+#                 from the runs (about ten minutes)
 PYTHON ?= python3
 # the Python with the klayout module (layout pictures)
 PYTHON_EXE ?= python3
@@ -26,14 +29,16 @@ REVIEW := shares paths
 CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
 CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
+# the commit a generated record names ('+changes' when the sources differ from it)
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches signoff model layout || echo '+changes')
 
-.PHONY: setup tt test signoff plots crossings layout layout-png review echo
+.PHONY: setup tt test signoff plots crossings layout layout-png review echo datasheet
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 tt: layout
 	@mkdir -p build/tt
-	@set -e; for b in $(BENCHES); do \
+	@set -e; for b in $(BENCHES) model; do \
 	  echo "== $$b (tt)"; signoff sim signoff/vga.toml $$b --corner tt | tee build/tt/$$b.log; done
 	$(MAKE) plots
 
@@ -72,11 +77,24 @@ crossings: layout
 	@for c in $(CROSSINGS); do echo "== $$c"; \
 	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "   (rows missed or a run failed: see build/crossings/$$c.log)"; done
-	$(PYTHON) docs/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff || echo '+changes')" $(CROSSINGS) > docs/crossings.md
+	$(PYTHON) docs/crossings_table.py build/crossings "$(COMMIT)" $(CROSSINGS) > docs/crossings.md
 
 # The model's parameters at each corner come from the model bench's block runs; the
 # echo train runs through the model (model/echo.py) and its misses are printed.
 echo: layout
 	@rm -rf build/echo
 	signoff sim signoff/vga.toml model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/echo | tee build/echo.log
-	$(PYTHON) model/echo.py build/echo/spec/model "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff model || echo '+changes')" docs/echo.md docs/echo.png
+	$(PYTHON) model/echo.py build/echo/spec/model "$(COMMIT)" docs/echo.md docs/echo.png
+
+# The datasheet quotes the sign-off run of signoff/vga.toml (every row at its own
+# corners, the mismatch rows, the faults) and a run of the psrr bench, which has no row
+# and so is not in the sign-off run; the echo train runs on that sign-off run's model
+# parameters. A row that is missed does not stop it (the verdict is quoted); a missing
+# value stops make_datasheet.py.
+datasheet: layout
+	@rm -rf build/datasheet_psrr
+	signoff run signoff/vga.toml > build/datasheet.log 2>&1 || echo "   (signoff run did not pass: see build/datasheet.log)"
+	signoff sim signoff/vga.toml psrr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/datasheet_psrr > build/datasheet_psrr.log 2>&1
+	$(PYTHON) model/echo.py build/signoff/vga/spec/model "$(COMMIT)" docs/echo.md docs/echo.png
+	$(PYTHON) docs/make_datasheet.py build/signoff/vga build/datasheet_psrr "$(COMMIT)" > build/datasheet.md
+	mv build/datasheet.md docs/datasheet.md

@@ -24,8 +24,9 @@ class Garbled(Exception):
     pass
 
 
-def read_table(path):
-    """{row text: (limit, value, unit, status)} from signoff's spec/table.md."""
+def read_table_cells(path):
+    """{row text: [the eight cells]} from signoff's spec/table.md: row, limit, worst,
+    unit, where, least, greatest, status."""
     try:
         lines = open(path).read().strip().split("\n")
     except OSError as error:
@@ -37,8 +38,13 @@ def read_table(path):
         cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
             raise Garbled(f"{path}: a row has {len(cells)} cells: {line!r}")
-        rows[cells[0]] = (cells[1], cells[2], cells[3], cells[7])
+        rows[cells[0]] = cells
     return rows
+
+
+def read_table(path):
+    """{row text: (limit, value, unit, status)} from signoff's spec/table.md."""
+    return {row: (c[1], c[2], c[3], c[7]) for row, c in read_table_cells(path).items()}
 
 
 def read_figures(path):

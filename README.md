@@ -14,9 +14,13 @@ State: the whole VGA works on transistors, and its core, the two sensor halves
 DRC-clean, LVS-matched and extracted (C only). Every locked row is met with both
 halves extracted inside the VGA at the five corners of the specification and in
 the 20-sample mismatch run at tt; each half alone meets its bandwidth row on its
-extraction. The project row `output_offset_mismatch` is unmet (4.65 uA on the
-extracted core against 3, six attempts recorded). The model and the datasheet are
-not built yet. Everything open is in `signoff/pending`.
+extraction. The Python model (`model/`) takes its parameters from block runs at
+each corner and meets the VGA within 0.06 dB at five control points (row
+`model_gain`); `make echo` passes a fading echo train through it, and
+`docs/datasheet.md` is written from the sign-off run. The project row
+`output_offset_mismatch` is unmet (4.65 uA on the extracted core against 3, six
+attempts recorded), and the echo train's level misses stand listed. Everything
+open is in `signoff/pending`.
 
 ## Block diagram
 
@@ -79,7 +83,7 @@ in build/signoff/vga/spec/table.md.
 | tgc | <= 1.5 dB | tgc | 0.27 dB | 0.32 dB | 0.67 dB (ff_hot) | 0.71 dB (ff_hot) | yes |
 | pm_local | >= 45 deg | loops | 53.6 deg | 54.7 deg | 50.5 deg (ff_hot) | 48.0 deg (ff_hot) | yes |
 | startup | <= 30 us | startup | 15.4 us | 15.0 us | 20.5 us (ss_cold) | 20.5 us (ss_cold) | yes |
-| model_gain | <= 0.5 dB | model | | | | | not built (pending) |
+| model_gain | <= 0.5 dB | model | | 0.060 dB | | 0.060 dB (tt) | yes (model against extraction; run below) |
 | hd2_stretch | <= -46 dBc at tt | hd2 | -50.3 dBc | -49.6 dBc |  |  | yes (stretch) |
 | noise_stretch | <= 3 pA/rtHz at tt | noise | 3.54 | 3.59 |  |  | no (stretch) |
 | gain_slope (project) | <= 100 dB/V | sweep | 69.8 dB/V | 69.8 dB/V | 73.8 dB/V (sf) | 73.3 dB/V (sf) | yes |
@@ -141,6 +145,67 @@ The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
 low and ff with high resistors and capacitors) are in `docs/crossings.md`,
 made by `make crossings` (outside CI; every bench of `signoff/vga.toml`, so on
 the extracted core).
+
+## Model
+
+`model/vga.py` (numpy) is the model of the gain law, of the HD2 that the halves
+leave and of the noise density. Its parameters come from block runs at one corner
+(`model/blocks.py`, plain decks in `model/decks/`), made by the command bench
+`model` of `signoff/vga.toml` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so
+the halves are extracted in the block runs as in every bench:
+- each half alone in its fixture (`benches/half_n_fixture.spice`,
+  `benches/half_p_fixture.spice`, shared with the half benches): the DC steered
+  fraction over VCTRL, its two-port (output over pin current, pin admittance) at 1,
+  5 and 10 MHz at both control ends, and the phasors of a 5 MHz sine;
+- one steering device (pfet_01v8_lvt W/L 20/0.5): gm/ID against its current;
+- the whole VGA: .noise at 0.3, 0.8 and 1.3 V split by block, and the gain at 1 MHz
+  at the five control points 0.3, 0.55, 0.8, 1.05 and 1.3 V, which the model is held to.
+
+The equations (each in `model/vga.py`'s header):
+- shares of the input current: s_h = y_h / (y_N + y_P + j w 5 pF);
+- gain law: G = s_N (t0_N + (t1_N - t0_N) x) - s_P (t0_P + (t1_P - t0_P) x) = A1 + A9 x,
+  where x is the small-signal steered fraction of the nine units, from the DC
+  fraction x_dc and the steering devices' gm/ID:
+  x = x_dc g(x_dc I9) / (x_dc g(x_dc I9) + (1 - x_dc) g((1 - x_dc) I9));
+- HD2: each half a weakly non-linear two-port (its own second-order output and pin
+  currents), composed at IN with the shares and the 5 pF; what is left is the N/P
+  gain and phase mismatch (`hd2_dbc(..., mismatch=...)`);
+- noise: each block's input-referred density S_b = F_b + O_b / |G|^2, solved at the
+  two control ends and checked at 0.8 V.
+
+Model against the extracted VGA (run: `signoff sim signoff/vga.toml ac noise hd2
+loops step startup supply tgc sweep psrr model --corner tt,ss_cold,ff_hot,sf,fs
+--samples 0` at commit ba32ca0, halves extracted):
+
+| figure | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| model_gain: largest gain difference over the five points (row, <= 0.5 dB) | 0.060 | 0.058 | 0.039 | 0.048 | 0.059 |
+| HD2 at 5 MHz, 0 dB: model (dBc) | -50.1 | -52.1 | -50.3 | -53.5 | -48.2 |
+| HD2 at 5 MHz, 0 dB: bench hd2, extraction (dBc) | -49.6 | -53.2 | -49.6 | -53.2 | -47.8 |
+| noise at 0.8 V, 5 MHz: model against the VGA's .noise (%) | -0.76 | -0.76 | -0.65 | -0.76 | -0.73 |
+
+The noise at the two ends is where the model is fitted (at 20 dB it gives the
+noise bench's 3.59 pA/rtHz at tt by construction); the middle is its check. The
+planted fault `top_p_steering_swapped` (vga_top wires the P half's steering
+gates the wrong way round; each half alone is unchanged) moves the row's figure
+to 17.96 dB at tt (own run of the model bench on a patched copy; signoff's fault
+check runs it at every corner).
+
+`make echo` passes an echo train that fades 20 dB (eleven 5 MHz bursts, 1 uA to
+0.1 uA peak over 0.8 to 8.5 cm) through the model at the five corners under two
+gain ramps; the record is `docs/echo.md` with `docs/echo.png`. With VCTRL ramped
+straight from 0.3 to 1.3 V the output level moves 9.1 to 9.9 dB along the train:
+the law is linear in magnitude (1 + 9x), not in dB. With a ramp shaped on the
+typical corner's law (what a dB-linear ramp generator designed at tt gives) the
+echoes stay within 0.11 dB at tt, 0.14 dB at sf and 0.55 dB at fs, but leave
++-1.5 dB at ss_cold (+2.65 dB) and ff_hot (-3.13 dB), where the middle of the
+converter's law moves. Both misses stand in `signoff/pending`. The SNR at the
+input, in 2.5 to 7.5 MHz, falls from about 33 dB at the first echo to 17.4 to
+19.7 dB at the last (model, five corners).
+
+The datasheet, `docs/datasheet.md`, is written by `make datasheet` from the
+sign-off run of `signoff/vga.toml` (with a run of the psrr bench, which has no
+row); each of its figures is marked extraction or model.
 
 ## Layout
 
@@ -206,29 +271,38 @@ make review               # outside CI: the benches that probe inside the halves
 make crossings            # outside CI: every bench at the crossings, docs/crossings.md
 make layout               # the drawn halves from layout/vga_half_*.tcl (Magic, batch) into build/layout/
 make layout-png           # docs/layout_CELL.png of each drawn half (KLayout, the kit's colours)
+make echo                 # the model bench at the five corners, then the echo train: docs/echo.md, docs/echo.png
+make datasheet            # signoff run of signoff/vga.toml, the psrr bench, the echo train: docs/datasheet.md
 ```
 
 `make signoff` runs `make layout`, then every row at every corner
-with the mismatch run and the planted fault; `.ci/run` installs what it uses,
+with the mismatch run and the planted faults; `.ci/run` installs what it uses,
 runs `make test`, `make layout`, `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
 | path | what |
 |---|---|
 | `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
+| `benches/half_n_fixture.spice`, `benches/half_p_fixture.spice` | the circuit around each half alone, shared by the half benches and the model's block runs |
+| `model/vga.py` | the model: gain law, HD2 of the halves and their mismatch, noise density |
+| `model/blocks.py`, `model/decks/` | the model's block runs at one corner (each half alone, the steering device, the whole VGA) |
+| `model/bench.py` | the command bench `model` (row model_gain) |
+| `model/echo.py` | the echo train through the model (`make echo`) |
 | `benches/post/tian.py` | loop gain and phase margin from the loops deck's probe data |
 | `benches/post/noise_top.py` | the largest noise contributors at 5 MHz and each block's part |
 | `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
 | `benches/crossings.toml` | the crossing corners (outside `signoff/`, so CI does not run them); `make crossings` writes `docs/crossings.md` |
 | `benches/review.toml` | the review benches that read inside the halves (shares, paths), run on the schematic by `make review`, outside CI |
 | `layout/vga_half_n.tcl`, `layout/vga_half_p.tcl`, `layout/ratio_array.tcl` | the halves drawn from the kit's generators (Magic Tcl); the shared PMOS-LVT ratio array as one procedure |
-| `signoff/vga.toml` | the configuration (kind models): cells (both halves from their layouts), benches, project rows, the planted fault; includes the locked `signoff/vga.limits.toml` |
+| `signoff/vga.toml` | the configuration (kind models): cells (both halves from their layouts), benches (the model's command bench too), project rows, the planted faults; includes the locked `signoff/vga.limits.toml` |
 | `signoff/vga_half_n.toml`, `signoff/vga_half_p.toml` | the drawn halves (kind analog): DRC, LVS, C extraction and the bench `half` on the extracted half; include the locked `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` |
 | `layout/batch.tcl`, `layout/png.py` | run one layout script in Magic with a failing exit status on error; render a drawn cell's GDS to a picture |
 | `signoff/pending` | every row not met and every part not built yet |
-| `tests/` | tests of the post scripts, the plot and table code on own cases; `tests/faults/` the planted faults (patches of the layout scripts) |
+| `tests/` | tests of the post scripts, the model, the echo train, the plot, table and datasheet code on own cases; `tests/faults/` the planted faults (patches of the layout scripts and of vga_top) |
 | `docs/failures.md` | design failures met, with cause and fix |
 | `docs/attempts/` | recorded attempts at rows still unmet |
+| `docs/datasheet.md` | the datasheet (generated by `make datasheet` with `docs/make_datasheet.py`, from the sign-off run it names) |
+| `docs/echo.md`, `docs/echo.png` | the echo train's record (generated by `make echo` or `make datasheet` with `model/echo.py`) |
 | `docs/crossings.md` | the crossings table (generated by `make crossings` with `docs/crossings_table.py`, with its command and commit) |
 | `docs/layout_vga_half_n.png`, `docs/layout_vga_half_p.png` | pictures of the drawn halves (generated by `make layout-png` with `layout/png.py`) |
 | `docs/design_review.rst` | the second review of the plan, case by case |
@@ -315,10 +389,17 @@ extraction renames the halves' devices (benches/review.toml).
   12/0.5: its VSD is VDD/2 - VGS(MN2), and at 12/0.5 it sat 42 mV past VDSAT at
   ss_cold (R6; supply bench, schematic); at 18/0.5 67 mV (extraction). The balance's replica of it follows (6/0.5).
 - **No gate pad on the N side** (R1): the shares still differ (N/P 0.62 at 5 MHz at tt; bench shares, make review, schematic).
+- **Model (architecture, "Model (third step)").** x(VCTRL) in the gain law is the
+  small-signal steered fraction, derived from the DC fraction and the steering
+  devices' gm/ID (the DC fraction alone missed the VGA by 1.3 dB at 0.8 V: the
+  pair is in moderate inversion; docs/failures.md). The noise density's block
+  contributions come from the whole VGA's .noise split by block at the two ends,
+  not from separate block .noise runs. The model's bench runs the whole VGA at the
+  five control points itself, beside the block runs.
 
 ## Not done yet
 
-The model and its bench, the model fault and the datasheet are listed in
-`signoff/pending`, with the unmet row `output_offset_mismatch` and review items R1
-and R15's pole. The model's command bench and the echo make target come with the
-model.
+The unmet project row `output_offset_mismatch` (docs/attempts), the echo train's
+level misses (docs/echo.md), review items R1 and R15's pole and the noise stretch
+target are listed in `signoff/pending`. The dB-linear ramp generator is the
+specification's later work.

@@ -204,3 +204,18 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    the OUTP bus) and rebuilds the layout in signoff's copy.
 46. **`mag_path` under a `[[cell]]` is refused** by signoff (the tool notes say it is
    a cell key); it is a `[library]` key.
+47. **The model's first gain law missed the middle of the control range by 1.3 dB**
+   (scratch run at tt, halves extracted: 3.41 against 3.96 at VCTRL = 0.8 V) when it
+   took the steered fraction x from the nine units' DC currents. The steering pair
+   sits in moderate inversion: the signal current divides as the two sides'
+   transconductances, not as their DC currents, and x then lies nearer 1/2. *Fix:*
+   the model takes x = x_dc g(x_dc I9) / (x_dc g(x_dc I9) + (1 - x_dc) g((1 - x_dc) I9))
+   with g = gm/ID of one steering device from its own block run; the model now meets
+   the VGA within 0.06 dB at the five control points and five corners (make echo).
+48. **An echo train under a VCTRL ramp shaped on the typical corner's law leaves the
+   echoes up to 3.1 dB off at ff_hot and 2.7 dB at ss_cold** (make echo, model): the
+   converter's law moves in its middle with process and temperature (x at 0.8 V is
+   0.26 at ff_hot, 0.43 at ss_cold, 0.34 at tt), while the gain rows hold only its
+   two ends. *Fix:* none yet. The dB-linear ramp generator (the specification's later
+   work) has to track the law over the corners, for example from a replica of the
+   converter in its loop; the miss stands in signoff/pending.

@@ -50,3 +50,27 @@ four-finger device gave the same current spread (sigma 0.27 against 0.29 uA of
 fingers, and a sigma from 20 samples is itself uncertain by about 16%. It was not
 run with more samples. The analysis above stands; the row stays pending with
 4.65 uA on the extracted core as its figure.
+
+## Status with the whole specification built (model step)
+
+The model, its fault, the echo record and the datasheet are built, so the
+specification has no part left that this row waited on. No seventh attempt was
+simulated. The sign-off run of commit ba32ca0 (`signoff run signoff/vga.toml`,
+make datasheet) reads 4.65 uA again, the only item of that run not met. The
+remaining directions were weighed on paper only, against the figures above:
+- Resistor degeneration of each reference and its ratio devices (which would cut
+  the threshold part of the mismatch by 1 + gm R, about 2.5 for 0.1 V): the
+  references are the sensors' own devices, and 0.1 V at MP2 or MN2 comes straight
+  off the followers' headroom, which is 41 mV at ss_cold for the P follower (R6).
+- Sensing the output currents themselves for a slow differential servo: a series
+  sense resistor small enough not to move the ratio (10 Ohm, 0.8 mV at 80 uA) turns
+  the 3 uA limit into 30 uV, under any servo amplifier's own offset; a copy of the
+  output array carries its own mismatch again.
+- A power-up calibration (output currents switched to an internal comparator, a
+  trim current into the N turnaround) meets the figure in principle, but adds a
+  clocked sequencer, a comparator and a trim DAC that the specification does not
+  describe (and logic with its own flow, reset test and fault).
+- More area in all three arrays with more current in both sensors and the gate
+  helper (attempts 4 to 6 show each alone): the supply row leaves 33 uA at tt.
+So the row stays printed as unmet with its best figure, 3.75 uA on the schematic
+and 4.65 uA on the extracted core (20 fixed-seed samples at tt).
