@@ -12,7 +12,8 @@ The two sensors share IN with the CMUT's 5 pF, so the input current splits as
     s_h(f) = y_h / (y_N + y_P + j w C_in)
 and, with the steered fraction x_h(VCTRL) of the nine units,
     G(VCTRL) = s_N (t0_N + (t1_N - t0_N) x_N) - s_P (t0_P + (t1_P - t0_P) x_P)
-             = A1 + A9 x                     (A1, A9 complex; x_N = x_P = x to 1e-4)
+             = A1 + A9 x       (A1, A9 complex; x_N and x_P agree within 0.002 at the five
+                                corners, make datasheet's run of ba32ca0)
 x is a small-signal fraction. The DC run gives the steered share of the nine units'
 DC current, x_dc = (I(VCTRL) - I(0.3 V)) / (I(1.3 V) - I(0.3 V)). The signal current of
 the nine units divides between the steering pair's sides as their transconductances,

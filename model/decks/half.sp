@@ -8,8 +8,9 @@
 * 2. AC at the low end (x = 0) at 1, 5 and 10 MHz and at the high end (x = 1) at
 *    1 and 5 MHz: the output over the half's own pin current (t) and the pin's admittance
 *    (y = pin current over v(IN)).
-* 3. Transient at the low end: a 5 MHz sine of 0.5 uA peak from the CMUT source (about
-*    one half's share of the specification's 1 uA); phasors at 5 and 10 MHz of the
+* 3. Transient at the low end: a 5 MHz sine of 0.5 uA peak from the CMUT source (half
+*    the specification's 1 uA; the model scales each half's second-order terms to the
+*    share of the input current that it takes in the VGA); phasors at 5 and 10 MHz of the
 *    pin current, v(IN) and the output, from correlation integrals over 10 periods
 *    (3 to 5 us) after 15 periods for the slow loops, as the hd2 bench does.
 .include header.spice
