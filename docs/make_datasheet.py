@@ -21,30 +21,45 @@ Exits 1 when a file is missing, a line is garbled, or a row has no value.
 import csv
 import json
 import os
-import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "docs"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blocks  # noqa: E402  (reads the 'name = number' lines that ngspice prints)
 import crossings_table  # noqa: E402  (reads signoff's spec/table.md)
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+(?:at|from|to|targ|trig)=.*)?$")   # print and meas lines
+LIMITS = "signoff/vga.limits.toml"
 BENCHES = ["ac", "noise", "hd2", "loops", "step", "startup", "supply", "tgc", "sweep", "model"]
 MODEL_ROWS = {"model_gain"}
-CORNER_TEXT = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.71 V, 0 C, R/C high", "ff_hot": "ff, 1.89 V, 85 C, R/C low",
-               "sf": "sf, 1.8 V, 27 C", "fs": "fs, 1.8 V, 27 C"}
 
 
 class Garbled(Exception):
     pass
 
 
+def load_corners():
+    """The locked corners, in file order: [(name, words)]."""
+    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    if not entries:
+        raise Garbled(f"{LIMITS} has no corner")
+    out = []
+    for c in entries:
+        words = f"{c['process']}, {c['vdd']:g} V, {c['temp']:g} C"
+        if "res" in c:
+            words += f", resistors {c['res']}, capacitors {c['cap']}"
+        out.append((c["name"], words))
+    return out
+
+
+CORNERS = [name for name, _ in load_corners()]
+
+
 def limits():
     """[(row, spec entry)] of the locked rows, then the project's, in file order."""
     rows = []
-    for name in ("signoff/vga.limits.toml", "signoff/vga.toml"):
+    for name in (LIMITS, "signoff/vga.toml"):
         with open(os.path.join(ROOT, name), "rb") as handle:
             rows += [(s["name"], s) for s in tomllib.load(handle).get("spec", [])]
     return rows
@@ -75,13 +90,9 @@ def printed(run, bench, corner):
     found = {}
     for name in logs:
         path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            continue
-        with open(path) as handle:
-            for line in handle:
-                match = PRINTED.match(line.strip())
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+        if os.path.isfile(path):
+            with open(path) as handle:
+                found.update(blocks.printed(handle.read()))
     if not found:
         raise Garbled(f"{folder}: no figures in {', '.join(logs)}")
     return found
@@ -210,7 +221,7 @@ def datasheet(run, psrr, commit, word, table, judged, figures):
         "## Corners",
         "",
     ]
-    out += [f"- {c}: {CORNER_TEXT[c]}" for c in CORNERS]
+    out += [f"- {name}: {words}" for name, words in load_corners()]
     out += [
         "",
         "## Electrical characteristics",

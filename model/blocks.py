@@ -27,7 +27,8 @@ import vga  # noqa: E402
 HALVES = {"n": ("half_n_fixture.spice", "vop"), "p": ("half_p_fixture.spice", "vom")}
 HD2_WINDOW = 2e-6              # the correlation window of half.sp (3 to 5 us)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(\w+) = ({NUMBER})$")
+# a print line (name = number) or a meas line (name = number, then at=/from= ... words)
+PRINTED = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+(?:at|from|to|targ|trig)=.*)?$")
 
 
 class RunFailed(Exception):
@@ -49,8 +50,17 @@ def prepare(folder, header, netlist):
         handle.write("set num_threads=1\n")
 
 
+def subfolder(folder, name, files):
+    """A run's own folder under folder, with the listed prepared files (and .spiceinit)."""
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    for file in files + [".spiceinit"]:
+        shutil.copyfile(os.path.join(folder, file), os.path.join(sub, file))
+    return sub
+
+
 def printed(text):
-    """{name: value} of every 'name = number' line that ngspice printed."""
+    """{name: value} of every 'name = number' line that ngspice printed (print or meas)."""
     values = {}
     for line in text.splitlines():
         match = PRINTED.match(line.strip())
@@ -109,11 +119,7 @@ def phasor(values, prefix):
 
 def half_run(folder, h):
     fixture, out = HALVES[h]
-    sub = os.path.join(folder, f"half_{h}")
-    os.makedirs(sub, exist_ok=True)
-    for name in os.listdir(folder):
-        if name.endswith(".spice") or name == ".spiceinit":
-            shutil.copyfile(os.path.join(folder, name), os.path.join(sub, name))
+    sub = subfolder(folder, f"half_{h}", ["header.spice", "cells.spice", "half_dc.spice", fixture])
     keys = [f"{a}_{f}_{c}" for a in ("t0", "y") for f in ("1m", "5m", "10m") for c in ("re", "im")]
     keys += ["t1_1m_re", "t1_1m_im", "t1_5m_re", "t1_5m_im"] + [f"hd_{q}{k}{c}" for q in "opv" for k in "12" for c in "sc" if not (q == "v" and k == "1")]
     v = run(sub, deck("half.sp", fixture=fixture, out=out), "half", keys)
@@ -131,10 +137,7 @@ def half_run(folder, h):
 
 
 def steer_run(folder):
-    sub = os.path.join(folder, "steer")
-    os.makedirs(sub, exist_ok=True)
-    for name in ("header.spice", ".spiceinit"):
-        shutil.copyfile(os.path.join(folder, name), os.path.join(sub, name))
+    sub = subfolder(folder, "steer", ["header.spice"])
     run(sub, deck("steer.sp"), "steer", [])
     data = table(os.path.join(sub, "gmid.txt"), 4)
     current, gmid = np.abs(data[:, 1]), np.abs(data[:, 3])
@@ -175,10 +178,7 @@ def block_noise(path):
 
 
 def top_run(folder):
-    sub = os.path.join(folder, "top")
-    os.makedirs(sub, exist_ok=True)
-    for name in ("header.spice", "cells.spice", "vga_top.spice", ".spiceinit"):
-        shutil.copyfile(os.path.join(folder, name), os.path.join(sub, name))
+    sub = subfolder(folder, "top", ["header.spice", "cells.spice", "vga_top.spice"])
     keys = [f"top_gain_{k}" for k in range(len(vga.CONTROL_POINTS))]
     v = run(sub, deck("top.sp"), "top", keys)
     gains = [v[k] for k in keys]

@@ -150,9 +150,9 @@ def test_parameters_round_trip(tmp_path):
 
 # ---- missing or garbled input fails ----
 
-def test_printed_reads_only_name_number_lines():
-    got = blocks.printed("a_1 = 1.5e-3\nb = nan\nc = 2 from= 3\n  d = -4\n")
-    assert got == {"a_1": 1.5e-3, "d": -4.0}
+def test_printed_reads_print_and_meas_lines_only():
+    text = "a_1 = 1.5e-3\nb = nan\nc     =  2e-13 from=  3e-06 to=  5e-06\n  d = -4\ne = 1 2\nf = 3 volts\n"
+    assert blocks.printed(text) == {"a_1": 1.5e-3, "c": 2e-13, "d": -4.0}
 
 
 def test_run_fails_on_a_missing_figure_and_on_an_error(tmp_path):

@@ -16,10 +16,11 @@ halves extracted inside the VGA at the five corners of the specification and in
 the 20-sample mismatch run at tt; each half alone meets its bandwidth row on its
 extraction. The Python model (`model/`) takes its parameters from block runs at
 each corner and meets the VGA within 0.06 dB at five control points (row
-`model_gain`); `make echo` passes a fading echo train through it, and
-`docs/datasheet.md` is written from the sign-off run. The project row
-`output_offset_mismatch` is unmet (4.65 uA on the extracted core against 3, six
-attempts recorded), and the echo train's level misses stand listed. Everything
+`model_gain`, model against extraction; sign-off run of ba32ca0, `make datasheet`);
+`make echo` passes a fading echo train through it, and `docs/datasheet.md` is
+written from that sign-off run. The project row `output_offset_mismatch` is unmet
+(4.65 uA on the extracted core against 3, same run; six attempts recorded), and
+the echo train's level misses stand listed. Everything
 open is in `signoff/pending`.
 
 ## Block diagram

@@ -37,8 +37,8 @@ VCTRL through 1 kOhm with 1 ns edges, each output into 1 kOhm to 0.9 V with 1 pF
 ## Corners
 
 - tt: tt, 1.8 V, 27 C
-- ss_cold: ss, 1.71 V, 0 C, R/C high
-- ff_hot: ff, 1.89 V, 85 C, R/C low
+- ss_cold: ss, 1.71 V, 0 C, resistors high, capacitors high
+- ff_hot: ff, 1.89 V, 85 C, resistors low, capacitors low
 - sf: sf, 1.8 V, 27 C
 - fs: fs, 1.8 V, 27 C
 
