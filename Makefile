@@ -1,5 +1,8 @@
 # babyscan_tgc_vga: make targets.
-#   make setup    installs the Python packages the project imports
+#   make setup    makes the project's virtual environment (.venv) with the distribution's
+#                 Python and installs into it the packages the project imports; every
+#                 other target runs in it (its bin/ leads PATH, so signoff's post scripts
+#                 and the model's command bench run in it too)
 #   make tt       the main job at the typical corner: make layout, every bench of
 #                 signoff/vga.toml and the model (drawn halves extracted), then the plots
 #   make review   the design-review benches that probe inside the halves (shares, paths),
@@ -8,6 +11,9 @@
 #   make layout   runs every layout/vga_half_*.tcl with Magic (batch) into build/layout/
 #   make layout-png  pictures of the drawn cells, docs/layout_CELL.png (after make layout)
 #   make signoff  make layout, then signoff run on each configuration in signoff/ (all corners)
+#   make step-check  the step bench at tt as it is and with its tolerance and time step
+#                 tightened once more (reltol 1e-6, 0.25 ns), both settle figures printed
+#                 (design review R22), outside CI
 #   make crossings  every bench at the specification's crossings (benches/crossings.toml),
 #                 outside CI; writes docs/crossings.md (a few minutes)
 #   make echo     the model bench at the five corners (drawn halves extracted), then an
@@ -16,7 +22,13 @@
 #   make datasheet  signoff run signoff/vga.toml and the psrr bench at the five corners,
 #                 the echo train on that run's model parameters, and docs/datasheet.md
 #                 from the runs (about ten minutes)
-PYTHON ?= python3
+# The distribution's Python refuses a system-wide pip install (PEP 668): the
+# packages go into a virtual environment made from it (design review R29).
+SYSTEM_PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(VENV)
 # the Python with the klayout module (layout pictures)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -32,25 +44,30 @@ CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi
 # the commit a generated record names ('+changes' when the sources differ from it)
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches signoff model layout || echo '+changes')
 
-.PHONY: setup tt test signoff plots crossings layout layout-png review echo datasheet
+.PHONY: setup venv-check step-check tt test signoff plots crossings layout layout-png review echo datasheet
 setup:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-tt: layout
+# every target that runs the project's Python needs the environment first
+venv-check:
+	@test -x $(PYTHON) || { echo "make: no virtual environment at $(VENV): run 'make setup' first"; exit 1; }
+
+tt: layout venv-check
 	@mkdir -p build/tt
 	@set -e; for b in $(BENCHES) model; do \
 	  echo "== $$b (tt)"; signoff sim signoff/vga.toml $$b --corner tt | tee build/tt/$$b.log; done
 	$(MAKE) plots
 
-review:
+review: venv-check
 	@mkdir -p build/review
 	signoff sim benches/review.toml $(REVIEW) --schematic --corner $(CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/review | tee build/review.log
 
-plots:
+plots: venv-check
 	$(PYTHON) docs/make_plots.py
 
-test:
+test: venv-check
 	$(PYTHON) -m pytest -q tests
 
 # Each script draws its half from the kit's generators and writes CELL.mag (and the
@@ -67,12 +84,25 @@ layout:
 layout-png: layout
 	$(if $(DRAWN),$(PYTHON_EXE) layout/png.py $(DRAWN),@echo "make layout-png: no layout/vga_half_*.tcl yet")
 
-signoff: layout
+signoff: layout venv-check
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+
+# The step bench's figure must not rest on its tolerance or its time step: a copy of the
+# deck with both tightened once more (made here by sed, which must change both lines)
+# runs beside it at tt, from a configuration that includes signoff/vga.toml.
+step-check: layout venv-check
+	@rm -rf build/step_check; mkdir -p build/step_check
+	sed -e 's/^\.options reltol=1e-5$$/.options reltol=1e-6/' -e 's/^tran 0\.5n 30\.5u 0 0\.5n$$/tran 0.25n 30.5u 0 0.25n/' \
+	  -e 's#^\.include \.\./ip/#.include ../../ip/#' benches/step.sp > build/step_check/step_tight.sp
+	@test $$(grep -c -e '^\.options reltol=1e-6$$' -e '^tran 0\.25n 30\.5u 0 0\.25n$$' -e '^\.include \.\./\.\./ip/' build/step_check/step_tight.sp) = 3 \
+	  || { echo "make step-check: benches/step.sp no longer has the lines this target tightens"; exit 1; }
+	printf 'include = "signoff/vga.toml"\n[[bench]]\nname = "step_tight"\ndeck = "build/step_check/step_tight.sp"\n' > build/step_check/check.toml
+	signoff sim build/step_check/check.toml step step_tight --corner tt --samples 0 -j 2 --out build/step_check/runs | tee build/step_check/log
+	@grep -h -o -E '^(step|step_tight) tt: |settle_ns=[^,]*' build/step_check/log | paste -d' ' - -
 
 # Each crossing is one signoff sim run of every bench; a missed row does not stop
 # the others (its status is in the table). The table quotes signoff's own tables.
-crossings: layout
+crossings: layout venv-check
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do echo "== $$c"; \
 	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \
@@ -81,7 +111,7 @@ crossings: layout
 
 # The model's parameters at each corner come from the model bench's block runs; the
 # echo train runs through the model (model/echo.py) and its misses are printed.
-echo: layout
+echo: layout venv-check
 	@rm -rf build/echo
 	signoff sim signoff/vga.toml model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/echo | tee build/echo.log
 	$(PYTHON) model/echo.py build/echo/spec/model "$(COMMIT)" docs/echo.md docs/echo.png
@@ -91,7 +121,7 @@ echo: layout
 # and so is not in the sign-off run; the echo train runs on that sign-off run's model
 # parameters. A row that is missed does not stop it (the verdict is quoted); a missing
 # value stops make_datasheet.py.
-datasheet: layout
+datasheet: layout venv-check
 	@rm -rf build/datasheet_psrr
 	signoff run signoff/vga.toml > build/datasheet.log 2>&1 || echo "   (signoff run did not pass: see build/datasheet.log)"
 	signoff sim signoff/vga.toml psrr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/datasheet_psrr > build/datasheet_psrr.log 2>&1
