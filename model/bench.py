@@ -12,6 +12,10 @@ $SIGNOFF_NETLIST (the drawn halves extracted) in $SIGNOFF_DIR, fits the model
     hd2_half_n_dbc, hd2_half_p_dbc   each half's own HD2 in its block run (0.5 uA peak)
     noise_in_5m_pa      the model's input-referred noise at 5 MHz, 20 dB
     noise_mid_err_pct   the model's noise at 0.8 V against the VGA's .noise there
+    gain_vdd_err_db     largest |model - VGA| over the five control points at each of the
+                        specification's supply ends (1.71 and 1.89 V), the model fitted at
+                        the corner's own supply (design review R28: points outside the fit)
+    vga_gain_<mV>_db_<V>mv   the VGA's gain at those points and supplies
 and writes model_params.json (all parameters) for make echo and the datasheet.
 Exits 1 when a run fails or prints less than it must.
 """
@@ -25,15 +29,34 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import vga  # noqa: E402
 
+SUPPLY_ENDS = (1.71, 1.89)         # the specification's supply range, V
 
-def gain_errors(params, vga_gains):
-    """|model - VGA| in dB at each control point (the VGA's gains as magnitudes)."""
+
+def gain_errors(params, vga_gains, vdd=None):
+    """|model - VGA| in dB at each control point (the VGA's gains as magnitudes), at the
+    supply vdd (None: the block runs' own)."""
     if len(vga_gains) != len(vga.CONTROL_POINTS):
         raise ValueError(f"{len(vga_gains)} VGA gains for {len(vga.CONTROL_POINTS)} control points")
-    return [abs(float(vga.gain_db(params, v)) - 20 * np.log10(g)) for v, g in zip(vga.CONTROL_POINTS, vga_gains)]
+    return [abs(float(vga.gain_db(params, v, vdd=vdd)) - 20 * np.log10(g))
+            for v, g in zip(vga.CONTROL_POINTS, vga_gains)]
 
 
-def report(params, vga_gains, noise):
+def supply_lines(params, gains_at):
+    """The lines of the supply check: {vdd: VGA gains} -> the VGA's gains and the largest
+    |model - VGA| over every point at every supply."""
+    if not gains_at:
+        raise ValueError("no runs at the supply ends")
+    lines, worst = [], 0.0
+    for vdd in sorted(gains_at):
+        for vctrl, measured in zip(vga.CONTROL_POINTS, gains_at[vdd]):
+            lines.append(f"vga_gain_{int(round(vctrl * 1000))}_db_{int(round(vdd * 1000))}mv = "
+                         f"{20 * np.log10(measured):.4f}")
+        worst = max([worst] + gain_errors(params, gains_at[vdd], vdd))
+    lines.append(f"gain_vdd_err_db = {worst:.4f}")
+    return lines
+
+
+def report(params, vga_gains, noise, gains_at):
     """The bench's printed lines ('name = number'), gain_err_db last."""
     lines = []
     for vctrl, measured in zip(vga.CONTROL_POINTS, vga_gains):
@@ -54,24 +77,31 @@ def report(params, vga_gains, noise):
     vga_mid = float(np.sqrt(sum(values[k] for values in mid.values())))
     model_mid = float(vga.noise_in(params, 0.8, f_mid[k]))
     lines.append(f"noise_mid_err_pct = {100 * (model_mid / vga_mid - 1):.2f}")
+    lines += supply_lines(params, gains_at)
     lines.append(f"gain_err_db = {max(gain_errors(params, vga_gains)):.4f}")
     return lines
 
 
 def main():
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         print(f"model bench: {', '.join(missing)} not set", file=sys.stderr)
         return 1
     folder = os.environ["SIGNOFF_DIR"]
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        print(f"model bench: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 1
+    try:
         params, vga_gains, noise = blocks.characterise(
-            folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"])
+            folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd)
+        gains_at = {end: blocks.top_run(folder, end)[0] for end in SUPPLY_ENDS}
     except blocks.RunFailed as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    lines = report(params, vga_gains, noise)
+    lines = report(params, vga_gains, noise, gains_at)
     params.save(os.path.join(folder, "model_params.json"))
     print("\n".join(lines))
     return 0

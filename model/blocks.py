@@ -5,7 +5,8 @@ the corner's header.spice and the cells' netlist cells.spice beside it:
     half.sp   each half alone in its fixture (benches/half_*_fixture.spice):
               the DC steering, the two-port at 1, 5 and 10 MHz, the 5 MHz HD2 phasors
     steer.sp  the steering device's gm/ID against its current
-    top.sp    the whole VGA: gain at the five control points, .noise at 0.3, 0.8, 1.3 V
+    top.sp    the whole VGA: gain at the five control points, .noise at 0.3, 0.8, 1.3 V;
+              the same deck at the specification's supply ends for the row model_gain_vdd
 A run that fails, or prints less than it must, raises RunFailed.
 """
 import os
@@ -177,23 +178,30 @@ def block_noise(path):
     return vectors["frequency"], blocks
 
 
-def top_run(folder):
-    sub = subfolder(folder, "top", ["header.spice", "cells.spice", "vga_top.spice"])
+def top_run(folder, supply=None):
+    """The whole VGA at the corner's supply (None) or at supply volts: its gains at the five
+    control points and, at the corner's supply, its noise by block."""
+    name = "top" if supply is None else f"top_{int(round(supply * 1000))}mv"
+    sub = subfolder(folder, name, ["header.spice", "cells.spice", "vga_top.spice"])
     keys = [f"top_gain_{k}" for k in range(len(vga.CONTROL_POINTS))]
-    v = run(sub, deck("top.sp"), "top", keys)
+    fill = "{vdd}" if supply is None else f"{supply:.4f}"
+    v = run(sub, deck("top.sp", supply=fill), "top", keys)
     gains = [v[k] for k in keys]
+    if supply is not None:
+        return gains, None
     noise = {}
     for mv in (300, 800, 1300):
         noise[mv] = block_noise(os.path.join(sub, f"noise_v{mv}.raw"))
     return gains, noise
 
 
-def characterise(folder, header, netlist, corner):
-    """Every block run at this corner -> (model parameters, the VGA's gains, its noise by block)."""
+def characterise(folder, header, netlist, corner, vdd):
+    """Every block run at this corner (supply vdd, V) -> (model parameters, the VGA's gains,
+    its noise by block)."""
     prepare(folder, header, netlist)
     n, p = half_run(folder, "n"), half_run(folder, "p")
     steer_id, steer_gmid = steer_run(folder)
-    params = vga.Params(corner=corner, n=n, p=p, steer_id=steer_id, steer_gmid=steer_gmid)
+    params = vga.Params(corner=corner, n=n, p=p, steer_id=steer_id, steer_gmid=steer_gmid, vdd=vdd)
     gains, noise = top_run(folder)
     f_low, low = noise[300]
     f_high, high = noise[1300]

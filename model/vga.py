@@ -21,6 +21,15 @@ so with I9 the nine units' current and g(I) = gm/ID of one steering device at I:
     x = x_dc g(x_dc I9) / (x_dc g(x_dc I9) + (1 - x_dc) g((1 - x_dc) I9))
 (in weak inversion g is constant and x = x_dc; in strong inversion x lies nearer 1/2).
 
+Supply (design review R21, R27, R28). The converter's V->I pair compares VCTRL with
+VREF = VDD/2, a tap of VDD, and its end comparators' taps VL and VH are fractions of VDD
+too; its tail comes from IREF. So the law in the middle is a function of VCTRL - VDD/2:
+fitted at the corner's supply VDD_fit, at another supply
+    x_dc(VCTRL, VDD) = x_dc,fit(VCTRL - (VDD - VDD_fit)/2),
+while the ends stay clamped (VCTRL = 0.3 V lies below VL, 1.3 V above VH, at 1.71 to
+1.89 V). The halves' transfers are taken as the fit's; the model bench holds this
+against the whole VGA run at 1.71 and 1.89 V (row model_gain_vdd).
+
 HD2 (architecture, decision 5). Each half alone, driven by a 5 MHz sine, gives the
 phasors of its pin current (P1 at f0, P2 at 2 f0), of v(IN) at 2 f0 (V2) and of its
 output (O1, O2). As a weakly non-linear two-port,
@@ -93,6 +102,7 @@ class Params:
     noise_f: list = field(default_factory=list)     # Hz
     noise_front: dict = field(default_factory=dict)  # block -> F_b(f), input-referred, A^2/Hz
     noise_out: dict = field(default_factory=dict)    # block -> O_b(f), output-referred, A^2/Hz
+    vdd: float = 0.0               # the supply of the block runs (V); 0 where not recorded
 
     def save(self, path):
         with open(path, "w") as handle:
@@ -114,9 +124,19 @@ def gm_id(params, current):
     return np.interp(np.log(np.maximum(current, i[0])), np.log(i), g)
 
 
-def x_small_signal(params, half, vctrl):
-    """Small-signal steered fraction x of the nine units at VCTRL."""
-    xd = np.clip(half.x_dc(vctrl), 0.0, 1.0)
+def vctrl_at_fit(params, vctrl, vdd=None):
+    """The control voltage at the fit's supply that sets the converter as VCTRL does at
+    vdd (None: the fit's own supply): the law is a function of VCTRL - VDD/2."""
+    if vdd is None:
+        return vctrl
+    if not params.vdd > 0:
+        raise ValueError("the model's parameters record no supply: the law cannot be moved to another")
+    return vctrl - (vdd - params.vdd) / 2
+
+
+def x_small_signal(params, half, vctrl, vdd=None):
+    """Small-signal steered fraction x of the nine units at VCTRL (and supply vdd)."""
+    xd = np.clip(half.x_dc(vctrl_at_fit(params, vctrl, vdd)), 0.0, 1.0)
     i9 = half.i9()
     on = xd * gm_id(params, xd * i9)
     off = (1 - xd) * gm_id(params, (1 - xd) * i9)
@@ -144,17 +164,18 @@ def a1_a9(params, key="1m"):
     return a1, a9n, a9p
 
 
-def gain(params, vctrl, key="1m"):
+def gain(params, vctrl, key="1m", vdd=None):
     """|G|, differential output current over input current, at VCTRL (V), at 1 MHz
-    (key "1m", the gain rows' frequency) or 5 MHz ("5m", the echoes' carrier)."""
+    (key "1m", the gain rows' frequency) or 5 MHz ("5m", the echoes' carrier), at the
+    supply vdd (None: the block runs' own)."""
     a1, a9n, a9p = a1_a9(params, key)
-    xn = x_small_signal(params, params.n, vctrl)
-    xp = x_small_signal(params, params.p, vctrl)
+    xn = x_small_signal(params, params.n, vctrl, vdd)
+    xp = x_small_signal(params, params.p, vctrl, vdd)
     return np.abs(a1 + a9n * xn + a9p * xp)
 
 
-def gain_db(params, vctrl, key="1m"):
-    return 20 * np.log10(gain(params, vctrl, key))
+def gain_db(params, vctrl, key="1m", vdd=None):
+    return 20 * np.log10(gain(params, vctrl, key, vdd))
 
 
 def hd2_dbc(params, i_peak=1e-6, mismatch=1.0):

@@ -127,6 +127,40 @@ def test_noise_at_a_gain():
     assert abs(vga.noise_in(p, 0.3) - math.sqrt(104e-24)) < 1e-15
 
 
+# ---- the law at another supply (design review R28) ----
+
+def test_law_moves_by_half_the_supply_step():
+    # the converter compares VCTRL with VDD/2: at 0.09 V more supply the law is 45 mV later
+    p = params(half(1, 10, 1.0), half(-1, -10, 1.0))
+    p.vdd = 1.8
+    for v in (0.55, 0.8, 1.05):
+        assert abs(vga.gain(p, v, vdd=1.89) - vga.gain(p, v - 0.045)) < 1e-9
+        assert abs(vga.gain(p, v, vdd=1.71) - vga.gain(p, v + 0.045)) < 1e-9
+        assert vga.gain(p, v, vdd=1.71) > vga.gain(p, v) > vga.gain(p, v, vdd=1.89)   # a swapped sign fails
+    assert abs(vga.gain(p, 0.8, vdd=1.8) - vga.gain(p, 0.8)) < 1e-12
+
+
+def test_law_at_another_supply_needs_the_fits_supply():
+    p = params(half(1, 10, 1.0), half(-1, -10, 1.0))          # vdd not recorded
+    with pytest.raises(ValueError):
+        vga.gain(p, 0.8, vdd=1.71)
+
+
+@pytest.mark.parametrize("where", [(1.71, 1), (1.89, 3)])
+def test_supply_error_is_the_worst_point_at_either_supply(where):
+    p = params(half(1, 10, 1.0), half(-1, -10, 1.0))
+    p.vdd = 1.8
+    runs = {vdd: [float(vga.gain(p, v, vdd=vdd)) for v in vga.CONTROL_POINTS] for vdd in (1.71, 1.89)}
+    runs[where[0]][where[1]] *= 10 ** (-0.4 / 20)
+    lines = bench.supply_lines(p, runs)
+    assert lines[-1] == "gain_vdd_err_db = 0.4000"
+    assert len(lines) == 11 and lines[0].startswith("vga_gain_300_db_1710mv = ")
+    with pytest.raises(ValueError):
+        bench.supply_lines(p, {})
+    with pytest.raises(ValueError):
+        bench.supply_lines(p, {1.71: runs[1.71][:4]})
+
+
 # ---- the bench's worst case ----
 
 @pytest.mark.parametrize("where", [0, 4])
@@ -187,4 +221,11 @@ def test_garbled_noise_and_tables_fail(tmp_path):
 def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+
+
+def test_bench_with_a_garbled_supply_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8 V")
     assert bench.main() == 1

@@ -8,11 +8,13 @@
 * (spectra, then integrals), numbered on from the first: with the noise runs first the
 * spectra are noise1, noise3 and noise5 (model/blocks.py checks each file's plot name).
 * No KLU here (it breaks .noise). Run by model/blocks.py in a folder that holds
-* header.spice, cells.spice and vga_top.spice.
+* header.spice, cells.spice and vga_top.spice. model/blocks.py fills in the supply of
+* VDD: the corner's vdd parameter for the fit's run, or a supply in volts for the runs
+* at the specification's supply ends (row model_gain_vdd).
 .include header.spice
 .include cells.spice
 .include vga_top.spice
-VDD vdd 0 {vdd}
+VDD vdd 0 {supply}
 IREF vdd iref 10u
 RIREF vdd iref 100meg
 VCS vcs 0 dc 0.3
