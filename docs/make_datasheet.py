@@ -211,12 +211,18 @@ def datasheet(run, psrr, commit, word, table, judged, figures):
         "|---|---|---|",
         "| VDD, VSS | supply | 1.71 to 1.89 V |",
         "| IREF | input | reference current, 10 uA into the pin |",
-        "| VCTRL | input | gain control, 0.3 V (0 dB) to 1.3 V (20 dB), absolute |",
+        "| VCTRL | input | gain control: 0 dB at 0.3 V and 20 dB at 1.3 V at every supply (ends clamped below 8/36 and above 23/36 of VDD); in between ratiometric, a function of VCTRL - VDD/2 |",
         "| IN | input | CMUT element current (entering IN); held near VDD/2 |",
         "| OUTP, OUTN | output | currents sourced into the driver's virtual grounds (near 0.9 V) |",
         "",
         "Gain = (I(OUTP) - I(OUTN)) / I(IN). Every bench: CMUT = current source with 5 pF in shunt,",
         "VCTRL through 1 kOhm with 1 ns edges, each output into 1 kOhm to 0.9 V with 1 pF.",
+        "",
+        "The gain law is ratiometric to VDD, not absolute (design review R21, R27): the converter",
+        "compares VCTRL with VREF = VDD/2 and clamps the ends at taps of VDD (8/36 and 23/36), so the two",
+        "ends hold at 0.3 and 1.3 V over 1.71 to 1.89 V while the middle moves with VCTRL - VDD/2: a",
+        "supply 90 mV lower sets the law 45 mV earlier. With VCTRL a fixed fraction of VDD, process and",
+        "temperature alone still move the middle, less (section \"Gain law and the supply\" below).",
         "",
         "## Corners",
         "",
@@ -275,6 +281,23 @@ def datasheet(run, psrr, commit, word, table, judged, figures):
                          "HD2 of the P half alone, 0.5 uA, dBc (M block run)", "input noise at 5 MHz, 20 dB, pA/rtHz (M)",
                          "model noise at 0.8 V against the VGA's .noise, % (M)"])
     out += corner_table(figures, "hd2", ["hd2_dbc"], ["HD2 at 5 MHz, 1 uA, 0 dB, dBc (E, hd2)"])[2:]
+    out += [
+        "",
+        "## Gain law and the supply",
+        "",
+        "The model bench also runs the whole VGA at the specification's supply ends, 1.71 and 1.89 V,",
+        "with the model fitted at the corner's own supply; the model moves its law by half the supply",
+        "step (model/vga.py). At tt both supplies lie outside the fit (row model_gain_vdd); at a",
+        "corner whose own supply is one of the ends, that end is the fit itself. Gain at 1 MHz (dB):",
+        "",
+    ]
+    names, labels = [], []
+    for mv in (550, 800, 1050):
+        for vdd in (1710, 1890):
+            names.append(f"vga_gain_{mv}_db_{vdd}mv")
+            labels.append(f"VCTRL {mv / 1000:g} V at {vdd / 1000:g} V, VGA (E)")
+    out += corner_table(figures, "model", names + ["gain_vdd_err_db"],
+                        labels + ["largest model - VGA difference at both supplies, dB (M; row model_gain_vdd at tt)"])
     out += corner_table(figures, "noise", ["in_5m_pa"], ["input noise at 5 MHz, 20 dB, pA/rtHz (E, noise)"])[2:]
     out += [
         "",

@@ -214,8 +214,10 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    the VGA within 0.06 dB at the five control points and five corners (make echo).
 48. **An echo train under a VCTRL ramp shaped on the typical corner's law leaves the
    echoes up to 3.1 dB off at ff_hot and 2.7 dB at ss_cold** (make echo, model): the
-   converter's law moves in its middle with process and temperature (x at 0.8 V is
-   0.26 at ff_hot, 0.43 at ss_cold, 0.34 at tt), while the gain rows hold only its
-   two ends. *Fix:* none yet. The dB-linear ramp generator (the specification's later
+   converter's law moves in its middle with the supply and, less, with process and
+   temperature (x at 0.8 V is 0.26 at ff_hot, 0.43 at ss_cold, 0.34 at tt; the
+   converter compares VCTRL with VDD/2, and ss_cold runs at 1.71 V, ff_hot at 1.89 V:
+   design review R27 corrected the cause first written here, process and temperature
+   alone), while the gain rows hold only its two ends. *Fix:* none yet. The dB-linear ramp generator (the specification's later
    work) has to track the law over the corners, for example from a replica of the
    converter in its loop; the miss stands in signoff/pending.
