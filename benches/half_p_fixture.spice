@@ -22,9 +22,11 @@ XDUT vdd 0 inh gp outn iqs nb vsp vsm z z vbn vbp vcn vcp vga_half_p
 * IQ sense into its working level (ammeter VMQ)
 VMQ iqs iqv 0
 VIQ iqv 0 0.85
-* NB: copy of the N half's sink replica
+* NB: copy of the N half's sink replica, as its extraction gives it (two W=1 fingers;
+* benches/half_dc.spice says why)
 XMBP nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBR nb nb nbs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBRA nb nb nbs 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMBRB nb nb nbs 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XRBR1 nbs nbr1 0 sky130_fd_pr__res_high_po_1p41 l=49.2
 XRBR2 nbr1 nbr2 0 sky130_fd_pr__res_high_po_1p41 l=49.2
 XRBR3 nbr2 nbr3 0 sky130_fd_pr__res_high_po_1p41 l=49.2

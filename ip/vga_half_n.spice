@@ -31,7 +31,13 @@ XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=1
 * which reaches the input one for one, by ~3x (design review R9); L=2 keeps its
 * flicker noise low
 XMBP NB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBR NB NB NBS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units and replica drawn alike (R25): each a source-drain-source cell of two 1 um
+* fingers (W/L 2/2 as before, so the current density and the replica ratio hold; VGS
+* 6 mV up, 690.3 against 684.4 mV at 2 uA, tt, in units and replica alike), the
+* nine units in one diffusion that ends on NSS, MBR in its own that ends on NBS, each
+* with a dummy finger at both ends tied to that source (netgen drops them); two
+* fingers each so that both ends are sources (nine single fingers end on a drain)
+XMBR NB NB NBS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBR1 NBS NBR1 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRBR2 NBR1 NBR2 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRBR3 NBR2 NBR3 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
@@ -44,25 +50,33 @@ XRBR9 NBR8 VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * the replica's noise on NB would drive all nine units: a ~5 pF MOS capacitor
 * against the replica's ~150 kOhm puts a pole near 0.2 MHz, ~25x down at 5 MHz
 XCBD VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XMS1 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS5 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS6 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS7 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS8 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS9 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS5 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS6 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS7 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS8 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS9 YA NB NSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * reference MN2 and its 1:1 copy MN3: IQ = 8 uA. LVT so that the follower keeps
 * VSD = IN - Y of ~0.3 V (R6); W/L 4/2: L >= 1 against flicker noise (R9), and
 * W/L 2 rather than 4 lowers gm/I and with it the channel noise current (the
 * largest single contributor). No gate pad on YB (R1): the N FVF loop is
 * already the faster of the two here, and a pad moved the N/P shares further apart.
-* Drawn as two 2 um fingers each, A B B A in one diffusion (common centroid): MN2's
-* drains are the two outer strips, MN3's the middle one, the sources are shared
-XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
-XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Drawn (R25) as four 1 um fingers each: two source-drain-source cells a device, A B B A
+* in one diffusion (common centroid), VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS, with a
+* dummy finger all on VSS at each end, so every drain strip lies between two fingers of
+* its own device and the diffusion's ends belong to neither (as two 2 um fingers, MN2
+* owned both edge strips). 1 um fingers rather than 2 um ones at W=8: same W/L, so IQ's
+* current density, gm/I (noise, R9) and YB's gate area (the N FVF loop) hold. VGS rises
+* 7.6 mV (narrow fingers: 638.7 against 631.1 mV at 8 uA, tt), taken off the follower's
+* VSD: BW at 20 dB 34.5 -> 31.5 MHz at ss_cold (whole VGA, schematic). W=8 lowered VGS
+* 58 mV and brought the N/P shares to 0.99 at 5 MHz (R1), but left the FVF pair at 43.2
+* deg (row pm_local, >= 45) and the noise at 3.85 pA/rtHz (3.54) at tt
+XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
 * (~0.24 V at tt, 0.22 to 0.27 V over the corners, the two within 6 mV) wherever IN and HA sit, so the
 * 1:1 copy needs no drain tracking. L=0.5 keeps the node under MN2 fast

@@ -26,8 +26,9 @@ XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=4
 * nine resistor units), so both followers carry one current and KCL at IN then
 * leaves IQ_N - IQ_P to the copies' mismatch alone; the common noise of NB moves
 * both followers' currents together, which cancels at IN. LVT units put PBD near
-* 0.95 V, so MTF sees the VDS of the diode it copies (~0.7 V)
-XMTF PBD NB PFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.95 V, so MTF sees the VDS of the diode it copies (~0.7 V). Drawn as MBR is (R25):
+* one source-drain-source cell of two 1 um fingers, end dummies tied to PFS
+XMTF PBD NB PFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTF1 PFS PFR1 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRTF2 PFR1 PFR2 VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 XRTF3 PFR2 PFR3 VSS sky130_fd_pr__res_high_po_1p41 l=49.2

@@ -6,10 +6,12 @@
 # Floorplan (x right, y up), one p-tap ring on VSS around everything:
 #   left:   the sink's resistor bank (RBR1-9 and RSS, res_high_po_1p41, ten bars and two dummies,
 #           RSS in the middle so that its ratio to the replica's chain is held across the bank)
-#   bottom: NMOS row: follower MF (own n-well on IN), sink units MS1-9 and their replica MBR
-#           (one row, one orientation), the reference pair MN2/MN3 (A B B A with dummies),
-#           cascodes MK2/MK3, and the replica's MOS capacitor XCBD at the right end.
-#           MF, MS and MN2/MN3 sit side by side: Y (YA, YB) stays a few um long (R20).
+#   bottom: NMOS rows: follower MF (own n-well on IN) at the left; right of it, row 1: the
+#           sink's replica MBR, the reference pair MN2/MN3 (A B B A of source-drain-source
+#           cells, VSS dummies at both ends in the same diffusion, R25), cascodes MK2/MK3;
+#           row 2 above it: the sink units MS1-9 (one diffusion, NSS dummies at both ends);
+#           the replica's MOS capacitor XCBD at the right end. MF, MS and MN2/MN3 sit
+#           side by side: Y (YA, YB) stays a few um long (R20).
 #   middle: a channel of metal2 buses (YA IN NB VCN HA HB VBP VCP OUTP VSS), metal3 drops;
 #           the N row and the PMOS row reach them by metal3 drops, the array by its own tracks.
 #   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5,
@@ -144,29 +146,67 @@ proc lay::ownwell {mos x hw dbot w xr} {
     return [list $l $b $r $t]
 }
 
-# A dummy finger (nf=1): gate, source and drain on metal1 to a bar under it, the gate
-# carried round the finger's outer SIDE (left or right), away from the array it ends.
-proc lay::dummy {dev name x dbot w l side} {
+# A MOS generator cell drawn as lay::mos (same STRIPS, GATE, TRK and returned dict), whose
+# first ND and last ND fingers are dummies in the same continuous diffusion: their gates
+# are carried round the cell's outer sides (metal1, 0.27-0.55 um past the end strips) down
+# to the bar under the diffusion, so that a dummy's gate and both its strips are on the
+# bar's net. The end strips, and every strip between dummies, must be that net with TRK
+# "dn" (a dummy beside any other strip would be a real device on it). The real fingers'
+# gates get one metal1 bar, clear of the dummies' gate pads, and the metal2 gate track.
+proc lay::mosd {dev name x dbot w l strips gate trk nd} {
+    set nf [expr {[llength $strips] - 1}]
     set sh [expr {[string match p* $dev] ? 0.18 : 0.155}]
     set yc [expr {$dbot + $w/2.0 + $sh}]
     set dtop [expr {$dbot + $w}]
-    lay::dev $dev $name $x $yc w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+    lay::dev $dev $name $x $yc w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
         full_metal 1 viasrc 100 viadrn 100 viagate 100
     set p [expr {$l + 0.29}]
-    set s1 [expr {$x - $p/2.0}]; set s2 [expr {$x + $p/2.0}]
-    foreach sx [list $s1 $s2] {
-        lay::rect m1 [expr {$sx-0.115}] [expr {$dbot-0.64}] [expr {$sx+0.115}] [expr {$dbot+0.1}]
+    set x0 [expr {$x - $nf*$p/2.0}]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$x0 + $k*$p}] }
+    set xl [lindex $xs 0]; set xr [lindex $xs end]
+    set res [dict create dtop $dtop]
+    foreach sx $xs sn $strips {
+        set t [dict get $trk $sn]
+        if {$t eq "dn"} {
+            lay::rect m1 [expr {$sx-0.115}] [expr {$dbot-0.64}] [expr {$sx+0.115}] [expr {$dbot+0.1}]
+        } else {
+            set ty [expr {$dbot + $t}]
+            lay::via1 $sx $ty
+            if {[dict exists $res $sn]} {
+                lassign [dict get $res $sn] yy a b
+                dict set res $sn [list $ty [expr {min($a,$sx-0.16)}] [expr {max($b,$sx+0.16)}]]
+            } else {
+                dict set res $sn [list $ty [expr {$sx-0.16}] [expr {$sx+0.16}]]
+            }
+        }
     }
-    if {$side eq "right"} {
-        set o1 [expr {$s2+0.27}]; set o2 [expr {$s2+0.55}]
-        set b1 [expr {$s1-0.05}]; set b2 $o2
-    } else {
-        set o1 [expr {$s1-0.55}]; set o2 [expr {$s1-0.27}]
-        set b1 $o1; set b2 [expr {$s2+0.05}]
+    # the bar under the diffusion, from one outer gate wire to the other
+    dict set res dn [list [expr {$dbot-0.64}] [expr {$dbot-0.34}] [expr {$xl-0.55}] [expr {$xr+0.55}]]
+    lay::rect m1 [expr {$xl-0.55}] [expr {$dbot-0.64}] [expr {$xr+0.55}] [expr {$dbot-0.34}]
+    dict for {nm v} $res {
+        if {$nm eq "dn" || $nm eq "dtop"} continue
+        lassign $v ty a b
+        lay::hm2 $a $b $ty
     }
-    lay::rect m1 [expr {min($o1,$s1-0.115)}] [expr {$dbot-0.64}] [expr {max($o2,$s2+0.115)}] [expr {$dbot-0.34}]
-    lay::rect m1 $b1 [expr {$dtop+0.14}] $b2 [expr {$dtop+0.46}]
-    lay::rect m1 $o1 [expr {$dbot-0.64}] $o2 [expr {$dtop+0.46}]
+    # dummies' gates: a bar over their pads (which end 0.165 um short of the first real
+    # strip) and a wire round the outer side down to the bar under the diffusion
+    set gl [lindex $xs $nd]; set gr [lindex $xs [expr {$nf - $nd}]]
+    lay::rect m1 [expr {$xl-0.55}] [expr {$dbot-0.64}] [expr {$xl-0.27}] [expr {$dtop+0.46}]
+    lay::rect m1 [expr {$xl-0.55}] [expr {$dtop+0.14}] [expr {$gl-0.165}] [expr {$dtop+0.46}]
+    lay::rect m1 [expr {$xr+0.27}] [expr {$dbot-0.64}] [expr {$xr+0.55}] [expr {$dtop+0.46}]
+    lay::rect m1 [expr {$gr+0.165}] [expr {$dtop+0.14}] [expr {$xr+0.55}] [expr {$dtop+0.46}]
+    # real gates: metal1 bar 0.28 um clear of the dummies' bars, via1 near its ends, metal2 track
+    set gy [expr {$dtop + 0.30}]
+    lay::rect m1 [expr {$gl+0.115}] [expr {$dtop+0.14}] [expr {$gr-0.115}] [expr {$dtop+0.46}]
+    set gx1 [expr {$gl + 0.3}]
+    set gx2 [expr {$gr - 0.3}]
+    lay::via1 $gx1 $gy
+    lay::via1 $gx2 $gy
+    lay::hm2 [expr {$gx1-0.16}] [expr {$gx2+0.16}] $gy
+    dict set res $gate [list $gy [expr {$gx1-0.16}] [expr {$gx2+0.16}]]
+    dict set res xs $xs
+    return $res
 }
 
 # ---- frame ----
@@ -228,26 +268,34 @@ lassign [dict get $mf GN] gy gx1 gx2
 lay::hm2 $gx1 [expr {$mfr + 0.8}] $gy
 set gn_pin [list [expr {$mfr + 0.6}] $gy]
 
-# --- sink units MS1-9 (one nf=9 cell of 2 um fingers: sources NSS down, drains YA on metal2)
-# and the replica MBR (one finger, same W/L and orientation) right of them
-set xms [expr {$mfr + 0.2 + 1.2 + 9*2.29/2.0 + 0.3}]
-set ms [lay::mos nfet_01v8 XMS $xms $dbn 2 2 9 {NSS YA NSS YA NSS YA NSS YA NSS YA} NB {NSS dn YA 1.0}]
-set xmbr [expr {$xms + 9*2.29/2.0 + 0.3 + 2.29/2.0 + 0.3}]
-set mbr [lay::mos nfet_01v8 XMBR $xmbr $dbn 2 2 1 {NBS NB} NB {NBS dn NB 1.0}]
-# MBR is diode-connected: its drain track up to its gate track on metal2
-lassign [dict get $mbr NB] gy gx1 gx2
-lay::rect m2 [expr {$xmbr+1.145-0.16}] [expr {$dbn+1.0}] [expr {$xmbr+1.145+0.16}] $gy
-lay::hm2 $gx1 [expr {$xmbr+1.145+0.16}] $gy
+# Two rows right of MF. Row 1 (diffusion bottom DBN): the replica MBR, the reference pair
+# MN2/MN3 and their cascodes; row 2 (DBS) above it: the sink units MS1-9. Every matched
+# diffusion ends on its source net, with a dummy finger at each end tied to that net
+# (gate and both strips), in the same continuous diffusion (design review R25).
+set xs0 44.3          ;# first strip of rows 1 and 2 (0.6 um clear of MF's n-well)
+set dbs 8.6           ;# diffusion bottom of row 2 (over the cascodes' 4 um diffusions)
 
-# --- reference pair MN2/MN3, nfet_01v8_lvt W=4 L=2 each as two 2 um fingers, A B B A in one
-# diffusion (drains A, shared source, drain B, shared source, drain A), dummies at both ends
-set xab [expr {$xmbr + 1.29 + 1.0 + 2.58 + 0.3 + 4*2.29/2.0 + 0.145}]
-lay::dummy nfet_01v8_lvt XDN1 [expr {$xab - 4*2.29/2.0 - 0.145 - 0.3 - 1.29}] $dbn 2 2 left
-lay::dummy nfet_01v8_lvt XDN2 [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 1.29}] $dbn 2 2 right
-set ab [lay::mos nfet_01v8_lvt XMN $xab $dbn 2 2 4 {DMN2 VSS DMN3 VSS DMN2} YB {VSS dn DMN2 0.5 DMN3 1.1}]
+# --- replica MBR, nfet W=2 L=2 as one source-drain-source cell of two 1 um fingers (the
+# units' cell), dummies tied to its source NBS; diode-connected: drain track up to gate track
+set xmbr [expr {$xs0 + 2*2.29}]
+set mbr [lay::mosd nfet_01v8 XMBR $xmbr $dbn 1 2 {NBS NBS NB NBS NBS} NB {NBS dn NB 0.5} 1]
+# the gate track runs on 0.6 um to the right for its drop to the channel
+lassign [dict get $mbr NB] gy gx1 gx2
+lay::rect m2 [expr {$xmbr-0.16}] [expr {$dbn+0.5}] [expr {$xmbr+0.16}] $gy
+lay::hm2 $gx1 [expr {$gx2+0.6}] $gy
+
+# --- reference pair MN2/MN3, nfet_01v8_lvt W=4 L=2 each as two source-drain-source cells of
+# two 1 um fingers, A B B A in one diffusion with the sources shared and a VSS dummy at each end:
+#   VSS | VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS | VSS
+# Both devices see the same strips: each drain strip lies between two of its own fingers,
+# and every finger has a VSS strip on one side; the diffusion's ends are the dummies'.
+# Its drain tracks (0.2 and 0.8 um up) line up with the cascodes' (DBN + 0.5, + 1.1).
+set xab [expr {$xmbr + 2*2.29 + 1.55 + 5*2.29}]
+set ab [lay::mosd nfet_01v8_lvt XMN $xab [expr {$dbn+0.3}] 1 2 \
+            {VSS VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS VSS} YB {VSS dn DMN2 0.2 DMN3 0.8} 1]
 
 # --- cascodes MK2 (IN over DMN2) and MK3 (HA over DMN3), nfet W4 L0.5, gates VCN
-set xmk2 [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 2.58 + 0.3 + 1.6}]
+set xmk2 [expr {$xab + 5*2.29 + 0.55 + 0.3 + 1.6}]
 set xmk3 [expr {$xmk2 + 3.0}]
 set mk2 [lay::mos nfet_01v8 XMK2 $xmk2 $dbn 4 0.5 1 {DMN2 IN} VCN {DMN2 0.5 IN 1.7}]
 set mk3 [lay::mos nfet_01v8 XMK3 $xmk3 $dbn 4 0.5 1 {DMN3 HA} VCN {DMN3 1.1 HA 2.3}]
@@ -255,39 +303,50 @@ set mk3 [lay::mos nfet_01v8 XMK3 $xmk3 $dbn 4 0.5 1 {DMN3 HA} VCN {DMN3 1.1 HA 2
 lay::hm2 [lindex [dict get $ab DMN2] 1] [lindex [dict get $mk2 DMN2] 2] [expr {$dbn+0.5}]
 lay::hm2 [lindex [dict get $ab DMN3] 1] [lindex [dict get $mk3 DMN3] 2] [expr {$dbn+1.1}]
 
-# --- MOS capacitor XCBD (nfet W30 L20, gate NB), at the right end
-set xcb [expr {$xmk3 + 1.0 + 10.29 + 1.5}]
+# --- sink units MS1-9 (row 2), nfet W=2 L=2 each as a source-drain-source cell of two 1 um
+# fingers, the nine cells in one diffusion sharing their sources, a dummy at each end tied
+# to NSS (gate and both strips; a dummy on VSS beside NSS would be a device across RSS):
+#   NSS | NSS YA NSS YA ... NSS YA NSS | NSS
+# sources NSS down to the bar under the row, drains YA on metal2, gates NB
+set sstrips {NSS}
+for {set k 1} {$k <= 9} {incr k} { lappend sstrips NSS YA }
+lappend sstrips NSS NSS
+set xms [expr {$xs0 + 10*2.29}]
+set ms [lay::mosd nfet_01v8 XMS $xms $dbs 1 2 $sstrips NB {NSS dn YA 0.5} 1]
+
+# --- MOS capacitor XCBD (nfet W30 L20, gate NB), at the right end, past the sink row
+set xtap 91.0                            ;# p-tap column, right of the sink row's end
+set xcb [expr {$xtap - 0.2 + 10.29 + 1.5}]
 set cb [lay::mos nfet_01v8 XCBD $xcb $dbn 30 20 1 {VSS VSS} NB {VSS dn}]
 set XE [expr {$xcb + 10.29 + 1.2}]     ;# right edge of the transistor part
-# a p-tap column (VSS) between MK3 and XCBD: XCBD's drain side is 30 um tall (latch-up, LU.2)
-lay::tap psd psc [expr {$xmk3 + 1.2}] 0.41 [expr {$xmk3 + 1.61}] [expr {$dbn + 30}]
-lay::rect m1 [expr {$xmk3 + 1.26}] 0.2 [expr {$xmk3 + 1.55}] 1.0
+# a p-tap column (VSS) between the rows and XCBD: XCBD's drain side is 30 um tall (latch-up, LU.2)
+lay::tap psd psc $xtap 0.41 [expr {$xtap + 0.41}] [expr {$dbn + 30}]
+lay::rect m1 [expr {$xtap + 0.06}] 0.2 [expr {$xtap + 0.35}] 1.0
 
-# VSS bars of the pair, its dummies and XCBD down to the ring's bottom side
-foreach x1x2 [list [lrange [dict get $ab dn] 2 3] [lrange [dict get $cb dn] 2 3]] {
-    lassign $x1x2 c d
-    lay::rect m1 $c 0.2 [expr {$c+0.3}] [expr {$dbn-0.34}]
-    lay::rect m1 [expr {$d-0.3}] 0.2 $d [expr {$dbn-0.34}]
-}
-foreach xd [list [expr {$xab - 4*2.29/2.0 - 0.145 - 0.3 - 1.29}] [expr {$xab + 4*2.29/2.0 + 0.145 + 0.3 + 1.29}]] {
-    lay::rect m1 [expr {$xd-0.4}] 0.2 [expr {$xd+0.4}] [expr {$dbn-0.34}]
+# VSS bars of the pair (with its dummies) and XCBD down to the ring's bottom side
+foreach m [list $ab $cb] {
+    lassign [dict get $m dn] a b c d
+    lay::rect m1 $c 0.2 [expr {$c+0.3}] $b
+    lay::rect m1 [expr {$d-0.3}] 0.2 $d $b
 }
 
-# NSS and NBS to the resistor bank on metal2 under the row (0.9 and 1.5 um)
+# NSS (row 2, left end of its bar) and NBS (MBR's bar, right end) to the resistor bank on
+# metal2 under row 1 (1.5 and 0.9 um)
+# (each via1 on the outer gate wire, 0.15 um in from the bar's end)
 lassign [dict get $ms dn] a b c d
-lay::via1 [expr {$c+0.3}] [expr {($a+$b)/2}]
-lay::rect m2 [expr {$c+0.3-0.16}] 1.35 [expr {$c+0.3+0.16}] [expr {($a+$b)/2}]
+lay::via1 [expr {$c+0.15}] [expr {($a+$b)/2}]
+lay::rect m2 [expr {$c+0.15-0.16}] 1.35 [expr {$c+0.15+0.16}] [expr {($a+$b)/2}]
 lassign [rpad 6 0] xr yr
 lay::via1 $xr $yr
 lay::rect m2 [expr {$xr-0.16}] 1.35 [expr {$xr+0.16}] $yr
-lay::hm2 [expr {$xr-0.16}] [expr {$c+0.46}] 1.5 0.3
+lay::hm2 [expr {$xr-0.16}] [expr {$c+0.31}] 1.5 0.3
 lassign [dict get $mbr dn] a b c d
-lay::via1 $c [expr {($a+$b)/2}]
-lay::rect m2 [expr {$c-0.16}] 0.75 [expr {$c+0.16}] [expr {($a+$b)/2}]
+lay::via1 [expr {$d-0.15}] [expr {($a+$b)/2}]
+lay::rect m2 [expr {$d-0.15-0.16}] 0.75 [expr {$d-0.15+0.16}] [expr {($a+$b)/2}]
 lassign [rpad 1 0] xr yr
 lay::via1 $xr $yr
 lay::rect m2 [expr {$xr-0.16}] 0.75 [expr {$xr+0.16}] $yr
-lay::hm2 [expr {$xr-0.16}] [expr {$c+0.16}] 0.9 0.3
+lay::hm2 [expr {$xr-0.16}] [expr {$d-0.15+0.16}] 0.9 0.3
 
 # ================= channel =================
 # metal2 buses; every device terminal reaches its bus by a metal3 drop

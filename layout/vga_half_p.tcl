@@ -240,19 +240,46 @@ tie [rfx 8] $rfb $fgb 1
 foreach k {9 -1} d {1 -1} { tie [rfx $k] $rft $fgt $d; tie [rfx $k] $rfb $fgb $d }
 
 # ---- feed MTF (nfet W=2 L=2, gate NB) beside RTF's top ----------------------------------
-mos XMTF nfet_01v8 2 2 24.5 50.0 viagb 80
-# PFS: chain top to MTF's source
+# The same device as the N half's replica MBR, which it copies (design review R13, R25): one
+# source-drain-source cell of two 1 um fingers, with a dummy finger at each end tied to its
+# source PFS (gate and both strips), in one diffusion inside its guard ring (VSS):
+#   PFS | PFS PBD PFS | PFS
+# strips (generator, nf=4, W=1): x = MX + 2.29 * (k - 2), metal1 0.23 wide, +-0.44 in y;
+# gate pads 0.23 high at MY +- 0.775, from 0.165 past one strip to 0.165 short of the next
+set MX 28.0; set MY 50.0
+lay::dev nfet_01v8 XMTF $MX $MY w 1 l 2 nf 4 m 1 guard 1 viagb 80
+set G(XMTF,x) $MX
+set G(XMTF,rb) [expr {$MY - 0.5 - 0.785}]
+set mtfs {}
+for {set k 0} {$k <= 4} {incr k} { lappend mtfs [expr {$MX + 2.29 * ($k - 2)}] }
+set gty [expr {$MY + 0.775}]
+# PFS: the four source strips on a metal2 track 0.25 um under the centre
+set ypfs [expr {$MY - 0.25}]
+foreach k {0 1 3 4} { lay::via1 [lindex $mtfs $k] $ypfs }
+wire m2 [lindex $mtfs 0] $ypfs [lindex $mtfs 4] $ypfs 0.26
+# dummies' gates: each top pad down to its outer strip on metal1
+foreach k {0 4} sg {1 -1} {
+    set xo [lindex $mtfs $k]
+    lay::rect m1 [expr {min($xo, $xo + $sg*0.4) - 0.115}] [expr {$MY + 0.3}] \
+                 [expr {max($xo, $xo + $sg*0.4) + 0.115}] [expr {$gty + 0.115}]
+}
+# real gates: one metal1 bar over the top pads of fingers 1 and 2 (0.28 um clear of the
+# dummies' pads), NB up on metal2 to the port
+set gx1 [expr {[lindex $mtfs 1] + 0.115}]
+set gx2 [expr {[lindex $mtfs 3] - 0.115}]
+lay::rect m1 $gx1 [expr {$gty - 0.115}] $gx2 [expr {$gty + 0.115}]
+set xnb [expr {$MX + 1.15}]
+lay::via1 $xnb $gty
+wire m2 $xnb $gty $xnb 52.2
+# PFS: chain top to the source track
 lay::via1 [rfx 0] $rft
-lay::via1 [g XMTF xl] 50.0
-wire m2 [rfx 0] $rft [g XMTF xl] $rft
-wire m2 [g XMTF xl] $rft [g XMTF xl] 50.0
-# PBD: MTF's drain up to the row's PBD bar
-via13 [g XMTF xr] 50.0
-wire m3 [g XMTF xr] 50.0 [g XMTF xr] $ypbd
-via13 [g XMTF xr] $ypbd
-# NB
-lay::via1 [g XMTF x] [g XMTF gt]
-wire m2 [g XMTF x] [g XMTF gt] [g XMTF x] 52.2
+wire m2 [rfx 0] $rft [lindex $mtfs 0] $rft
+wire m2 [lindex $mtfs 0] $rft [lindex $mtfs 0] $ypfs
+# PBD: the drain strip up to the row's PBD bar on metal3
+set ypbdm [expr {$MY + 0.25}]
+via13 $MX $ypbdm
+wire m3 $MX $ypbdm $MX $ypbd
+via13 $MX $ypbd
 
 # VSS: the rings of RTF, RTR and MTF on metal2
 lay::via1 $RFx $fgb
@@ -322,7 +349,7 @@ lay::pin GP m2 [expr {$FX+1.0}] [g XMF gt]
 lay::pin OUTN m2 36.5 $yout
 wire m2 [g XMQC xr] 88.5 [g XMQC xr] 87.3
 lay::pin IQS m2 [g XMQC xr] 87.4
-lay::pin NB m2 [g XMTF x] 52.2
+lay::pin NB m2 $xnb 52.2
 wire m2 [g XMSP x] [g XMSP gb] [g XMSP x] 70.8
 lay::pin VSP m2 [g XMSP x] 70.7
 wire m2 [g XMSM x] [g XMSM gb] [g XMSM x] 70.8
