@@ -152,8 +152,10 @@ proc lay::ownwell {mos x hw dbot w xr} {
 # to the bar under the diffusion, so that a dummy's gate and both its strips are on the
 # bar's net. The end strips, and every strip between dummies, must be that net with TRK
 # "dn" (a dummy beside any other strip would be a real device on it). The real fingers'
-# gates get one metal1 bar, clear of the dummies' gate pads, and the metal2 gate track.
-proc lay::mosd {dev name x dbot w l strips gate trk nd} {
+# gates get one metal1 bar, clear of the dummies' gate pads, and the metal2 gate track;
+# with GX (um) the track is only a 0.8 um stub centred there on the bar (the bar joins the
+# gates; a long track would add wiring capacitance along the drain tracks).
+proc lay::mosd {dev name x dbot w l strips gate trk nd {gx ""}} {
     set nf [expr {[llength $strips] - 1}]
     set sh [expr {[string match p* $dev] ? 0.18 : 0.155}]
     set yc [expr {$dbot + $w/2.0 + $sh}]
@@ -199,12 +201,18 @@ proc lay::mosd {dev name x dbot w l strips gate trk nd} {
     # real gates: metal1 bar 0.28 um clear of the dummies' bars, via1 near its ends, metal2 track
     set gy [expr {$dtop + 0.30}]
     lay::rect m1 [expr {$gl+0.115}] [expr {$dtop+0.14}] [expr {$gr-0.115}] [expr {$dtop+0.46}]
-    set gx1 [expr {$gl + 0.3}]
-    set gx2 [expr {$gr - 0.3}]
-    lay::via1 $gx1 $gy
-    lay::via1 $gx2 $gy
-    lay::hm2 [expr {$gx1-0.16}] [expr {$gx2+0.16}] $gy
-    dict set res $gate [list $gy [expr {$gx1-0.16}] [expr {$gx2+0.16}]]
+    if {$gx eq ""} {
+        set gx1 [expr {$gl + 0.3}]
+        set gx2 [expr {$gr - 0.3}]
+        lay::via1 $gx1 $gy
+        lay::via1 $gx2 $gy
+        lay::hm2 [expr {$gx1-0.16}] [expr {$gx2+0.16}] $gy
+        dict set res $gate [list $gy [expr {$gx1-0.16}] [expr {$gx2+0.16}]]
+    } else {
+        lay::via1 $gx $gy
+        lay::hm2 [expr {$gx-0.4}] [expr {$gx+0.4}] $gy
+        dict set res $gate [list $gy [expr {$gx-0.4}] [expr {$gx+0.4}]]
+    }
     dict set res xs $xs
     return $res
 }
@@ -291,8 +299,9 @@ lay::hm2 $gx1 [expr {$gx2+0.6}] $gy
 # and every finger has a VSS strip on one side; the diffusion's ends are the dummies'.
 # Its drain tracks (0.2 and 0.8 um up) line up with the cascodes' (DBN + 0.5, + 1.1).
 set xab [expr {$xmbr + 2*2.29 + 1.55 + 5*2.29}]
+# YB leaves the gate bar by a stub at the centre (its port), clear of DMN3's track.
 set ab [lay::mosd nfet_01v8_lvt XMN $xab [expr {$dbn+0.3}] 1 2 \
-            {VSS VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS VSS} YB {VSS dn DMN2 0.2 DMN3 0.8} 1]
+            {VSS VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS VSS} YB {VSS dn DMN2 0.2 DMN3 0.8} 1 $xab]
 
 # --- cascodes MK2 (IN over DMN2) and MK3 (HA over DMN3), nfet W4 L0.5, gates VCN
 set xmk2 [expr {$xab + 5*2.29 + 0.55 + 0.3 + 1.6}]
@@ -312,7 +321,8 @@ set sstrips {NSS}
 for {set k 1} {$k <= 9} {incr k} { lappend sstrips NSS YA }
 lappend sstrips NSS NSS
 set xms [expr {$xs0 + 10*2.29}]
-set ms [lay::mosd nfet_01v8 XMS $xms $dbs 1 2 $sstrips NB {NSS dn YA 0.5} 1]
+# NB leaves the gate bar by a stub at the right end (its drop), not alongside YA's track
+set ms [lay::mosd nfet_01v8 XMS $xms $dbs 1 2 $sstrips NB {NSS dn YA 0.5} 1 [expr {$xms + 9*2.29 - 0.3}]]
 
 # --- MOS capacitor XCBD (nfet W30 L20, gate NB), at the right end, past the sink row
 set xtap 91.0                            ;# p-tap column, right of the sink row's end
