@@ -19,8 +19,9 @@
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7). W/L 18/0.5 (two 9 um fingers, drain
 * YA in the middle): its VSD is only VDD/2 - VGS(MN2) (~0.2 V at ss/1.71 V/0 C), and
-* at W/L 12/0.5 it sat 42 mV past VDSAT there (R6 asks 50); at 18 it has 65 mV,
-* and its larger gm lowers Rin ~10% and lifts HD2 and bandwidth (supply, ac, hd2)
+* at W/L 12/0.5 it sat 42 mV past VDSAT there (R6 asks 50); at 18 it had 65 mV,
+* 51.5 mV since MN2 is drawn in 1 um fingers (R25, extraction), and its larger gm
+* lowers Rin ~10% and lifts HD2 and bandwidth (supply, ac, hd2)
 XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 * follower sink, 18 uA: nine W=2 L=2 units on a shared degeneration resistor
 * (the replica's gate NB is also a port: vga_half_p derives its follower source's
@@ -71,10 +72,11 @@ XRSS NSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=49.2
 * its own device and the diffusion's ends belong to neither (as two 2 um fingers, MN2
 * owned both edge strips). 1 um fingers rather than 2 um ones at W=8: same W/L, so IQ's
 * current density, gm/I (noise, R9) and YB's gate area (the N FVF loop) hold. VGS rises
-* 7.6 mV (narrow fingers: 638.7 against 631.1 mV at 8 uA, tt), taken off the follower's
-* VSD: BW at 20 dB 34.5 -> 31.5 MHz at ss_cold (whole VGA, schematic). W=8 lowered VGS
-* 58 mV and brought the N/P shares to 0.99 at 5 MHz (R1), but left the FVF pair at 43.2
-* deg (row pm_local, >= 45) and the noise at 3.85 pA/rtHz (3.54) at tt
+* (narrow fingers: 638.7 against 631.1 mV at 8 uA, tt; 13 mV at ss_cold), taken off the
+* follower's VSD: its margin at ss_cold 64.8 -> 51.4 mV (R6 asks 50), BW at 20 dB 34.5 ->
+* 31.5 MHz (whole VGA, schematic). A wider pair buys that back and brings the N/P shares
+* nearer 1 (R1), but costs the FVF pair's margin and noise: at tt W=8 (2 um fingers) left
+* 43.2 deg (row pm_local, >= 45) and 3.85 pA/rtHz (3.54), W=6 (1.5 um) 46.8 deg and 3.73
 XMN2 DMN2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * cascodes on both (R14): equal twins gated by VCN hold MN2 and MN3 at one VDS
