@@ -221,3 +221,22 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    alone), while the gain rows hold only its two ends. *Fix:* none yet. The dB-linear ramp generator (the specification's later
    work) has to track the law over the corners, for example from a replica of the
    converter in its loop; the miss stands in signoff/pending.
+49. **MN2 owned both ends of the reference pair's diffusion, and the sink row had no
+   dummies** (design review R25). The strips DMN2 VSS DMN3 VSS DMN2 with separate
+   dummy diffusions gave the 1:1 copy a systematic stress mismatch, ten times larger
+   at 20 dB, which a C-only extraction cannot show; the sink's nine single fingers
+   ended on a drain (YA). *Fix:* each device as source-drain-source cells of 1 um
+   fingers in one continuous diffusion: the pair A B B A with VSS dummies at both
+   ends, the sink units with dummies tied to NSS and the replica MBR with dummies
+   tied to NBS (in its own diffusion, so no dummy bridges NSS and NBS). Netgen drops
+   dummies whose gate and strips share one net, even with the body on VSS. The
+   narrow fingers raise MN2's VGS by 7.6 mV (tt) and 13 mV (ss_cold), which takes
+   the N follower's margin at ss_cold from 64.5 to 51.5 mV (R6 asks 50) and the N
+   half's bandwidth row at ss_cold from 26.7 to 21.7 MHz (row 10); a wider pair buys
+   the headroom back but not the loop: W = 8 gave pm_local 43.2 deg at tt (schematic).
+50. **Redrawing the N sink's replica alone put the output offset at +3.34 uA** (tt,
+   extraction; row +-2 uA). The P half's MTF copies MBR (R13), and the 1 um fingers
+   moved MBR's VGS by 6 mV. *Fix:* MTF written and drawn as MBR is; the half
+   benches' fixtures write their copies as the extraction gives them (two w = 1
+   devices a unit): the kit's corner threshold shift reads an instance's total w,
+   so nf = 2 with w = 2 sits 2.1 mV of VGS away from two w = 1 fingers at ss, 0 C.
