@@ -8,7 +8,7 @@
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 RIREF vdd iref 100meg
-XBIAS vdd 0 iref vset vbn vbp vcn vcp x x vga_bias
+XBIAS vdd 0 iref vset vbn vbp vcn vcp vbh x x vga_bias
 XSRV vdd 0 in vset gn vbn vbp vcn vcp vga_biasamp_n
 VCS vcs 0 dc 1.3
 RCTRL vcs vctrl 1k
@@ -19,7 +19,7 @@ CMUT in 0 5p
 * VPIN: 0 V ammeter in the half's own IN pin (the model's block runs read the
 * sensor's pin current apart from the 5 pF and the servo)
 VPIN in inh 0
-XDUT vdd 0 inh gn outp iqn nb vsp vsm y y h h vbn vbp vcn vcp vga_half_n
+XDUT vdd 0 inh gn outp iqn nb vsp vsm y y h h vbn vbp vcn vcp vbh vga_half_n
 * IQ sense into its working level (ammeter VMQ)
 VMQ iqn iqv 0
 VIQ iqv 0 0.85

@@ -8,7 +8,7 @@
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 RIREF vdd iref 100meg
-XBIAS vdd 0 iref vset vbn vbp vcn vcp x x vga_bias
+XBIAS vdd 0 iref vset vbn vbp vcn vcp vbh x x vga_bias
 VCS vcs 0 dc 1.3
 RCTRL vcs vctrl 1k
 XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl

@@ -21,10 +21,10 @@ RCTRL vcs vctrl 1k
 IIN 0 cmut dc 0
 CMUT cmut 0 5p
 VRIN cmut in 0
-XBIAS vdd 0 iref vset vbn vbp vcn vcp buf_x buf_y vga_bias
+XBIAS vdd 0 iref vset vbn vbp vcn vcp vbh buf_x buf_y vga_bias
 XSRV vdd 0 in vset srv_x vbn vbp vcn vcp vga_biasamp_n
 XTRM vdd 0 srv_y gp trm_y vbn vbp vcn vcp vga_biasamp_p
-XHN vdd 0 in srv_y outp trm_x nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vga_half_n
+XHN vdd 0 in srv_y outp trm_x nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vbh vga_half_n
 XHP vdd 0 in gp outn trm_x nb vsp vsm fz_x fz_y vbn vbp vcn vcp vga_half_p
 XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
 VPRB_SRV srv_y srv_x dc 0 ac 0

@@ -26,6 +26,7 @@
 * exempt: x1.xbias.xcbp*  all    MOS capacitor, VBP filter
 * exempt: x1.xbias.xccn   all    MOS capacitor, VCN decoupling
 * exempt: x1.xbias.xccp   all    MOS capacitor, VCP decoupling
+* exempt: x1.xbias.xcbh   all    MOS capacitor, VBH decoupling
 * exempt: x1.xbias.xcx    all    MOS capacitor, VSET buffer's compensation
 * exempt: x1.xbias.xmncb  all    triode by design: the VCN replica's bottom device (sets VDS of the cascode replica)
 * exempt: x1.xbias.xmpvt  all    triode by design: the VCP replica's top device

@@ -19,7 +19,7 @@
 * the loops bench can measure its margin; vga_top joins them.
 * No node has a zero-current state: all branches are forced from IREF or are
 * passive dividers, so no start-up device is needed.
-.subckt vga_bias VDD VSS IREF VSET VBN VBP VCN VCP XA XB
+.subckt vga_bias VDD VSS IREF VSET VBN VBP VCN VCP VBH XA XB
 
 *---------------------------------------------------------------- reference
 * IREF diode: five copies of the W=2 L=2 unit share 10 uA, 2 uA each
@@ -80,6 +80,27 @@ XMPVT SVP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.65 nf=1 ad=0.58 as=0.5
 * decoupling of VCP to VDD (~0.4 pF), VSG ~1 V
 XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+*---------------------------------------------------------------- VBH
+* Bias of the N half's gate helper MH (design review R23). MH's source NT sits
+* at VDD - VSG(MPD), its gate HA a VSG(MH) lower: two PMOS-LVT VSGs below VDD,
+* which move ~1 V over the specification's range, while HA's window (MK3's limit
+* ~0.3-0.4 V above VSS to MKD's ~0.6 V below VDD) moves little. At a fixed current
+* MH is in strong inversion where the PMOS is fast and hot (HA too high, MKD in
+* triode) and near threshold where it is slow and cold (HA too low, MK3 in
+* triode). Its current is therefore made to follow the same PMOS threshold and
+* VDD: a PMOS-LVT with VSG = VSET = VDD/2 carries (VDD/2 - VTp)^2, ~7x more at
+* fs/1.89 V/85 C than at sf/1.71 V/0 C, copied x10 into MH. More current where
+* HA would sit high raises VSG(MH) and lowers HA; less where it would sit low.
+* Generator: 4.2 uA at tt in the PMOS-LVT, an NMOS unit mirror, then a pfet_01v8
+* diode of half MH's source unit (W=4 L=1 against five W=8 L=1), so MH's source
+* is a saturated copy (its VSD is only VSG(MPD), 0.35 V at the fast hot corner)
+XMHT HTN VSET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN1 HTN HTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN2 VBH HTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHP VBH VBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling of VBH to VDD (~0.4 pF)
+XCBH VDD VBH VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 *---------------------------------------------------------------- VSET
 * divider: VDD - d - d - R - T - R - VSS, so V(T) = VDD/2 - d (d = diode VSG)
 * diodes: PMOS-LVT W=16 L=2 in weak inversion at ~1.8 uA keep 2d ~1.07 V,
@@ -129,6 +150,8 @@ CWVBPD VBPD VSS 3f
 CWSCN SCN VSS 2f
 * wire-load estimate (removed once drawn)
 CWSVP SVP VSS 2f
+* wire-load estimate (removed once drawn)
+CWHTN HTN VSS 2f
 * wire-load estimate (removed once drawn)
 CWDA DA VSS 3f
 * wire-load estimate (removed once drawn)

@@ -12,10 +12,12 @@
 * out as a pair so that a bench can break the loop; vga_top joins them. HA (the
 * turnaround's drain side) and HB (the gate helper MH's gate) are the helper
 * loop's break pair in the same way.
-* Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VCP is
+* Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VBH is
+* the gate helper's source bias (pfet_01v8 W=4 L=1 diode, a current that follows
+* the PMOS threshold and VDD, R23); VCP is
 * the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate
 * of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.23 V).
-.subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP
+.subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP VBH
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7). W/L 18/0.5 (two 9 um fingers, drain
 * YA in the middle): its VSD is only VDD/2 - VGS(MN2) (~0.2 V at ss/1.71 V/0 C), and
@@ -76,21 +78,30 @@ XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd
 XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * gate helper MH (R15): a PMOS-LVT follower from MPD's drain side HA to NT, the
 * eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
-* NT; MH's ~0.55 mS (42 uA) drives NT instead, and the loop NT - MPD - MKD - HA -
+* NT; MH (~0.4 mS at tt) drives NT instead, and the loop NT - MPD - MKD - HA -
 * MH holds MPD's current at MN3's (loop gain ~40 dB at 1 MHz; MPD and the ratio units
 * share one gate, so the ratio stays a device ratio). Body on its source (own
-* n-well): ~0.1 V less VSG, headroom for MK3 at ss_cold. W/L 20/0.38 (weak
-* inversion, so its gm is set by its current) sets HA between MK3's and MKD's
-* limits at every corner: W/L 60/0.38 left MKD 32 mV into triode at ff_hot, 10/0.38
-* MK3 6 mV from it at ss_cold (with VCN's cascodes at ~0.2 V; supply bench)
-XMH VSS HB NT NT sky130_fd_pr__pfet_01v8_lvt w=20 l=0.38 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* MH's bias: five pfet_01v8 W=8 L=1 on VBP, ~8.4 uA each (4x the W=4 L=2 unit's
-* W/L; its accuracy only sets MH's gm). Few wide devices keep NT's junctions small
-XMHB1 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHB2 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHB3 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHB4 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* n-well): ~0.1 V less VSG, headroom for MK3 where the PMOS is slow and cold.
+* HA sits at VDD - VSG(MPD) - VSG(MH): two PMOS-LVT VSGs, which move ~1 V over
+* the specification's range, while HA's window (MK3's limit ~VCN - VTn, 0.3-0.4 V;
+* MKD's ~VCP + |VTp|, VDD - 0.6 V) moves little (design review R23). At a fixed
+* 42 uA no size of MH kept both ends: W/L 20/0.38 left MKD 66 mV into triode at
+* fs/1.89 V/85 C and MK3 18 mV at sf/1.71 V/0 C. MH's bias current VBH therefore
+* follows the same PMOS threshold and VDD (vga_bias: (VDD/2 - VTp)^2, 12 uA at
+* sf/1.71 V/0 C, 40 at tt, 83 at fs/1.89 V/85 C): where HA would sit high MH
+* carries more and its larger VSG lowers HA, and the reverse. W/L 16/0.38 centres
+* HA in that window: MKD and MK3 ~57 mV past VDSAT at those two crossings
+* (schematic, supply bench); near threshold at the slow corners, strong inversion
+* at the fast ones, where its larger gm also gives the loop more margin
+XMH VSS HB NT NT sky130_fd_pr__pfet_01v8_lvt w=16 l=0.38 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MH's source: five pfet_01v8 W=8 L=1 on VBH, ten times vga_bias's W=4 L=1 diode
+* (8 uA each at tt). Few wide devices keep NT's junctions small; regular VT, so
+* that they stay saturated with VSD = VSG(MPD), 0.35 V at the fast hot corner
+XMHB1 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB2 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB3 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB4 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHB5 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the helper loop's compensation on HA: ~90 fF of MIM (6.4 x 6.4 um: 6 x 6 left
 * 47 deg at ff_hot, 7 x 7 cost 6 deg of N - P phase at 10 MHz) sets its unity gain near
 * gm(MPD)/C ~100 MHz; the ~14 kOhm in series puts a zero near the follower's

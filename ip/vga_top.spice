@@ -7,10 +7,10 @@
 * IQS joins both halves' IQ sense outputs at the current balance's input; NB
 * carries the N follower sink's bias to the P half, whose follower source copies it.
 .subckt vga_top VDD VSS IREF VCTRL IN OUTP OUTN
-XBIAS VDD VSS IREF VSET VBN VBP VCN VCP X X vga_bias
+XBIAS VDD VSS IREF VSET VBN VBP VCN VCP VBH X X vga_bias
 XSRV VDD VSS IN VSET GN VBN VBP VCN VCP vga_biasamp_n
 XTRM VDD VSS GN GP IQS VBN VBP VCN VCP vga_biasamp_p
-XHN VDD VSS IN GN OUTP IQS NB VSP VSM Y Y H H VBN VBP VCN VCP vga_half_n
+XHN VDD VSS IN GN OUTP IQS NB VSP VSM Y Y H H VBN VBP VCN VCP VBH vga_half_n
 XHP VDD VSS IN GP OUTN IQS NB VSP VSM Z Z VBN VBP VCN VCP vga_half_p
 XGC VDD VSS VCTRL VSP VSM VBN VBP vga_gainctl
 .ends vga_top

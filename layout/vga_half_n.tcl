@@ -12,7 +12,8 @@
 #           MF, MS and MN2/MN3 sit side by side: Y (YA, YB) stays a few um long (R20).
 #   middle: a channel of metal2 buses (YA IN NB VCN HA HB VBP VCP OUTP VSS), metal3 drops;
 #           the N row and the PMOS row reach them by metal3 drops, the array by its own tracks.
-#   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5,
+#   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5
+#           (gates on VBH, a port labelled on their own gate track),
 #           MBP, and the cascodes MKD, MC0, MKQ and the steering pair MSP/MSM under the
 #           array, each under the array track it connects to (short NT, DPD, NC, NS, NQN).
 #   top:    the PMOS-LVT ratio array (layout/ratio_array.tcl): MPD, MR0, MR1-9, MQN.
@@ -336,10 +337,10 @@ lassign [dict get $arr bbox] AL AB AR AT
 proc atrack {nm} { global arr; return [lindex [dict get $arr $nm] 2] }
 
 set dtp [expr {$AB - 0.75}]          ;# diffusion top of the PMOS row (gates face the array)
-# --- gate helper MH: pfet_01v8_lvt W20 L0.38, body on its source NT: own n-well and n-tap ring
-set mh [lay::mos pfet_01v8_lvt XMH $xmh [expr {$dtp - 20 - 1.3}] 20 0.38 1 {NT VSS} HB {NT dn VSS 3.0}]
-set mhb [expr {$dtp - 20 - 1.3}]
-lassign [lay::ownwell $mh $xmh 0.48 $mhb 20 0.6] mhl mhbt mhr mhtp
+# --- gate helper MH: pfet_01v8_lvt W16 L0.38, body on its source NT: own n-well and n-tap ring
+set mh [lay::mos pfet_01v8_lvt XMH $xmh [expr {$dtp - 16 - 1.3}] 16 0.38 1 {NT VSS} HB {NT dn VSS 3.0}]
+set mhb [expr {$dtp - 16 - 1.3}]
+lassign [lay::ownwell $mh $xmh 0.48 $mhb 16 0.6] mhl mhbt mhr mhtp
 # NT: from the ring's top side up to the array's NT track, extended left over MH
 lay::via1 [expr {$mhl + 0.7}] [expr {$mhtp - 0.2}]
 lay::hm2 [expr {$mhl + 0.5}] [expr {$AL + 0.5}] [atrack NT]
@@ -350,9 +351,10 @@ lassign [dict get $mh HB] y a b;  lay::hm2 $a [expr {$xmh + 1.0}] $y; tobus HB [
 # --- the VDD-well row: MHB1-5 (nf=5 of W8 L1), MBP (W4 L2), MKD, MC0, MKQ, MSP, MSM
 set px [expr {$AL + 1.6}]
 set xmhb [expr {$px + 5*1.29/2.0}]
-set mhbd [lay::mos pfet_01v8 XMHB $xmhb [expr {$dtp - 8}] 8 1 5 {VDD NT VDD NT VDD NT} VBP {VDD dn NT 7.0}]
+set mhbd [lay::mos pfet_01v8 XMHB $xmhb [expr {$dtp - 8}] 8 1 5 {VDD NT VDD NT VDD NT} VBH {VDD dn NT 7.0}]
 lassign [dict get $mhbd NT] y a b; lay::drop [expr {$b - 0.3}] $y [atrack NT]
-lassign [dict get $mhbd VBP] y a b; tobus VBP [expr {$a + 0.3}] $y
+# MHB's gates take VBH (vga_bias, design review R23), not VBP: the port's label sits on
+# their own gate track
 set xmbp [expr {$xmhb + 5*1.29/2.0 + 1.2 + 1.15}]
 set mbp [lay::mos pfet_01v8 XMBP $xmbp [expr {$dtp - 4}] 4 2 1 {VDD NB} VBP {VDD dn NB 3.0}]
 lassign [dict get $mbp VBP] y a b; lay::hm2 $a [expr {$b + 1.0}] $y; tobus VBP [expr {$b + 0.8}] $y
@@ -459,6 +461,8 @@ lay::pin VBN m2 [expr {$X0 - 0.1}] 25.4
 lay::pin VBP m2 {*}[busl VBP]
 lay::pin VCN m2 {*}[busl VCN]
 lay::pin VCP m2 {*}[busl VCP]
+lassign [dict get $mhbd VBH] y a b
+lay::pin VBH m2 [expr {($a + $b)/2}] $y
 select top cell
 drc on
 drc check
