@@ -8,6 +8,8 @@
 *       drops ~0.23 V at 2 uA, fed by a copy of the VBP unit
 *  VCP  replica of the output cascode (pfet_01v8_lvt W=8 L=0.5, 8 uA) whose
 *       source is held ~0.40 V below VDD by a triode PMOS-LVT gated by VCP
+*  VBH  source bias of the N half's gate helper MH: a pfet_01v8 W=4 L=1 diode
+*       whose current follows the PMOS-LVT threshold and VDD (R23)
 *  VSET VDD/2: two PMOS-LVT diodes over an equal poly divider put the tap at
 *       VDD/2 - VSG; an FVF whose PMOS-LVT follower matches the diodes (same
 *       W/L, body tied to source, same current through a mirror of the divider
@@ -84,19 +86,23 @@ XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 nf=1 ad=1.45 as=1.45 p
 * Bias of the N half's gate helper MH (design review R23). MH's source NT sits
 * at VDD - VSG(MPD), its gate HA a VSG(MH) lower: two PMOS-LVT VSGs below VDD,
 * which move ~1 V over the specification's range, while HA's window (MK3's limit
-* ~0.3-0.4 V above VSS to MKD's ~0.6 V below VDD) moves little. At a fixed current
-* MH is in strong inversion where the PMOS is fast and hot (HA too high, MKD in
-* triode) and near threshold where it is slow and cold (HA too low, MK3 in
-* triode). Its current is therefore made to follow the same PMOS threshold and
-* VDD: a PMOS-LVT with VSG = VSET = VDD/2 carries (VDD/2 - VTp)^2, ~7x more at
-* fs/1.89 V/85 C than at sf/1.71 V/0 C, copied x10 into MH. More current where
-* HA would sit high raises VSG(MH) and lowers HA; less where it would sit low.
-* Generator: 4.2 uA at tt in the PMOS-LVT, an NMOS unit mirror, then a pfet_01v8
-* diode of half MH's source unit (W=4 L=1 against five W=8 L=1), so MH's source
-* is a saturated copy (its VSD is only VSG(MPD), 0.35 V at the fast hot corner)
-XMHT HTN VSET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ~VCN - VTn, 0.3-0.4 V above VSS, to MKD's ~VCP + |VTp|, ~0.6 V below VDD) moves
+* little. At a fixed current MH had to be sized for one end: in strong inversion
+* where the PMOS is fast and hot (HA high, MKD in triode at fs/1.89 V/85 C) and
+* near threshold where it is slow and cold (HA low, MK3 in triode at sf/1.71 V/
+* 0 C). Its current therefore follows the same PMOS threshold and VDD: a
+* PMOS-LVT with VSG = VSET = VDD/2 carries (VDD/2 - VTp)^2, ~9x more at
+* fs/1.89 V/85 C than at sf/1.71 V/0 C; where HA would sit high, MH carries more
+* and its larger VSG lowers HA, and the reverse. A fixed part (one long VBN
+* copy, ~0.5 uA) keeps MH's gm, and the helper loop's margin, where the
+* PMOS-LVT part is smallest. The sum feeds a pfet_01v8 diode of half MH's source
+* unit (W=4 L=1 against five W=8 L=1): MH takes ten times it, 16 uA at
+* sf/1.71 V/0 C, 40 at tt, 78 at fs/1.89 V/85 C (supply bench, schematic); MHB
+* are regular-VT so that they stay saturated with VSD = VSG(MPD) (0.35 V there)
+XMHT HTN VSET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.43 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN1 HTN HTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHN2 VBH HTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHF VBH IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHP VBH VBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * decoupling of VBH to VDD (~0.4 pF)
 XCBH VDD VBH VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

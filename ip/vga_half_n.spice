@@ -14,9 +14,9 @@
 * loop's break pair in the same way.
 * Biases: VBP sets 2 uA in a pfet_01v8 of W=4 L=2 (the sink's replica); VBH is
 * the gate helper's source bias (pfet_01v8 W=4 L=1 diode, a current that follows
-* the PMOS threshold and VDD, R23); VCP is
-* the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate
-* of an NMOS cascode (its replica: W=2 L=1 at 2 uA, source ~0.23 V).
+* the PMOS threshold and VDD, R23); VCP is the gate of the output cascode
+* (pfet_01v8_lvt W=8 L=0.5 at 8 uA); VCN the gate of an NMOS cascode (its
+* replica: W=2 L=1 at 2 uA, source ~0.23 V).
 .subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP VBH
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
 * removes the body effect (design review R7). W/L 18/0.5 (two 9 um fingers, drain
@@ -87,12 +87,13 @@ XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 p
 * MKD's ~VCP + |VTp|, VDD - 0.6 V) moves little (design review R23). At a fixed
 * 42 uA no size of MH kept both ends: W/L 20/0.38 left MKD 66 mV into triode at
 * fs/1.89 V/85 C and MK3 18 mV at sf/1.71 V/0 C. MH's bias current VBH therefore
-* follows the same PMOS threshold and VDD (vga_bias: (VDD/2 - VTp)^2, 12 uA at
-* sf/1.71 V/0 C, 40 at tt, 83 at fs/1.89 V/85 C): where HA would sit high MH
-* carries more and its larger VSG lowers HA, and the reverse. W/L 16/0.38 centres
-* HA in that window: MKD and MK3 ~57 mV past VDSAT at those two crossings
-* (schematic, supply bench); near threshold at the slow corners, strong inversion
-* at the fast ones, where its larger gm also gives the loop more margin
+* follows the same PMOS threshold and VDD (vga_bias: (VDD/2 - VTp)^2 and a small
+* fixed part; 16 uA at sf/1.71 V/0 C, 40 at tt, 78 at fs/1.89 V/85 C): where HA
+* would sit high MH carries more and its larger VSG lowers HA, and the reverse.
+* W/L 16/0.38 centres HA in that window (MKD 47 mV, MK3 36 mV past VDSAT at those
+* two crossings, schematic, supply bench); near threshold at the slow corners,
+* strong inversion at the fast ones, where its larger gm also gives the helper
+* loop more margin than the fixed 42 uA did (ff_hot)
 XMH VSS HB NT NT sky130_fd_pr__pfet_01v8_lvt w=16 l=0.38 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MH's source: five pfet_01v8 W=8 L=1 on VBH, ten times vga_bias's W=4 L=1 diode
 * (8 uA each at tt). Few wide devices keep NT's junctions small; regular VT, so
