@@ -240,3 +240,15 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    benches' fixtures write their copies as the extraction gives them (two w = 1
    devices a unit): the kit's corner threshold shift reads an instance's total w,
    so nf = 2 with w = 2 sits 2.1 mV of VGS away from two w = 1 fingers at ss, 0 C.
+51. **The turnaround's cascodes left saturation at the skew crossings** (design review
+   R23): MKD 66 mV into triode at fs, 1.89 V, 85 C (VCTRL 0.8 V) and MK3 18.5 mV at sf,
+   1.71 V, 0 C (20 dB). HA = VDD - VSG(MPD) - VSG(MH) carries two PMOS-LVT gate
+   voltages and moves about 1 V over the specification's ranges, while its window,
+   from MK3's limit (~VCN - VTn) to MKD's (~VCP + |VTp|), moves little; MH's W/L
+   20/0.38 at a fixed 42 uA had been sized for one end, and no size serves both (MH's
+   current would have to change 5 to 10x between the two crossings). *Fix:* MH's
+   bias follows the PMOS threshold and VDD: vga_bias's new output VBH sums a PMOS-LVT
+   at VSG = VDD/2 and a small fixed part, copied x10 into MHB (16 uA at sf/1.71 V/0 C,
+   40 at tt, 78 at fs/1.89 V/85 C, schematic), MH at W/L 16/0.38. Tried and rejected:
+   a lower cascode bias for the N half alone (MPD's VSD then fell under the steered
+   units' and the output offset reached +5.4 uA at tt).

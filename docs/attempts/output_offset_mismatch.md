@@ -74,3 +74,54 @@ remaining directions were weighed on paper only, against the figures above:
   helper (attempts 4 to 6 show each alone): the supply row leaves 33 uA at tt.
 So the row stays printed as unmet with its best figure, 3.75 uA on the schematic
 and 4.65 uA on the extracted core (20 fixed-seed samples at tt).
+
+## Attempt 7: references of more area than a unit (design review R26)
+
+The output error weighs about ten times a reference's mismatch and about three
+times a ratio unit's, so the references MPD (the N turnaround) and MP2 (the P
+sensor) were given four times a unit's area, at the same W/L and current, with
+every other device unchanged. Runs on the schematic of the halves (branch h-r26
+of this step, `signoff sim signoff/vga.toml BENCH --schematic`; sigma over the
+same 20 fixed seeds at tt; the design before it reads 3.75 uA on the schematic):
+
+| # | references | helper loop | sigma (uA) | gain ends (dB) over the five corners | pm_local (deg) | other |
+|---|---|---|---|---|---|---|
+| 7a | each a 2 x 2 series-parallel composite of four W/L 12/1 units (four separate instances, two in parallel over two in parallel) | CZ 6.4 -> 8 um square (RZ l=15 kept) | **2.72** | 0 dB end +0.92 to +0.99; 20 dB end 20.46 to 21.04 (tt 20.90) | 52.6 at ff_hot (44.2 at tt with CZ 6.4; 43.5 at ff_hot with 7.2, 48.2 with 7.6) | Rin 907 Ohm at both crossings (rin_ff_lv, rin_ss_hot; limit 1000); HD2 -47.3 dBc, noise 3.50 pA/rtHz, start-up 15.4 us (tt); the composites' upper devices in triode (-91 mV at ss_cold), every other device of the halves >= 54.7 mV |
+| 7b | each one W/L 24/2 device (nf = 8, 3 um fingers) | CZ 8 um square | 3.53 | 0 dB end +0.34 to +1.37 (fs); 20 dB end 20.28 to 21.16 (fs) | 44.9 at ff_hot | the single long device's threshold differs from the L = 1 unit's, and the difference moves with corner |
+
+What the two show:
+- Area at the references works: four times a unit's area at MPD and MP2 takes
+  the spread from 3.75 to 2.72 uA on the schematic (7a), as the review's trial
+  (2.56 uA) said.
+- The ratio: a reference at the unit's W/L but of longer channel (7b) or of
+  series units (7a) is not the unit. The composite 7a carries ~11% less current
+  than a unit at the same gate voltage, a systematic +0.9 to +1.0 dB on both gain
+  ends that hardly moves with corner (the units inside it are the unit), inside
+  the gain rows (+-1.5 dB at 0 dB, 18.5 to 21.5 dB at 20 dB) with 0.5 dB to
+  spare at the 20 dB end. The single long device 7b moves with corner to
+  +1.37 dB at fs, 0.13 dB from the row.
+- The helper loop: four unit gates on NT in place of one lower the gate helper's
+  pole; a larger compensation capacitor (8 x 8 um of MIM, 64 um2 against 41)
+  gives back its margin on the schematic (52.6 deg at ff_hot, against 50.5 deg
+  before the change). Its cost to the N - P phase at 10 MHz was not run.
+
+Why 7a is not yet the design:
+- It was run on the schematic only. On the extracted core the spread has read
+  about 1.24 times the schematic's (4.65 against 3.75 uA before this attempt), so
+  2.72 uA on the schematic may read about 3.4 uA drawn; only drawing it tells.
+  Drawing it means redrawing the shared ratio array (layout/ratio_array.tcl) of
+  both halves with a four-unit reference, whose inner node is routed between the
+  pairs.
+- The composite's upper devices run in triode by design. The supply bench's
+  saturation check reads them as such (-91 mV at ss_cold), and on the extracted
+  halves it cannot tell them from a device that has fallen out of saturation,
+  since the extraction renames devices and the check has no connectivity. With
+  the rows of design review R23 (every device >= 0 mV, the halves' devices
+  >= 50 mV) that check would fail; it would need a way to know a composite's inner
+  device that holds on the extraction.
+- Rin at the two crossings rises to 907 Ohm on the schematic (from 760 and 823);
+  the extraction has added about 7% to it.
+
+The row stays pending with its figure on the extracted core of the design that
+is drawn; 7a is the next step for it (draw the composite references, and give the
+saturation check a way to know their inner devices).
