@@ -7,7 +7,12 @@
 * - the gain, from correlation integrals of the differential output current
 *   with the tone over two periods (0.4 us) centred 1 us after the burst ends
 *   (3.8-4.2 us), against the same two periods before the burst (1.4-1.8 us);
-*   gain_shift_db = |dB difference|;
+*   gain_shift_db = |dB difference|. The differential output's DC still moves
+*   while the bias recovers, and a ramp under a two-period window leaks into the
+*   correlation (an own run of the first landing's balance at ff_hot read 1.35 dB
+*   of gain shift from it, 0.03 dB with the ramp removed): each window's DC
+*   and slope are taken from the means over its two periods (exact for a ramp,
+*   since the tone averages out over a whole period) and removed first;
 * - each output's DC (its mean over two periods, where the tone averages out)
 *   2 us after the burst ends (4.8-5.2 us) against the same before (1.4-1.8 us);
 *   each output carries (1 + 9x) times its reference's IQ, so this is IQ_N and
@@ -39,18 +44,26 @@ VCM vcm 0 0.9
 tran 0.25n 5.2u 0 0.25n
 let w = 2*pi*5e6
 let y = i(vop) - i(vom)
-let s = y*sin(w*time)
-let c = y*cos(w*time)
 let op = i(vop)
 let om = i(vom)
-* before the burst
-meas tran sb integ s from=1.4u to=1.8u
-meas tran cb integ c from=1.4u to=1.8u
+* before the burst: each period's mean gives the window's DC and slope
+meas tran yb1 avg y from=1.4u to=1.6u
+meas tran yb2 avg y from=1.6u to=1.8u
+let yb = y - (yb1 + yb2)/2 - (yb2 - yb1)*(time - 1.6u)/0.2u
+let sbv = yb*sin(w*time)
+let cbv = yb*cos(w*time)
+meas tran sb integ sbv from=1.4u to=1.8u
+meas tran cb integ cbv from=1.4u to=1.8u
 meas tran pb avg op from=1.4u to=1.8u
 meas tran mb avg om from=1.4u to=1.8u
 * 1 us after the burst ends: the gain
-meas tran sa integ s from=3.8u to=4.2u
-meas tran ca integ c from=3.8u to=4.2u
+meas tran ya1 avg y from=3.8u to=4u
+meas tran ya2 avg y from=4u to=4.2u
+let ya = y - (ya1 + ya2)/2 - (ya2 - ya1)*(time - 4u)/0.2u
+let sav = ya*sin(w*time)
+let cav = ya*cos(w*time)
+meas tran sa integ sav from=3.8u to=4.2u
+meas tran ca integ cav from=3.8u to=4.2u
 * 2 us after the burst ends: each output's DC
 meas tran pa avg op from=4.8u to=5.2u
 meas tran ma avg om from=4.8u to=5.2u
