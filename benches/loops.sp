@@ -1,8 +1,8 @@
 * loops: phase margin of every feedback loop by Tian's double injection (babyscan_tgc_vga)
 * The deck wires the blocks itself (vga_top's netlist with a probe in each break):
 *   srv  the IN servo, broken at GN (driver: vga_biasamp_n's output)     -> pm_bias
-*   trm  the current balance, broken at IQS (driver: both halves' IQ sense
-*        outputs, joined; load: vga_biasamp_p's integrator)              -> pm_bias
+*   trm  the current balance, broken at its pair QA/QB (driver: the clipped sum
+*        of both halves' IQ senses; load: vga_biasamp_p's integrator)     -> pm_bias
 *   fy   the N sensor's FVF loop, broken at YA/YB (driver: the follower) -> pm_local
 *   fz   the P sensor's FVF loop, broken at ZA/ZB                        -> pm_local
 *   buf  the VSET buffer's FVF loop in vga_bias, broken at XA/XB          -> pm_local
@@ -23,9 +23,9 @@ CMUT cmut 0 5p
 VRIN cmut in 0
 XBIAS vdd 0 iref vset vbn vbp vcn vcp buf_x buf_y vga_bias
 XSRV vdd 0 in vset srv_x vbn vbp vcn vcp vga_biasamp_n
-XTRM vdd 0 srv_y gp trm_y vbn vbp vcn vcp vga_biasamp_p
-XHN vdd 0 in srv_y outp trm_x nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vga_half_n
-XHP vdd 0 in gp outn trm_x nb vsp vsm fz_x fz_y vbn vbp vcn vcp vga_half_p
+XTRM vdd 0 srv_y gp iqn iqp trm_x trm_y vbn vbp vcn vcp vga_biasamp_p
+XHN vdd 0 in srv_y outp iqn nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vga_half_n
+XHP vdd 0 in gp outn iqp nb vsp vsm fz_x fz_y vbn vbp vcn vcp vga_half_p
 XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
 VPRB_SRV srv_y srv_x dc 0 ac 0
 IPRB_SRV 0 srv_x dc 0 ac 0

@@ -4,13 +4,14 @@
 * 0 dB at VCTRL = 0.3 V to 20 dB at VCTRL = 1.3 V. IREF: 10 uA into the pin.
 * Y and Z join each half's FVF break pair (YA-YB, ZA-ZB), X the bias buffer's (XA-XB),
 * H the N half's gate-helper loop (HA-HB).
-* IQS joins both halves' IQ sense outputs at the current balance's input; NB
+* IQN and IQP carry each half's IQ sense to the current balance, and Q joins its
+* break pair QA-QB (the clipped sum against the integrator); NB
 * carries the N follower sink's bias to the P half, whose follower source copies it.
 .subckt vga_top VDD VSS IREF VCTRL IN OUTP OUTN
 XBIAS VDD VSS IREF VSET VBN VBP VCN VCP X X vga_bias
 XSRV VDD VSS IN VSET GN VBN VBP VCN VCP vga_biasamp_n
-XTRM VDD VSS GN GP IQS VBN VBP VCN VCP vga_biasamp_p
-XHN VDD VSS IN GN OUTP IQS NB VSP VSM Y Y H H VBN VBP VCN VCP vga_half_n
-XHP VDD VSS IN GP OUTN IQS NB VSP VSM Z Z VBN VBP VCN VCP vga_half_p
+XTRM VDD VSS GN GP IQN IQP Q Q VBN VBP VCN VCP vga_biasamp_p
+XHN VDD VSS IN GN OUTP IQN NB VSP VSM Y Y H H VBN VBP VCN VCP vga_half_n
+XHP VDD VSS IN GP OUTN IQP NB VSP VSM Z Z VBN VBP VCN VCP vga_half_p
 XGC VDD VSS VCTRL VSP VSM VBN VBP vga_gainctl
 .ends vga_top
