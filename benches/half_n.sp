@@ -30,9 +30,12 @@
 *   copy round into IN. Its output impedance is ideal (infinite), so that the
 *   half's FVF takes all the signal; IQ_N then sits at 4 VBN units plus the
 *   copy's error (IQ_N - IQ_P in vga_top is the same follower-copy error).
-* - IQN (IQ_N/4, sourced) goes into 0.85 V, where IQS rests in vga_top
-*   (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot, whole VGA at 20 dB); its cascode
-*   makes the current insensitive to the exact level.
+* - IQN (IQ_N/4, sourced) goes into 0.85 V, where the joined sense rested in
+*   vga_top until design review R24 (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot,
+*   whole VGA at 20 dB); since then the balance's clip holds each sense pin near
+*   VBN (0.68 V tt, 0.70 V ss_cold, 0.63 V ff_hot; operating point of the whole
+*   VGA at 20 dB, extraction, commit 764cd40). Its cascode makes the current
+*   insensitive to the exact level.
 * - The break pairs are joined as in vga_top: YA-YB (Y), HA-HB (H).
 * Against the whole VGA at 20 dB (both halves extracted, commit 78f8230; supply
 * bench's vin_end and gn_v, startup bench's iqn_ua), at tt / ss_cold / ff_hot:

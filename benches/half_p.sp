@@ -32,8 +32,12 @@
 *   IN (IN = GP - VGS of the follower). A bench integrator (GGP on 1 uF, unity
 *   gain near 1.6 Hz) moves GP until IN = VSET, as vga_biasamp_n holds IN in
 *   vga_top, and feeds GP through 50 kOhm with 10 pF to VSS, as RF and C_GG do.
-* - IQS (IQ_P/4, sourced) goes into 0.85 V, where IQS rests in vga_top
-*   (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot, whole VGA at 20 dB).
+* - IQS (IQ_P/4, sourced) goes into 0.85 V, where the joined sense rested in
+*   vga_top until design review R24 (0.84 V tt, 0.87 V ss_cold, 0.80 V ff_hot,
+*   whole VGA at 20 dB); since then the balance's clip holds each sense pin near
+*   VBN (0.68 V tt, 0.70 V ss_cold, 0.63 V ff_hot; operating point of the whole
+*   VGA at 20 dB, extraction, commit 764cd40). Its cascode makes the current
+*   insensitive to the exact level.
 * - The break pair is joined as in vga_top: ZA-ZB (Z).
 * Against the whole VGA at 20 dB (both halves extracted, commit 78f8230; supply
 * bench's vin_end and gp_v, startup bench's iqp_ua), at tt / ss_cold / ff_hot:

@@ -44,23 +44,25 @@
 * twin over a VBN unit's twin (both diodes), so the pin rests where the IREF
 * diode's drain sits (~VBN) and the units copy the unit exactly: with the pin
 * at ~0.26 V (gate on VCN) they took 4% less (channel-length modulation, L = 2)
-* and IQ sat 9% low. A sense above 4 uA cuts its cascode off and its pin rises;
+* and IQ sat 9% low. The cascode and its twin are LVT: VFC then sits ~VBN +
+* 0.55 V, and the stack's VBP unit keeps its VSD at 1.71 V (with nfet_01v8 it
+* was 20 mV past VDSAT at ss_cold). A sense above 4 uA cuts its cascode off and its pin rises;
 * the units then take exactly 4 uA. The cascode's pole (~50 uS into the pin's
 * ~50 fF) lies far above the balance's crossover.
 XMFB VFC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFR VFC VFC VFD VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFR VFC VFC VFD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFD VFD VFD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN1 IQN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN2 IQN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN QA VFC IQN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN QA VFC IQN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP1 IQP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP2 IQP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP QA VFC IQP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP QA VFC IQP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference: two VBP units source 4 uA into QA, so that QA balances at
 * IQ_N/4 + IQ_P/4 = 4 uA (IQ = 8 uA from IREF = 10 uA)
 XMQR1 QA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQR2 QA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* integrating capacitor C_I ~60 pF, split between the rails so that IQS comes up
+* integrating capacitor C_I ~60 pF, split between the rails so that QB comes up
 * near mid-supply with the ramp, close to its working level (~0.95 V). 60 pF
 * rather than 20 keeps the loop's gain low near 0.1-0.3 MHz, where the sense
 * carries the sensors' share mismatch and the loop would lift Rin (1.09 kOhm at
@@ -76,8 +78,9 @@ XCI4 VDD ICI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=20 nf=1 ad=26.10 as=26.1
 * source: the fixed part (four VBP units, 8 uA) sources into T and MC, a
 * degenerated NMOS, takes the trim back out of it: the stack takes 6.1 to 6.3 uA
 * at the five corners (its replicas track the followers), so MC carries 1.3 to 1.8 uA
-* over RC (120 kOhm, gm ~ 1/RC ~ 8 uS) and IQS rests near 0.8-0.9 V, inside the window
-* where the sense devices stay saturated (0.3 V to VDD - 0.55 V)
+* over RC (120 kOhm, gm ~ 1/RC ~ 8 uS) and QB rests near 0.84-0.94 V, where the
+* folds' cascodes (sources at ~VBN) keep >= 90 mV past VDSAT and the two VBP
+* units stay saturated (operating point at the five corners, 20 dB, extraction)
 XMC T QB SC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC SC VSS VSS sky130_fd_pr__res_high_po_0p35 l=129
 XMLB1 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,12 +88,12 @@ XMLB2 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XMLB3 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLB4 T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * anti-windup: while the sensors are not yet alive at power-up (IQ = 0) the
-* integrator runs down. MCL holds IQS above a replica of its own working level:
+* integrator runs down. MCL holds QB above a replica of its own working level:
 * one VBP unit (2 uA) through MCR2 (MC's device over RCR = RC/4) and MCR1
 * (MCL's device at 4x its size) puts VCL one VGS above VCR ~ VGS(MC) + 2 uA x RC/4;
-* MCL, a quarter of MCR1, starts to conduct (~0.5 uA) when IQS falls to VCR.
+* MCL, a quarter of MCR1, starts to conduct (~0.5 uA) when QB falls to VCR.
 * At the working point MC carries only 1.3 to 1.8 uA (the stack takes ~6.2 uA of
-* the 8), so IQS rests ~0.16 V over VGS(MC): with RCR = RC/2 the clamp still
+* the 8), so QB rests ~0.16 V over VGS(MC): with RCR = RC/2 the clamp still
 * carried 0.19 uA there and held IQ ~5% under 8 uA; with RC/4 it carries
 * 2 to 10 nA at the five corners (supply bench's device tables)
 XMCB VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
