@@ -35,7 +35,10 @@
 * Loop: the spacing moves each reference by ~0.7 mA/V (a DC sweep of an ideal
 * spacing at tt, flat to ~2 MHz); sense 1/4 of both references, 1/gm of the
 * stack ~12 kOhm, MC ~8 uS, C_I ~60 pF, zero near 0.14 MHz, RF*C_GG pole near
-* 0.3 MHz (loops bench, break at IQS: 103 to 108 deg at the five corners).
+* 0.3 MHz (loops bench, break at QA/QB: 95.9 deg at ss_cold to 101.7 deg at fs,
+* the same within 0.6 deg as with the joined sense before R24; halves extracted,
+* commit 93d8007). The clip moves start-up by +0.5 to +1.3 us at the
+* five corners (startup bench: 21.0 us at ss_cold).
 .subckt vga_biasamp_p VDD VSS GN GP IQN IQP QA QB VBN VBP VCN VCP
 *---------------------------------------------------------------- sense
 * clip of each sense at 4 uA (R24): two VBN units sink 4 uA from the pin; the
