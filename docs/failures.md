@@ -252,3 +252,22 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    40 at tt, 78 at fs/1.89 V/85 C, schematic), MH at W/L 16/0.38. Tried and rejected:
    a lower cascode bias for the N half alone (MPD's VSD then fell under the steered
    units' and the output offset reached +5.4 uA at tt).
+52. **After a large burst the sensors' bias collapsed for microseconds** (design review
+   R24; bench overload: a 50 uA, 5 MHz, 1 us burst at 20 dB, extraction). Each
+   output's DC was 10.6% low 2 us after the burst at tt, 13.9% at ff_hot and 12.6% at
+   fs; at 0 dB and tt IQ was 70% low 0.2 us after (own run). Each sensor is class A:
+   the burst cuts each reference off in turn, so the sum of the two references'
+   sense copies rectified (about 55% high), the balance's integrator ran the GP - GN
+   spacing down by about 10 mV, and after the burst IQ fell to 31% and came back at
+   the integrator's pace. Freezing the integrator in an own run brought IQ within 5%
+   at 0.2 us, so the IN servo was not the cause. *Fix:* each sense is clipped at twice
+   its working current before the sum (a fold of two bias units and a cascode, its
+   pins held at the bias reference's level by a replica so that the units copy
+   exactly; at 0.26 V they took 4% less and IQ sat 9% low): while one reference is cut
+   off and the other carries the burst, the clipped sum is what the integrator holds.
+   The senses reach vga_biasamp_p apart (IQN, IQP), and the balance's loop breaks at
+   the new pair QA/QB. Worst after the fix: 1.97% and 0.012 dB (ff_hot). A first
+   version of the bench's gain figure took the recovering differential DC for gain
+   (1.35 dB at ff_hot); each window's DC ramp is now removed before the correlation.
+   Not covered: a burst of several us still winds the integrator by ~12.6 mV a us at
+   ff_hot through what the clip lets pass.
