@@ -105,12 +105,12 @@ XMCR2 VCR VCR SCR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 XRCR SCR VSS VSS sky130_fd_pr__res_high_po_0p35 l=32
 XMCL VDD VCL QB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *---------------------------------------------------------------- level shift
-* replica of the P follower (nfet_01v8_lvt W/L 24/0.5 at 18 uA): W/L 8/0.5 at
+* replica of the P follower (nfet_01v8_lvt W/L 36/0.5 at 18 uA): W/L 12/0.5 at
 * ~6 uA, body on its source (isolated p-well, as the follower's on IN)
-XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* replica of the N follower (pfet_01v8_lvt W/L 18/0.5 at 18 uA): W/L 6/0.5, body
+XMRN T T M M sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* replica of the N follower (pfet_01v8_lvt W/L 24/0.5 at 18 uA): W/L 8/0.5, body
 * on its source (own n-well), gate GN as the follower's
-XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRP D2 GN M M sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * drain load: an NMOS-LVT diode at MN2's current density (W/L 3/2 at ~6 uA against
 * MN2's 4/2 at 8 uA) puts D2 where Y sits, so the replica's VSD is the follower's
 * (IN - Y) at every corner

@@ -19,12 +19,13 @@
 * replica: W=2 L=1 at 2 uA, source ~0.23 V).
 .subckt vga_half_n VDD VSS IN GN OUTP IQN NB VSP VSM YA YB HA HB VBN VBP VCN VCP VBH
 * follower: 18 uA, LVT so that GN stays ~0.3 V above VSS (decision 4); body on IN
-* removes the body effect (design review R7). W/L 18/0.5 (two 9 um fingers, drain
+* removes the body effect (design review R7). W/L 24/0.5 (two 12 um fingers, drain
 * YA in the middle): its VSD is only VDD/2 - VGS(MN2) (~0.2 V at ss/1.71 V/0 C), and
 * at W/L 12/0.5 it sat 42 mV past VDSAT there (R6 asks 50); at 18 it had 65 mV,
-* 51.5 mV since MN2 is drawn in 1 um fingers (R25, extraction), and its larger gm
-* lowers Rin ~10% and lifts HD2 and bandwidth (supply, ac, hd2)
-XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* 50.5 mV once MN2 was drawn in 1 um fingers (R25, extraction) and the balance's
+* clip moved IQ (R24); at 24, 62 mV (schematic). Its larger gm lowers Rin and lifts
+* HD2 and bandwidth (supply, ac, hd2)
+XMF YA GN IN IN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * follower sink, 18 uA: nine W=2 L=2 units on a shared degeneration resistor
 * (the replica's gate NB is also a port: vga_half_p derives its follower source's
 * current from it, so that both followers carry one current, design review R13)

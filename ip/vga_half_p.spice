@@ -10,10 +10,14 @@
 * is the gate of the output cascode (pfet_01v8_lvt W=8 L=0.5 at 8 uA).
 .subckt vga_half_p VDD VSS IN GP OUTN IQS NB VSP VSM ZA ZB VBN VBP VCN VCP
 * follower: 18 uA (the same branch current as the N follower, in series), LVT
-* for headroom (decision 4), body on IN (R7); W/L 24/0.5: near weak inversion its
-* VDSAT is lowest, and at ss/1.71 V/0 C it has only VDD/2 - VSG(MP2) ~0.13 V
-* of VDS (margin past VDSAT 23 mV at W=12, 33 at 18, 41 at 24; supply bench)
-XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* for headroom (decision 4), body on IN (R7); W/L 36/0.5 as two 18 um fingers
+* (drain ZA in the middle): near weak inversion its VDSAT is lowest, and at
+* ss/1.71 V/0 C it has only VDD/2 - VSG(MP2) ~0.13 V of VDS (margin past VDSAT
+* 23 mV at W=12, 33 at 18, 41 at 24; supply bench). At sf/1.71 V/0 C, where the
+* slow N and fast P leave IN highest against ZA, W=24 sat at -0.5 mV (design
+* review R23's crossing); 36 in two fingers gives +3.8 mV there (a single 30 um
+* finger +0.9), and lowers Rin (supply, ac; schematic)
+XMF ZA GP IN IN sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 * follower source, 18 uA: nine pfet_01v8_lvt W=8 L=2 units (wide, for a low
 * VDSAT) on a shared degeneration resistor RTS (~8.7 kOhm, ~0.15 V; 1.41 um
 * poly, wide for matching) to VDD, biased by a replica (MTR, one unit under nine

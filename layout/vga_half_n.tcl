@@ -264,14 +264,14 @@ foreach k {0 11} {
 
 # ================= NMOS row =================
 set dbn 3.0           ;# diffusion bottom of the NMOS row
-# --- follower MF: pfet_01v8_lvt W18 L0.5 as two 9 um fingers (as in the schematic: drain YA
+# --- follower MF: pfet_01v8_lvt W24 L0.5 as two 12 um fingers (as in the schematic: drain YA
 # in the middle, so Y sees one drain strip), in its own n-well with its own n-tap ring, both
-# on IN (body on IN, design review R7). 9 um fingers keep the device under the channel.
+# on IN (body on IN, design review R7). 12 um fingers keep the device under the channel.
 set xmf [expr {$X0 + 2.6}]
-set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 9 0.5 2 {IN YA IN} GN {IN dn YA 6.0}]
+set mf [lay::mos pfet_01v8_lvt XMF $xmf $dbn 12 0.5 2 {IN YA IN} GN {IN dn YA 6.0}]
 # own n-well and ring on IN, sources to the ring (the diffusion reaches 0.79 + 0.145 um
 # either side of the centre)
-lassign [lay::ownwell $mf $xmf 0.935 $dbn 9 1.0] mfl mfb mfr mft
+lassign [lay::ownwell $mf $xmf 0.935 $dbn 12 1.0] mfl mfb mfr mft
 # gate GN: the track runs right over the ring to a port stub
 lassign [dict get $mf GN] gy gx1 gx2
 lay::hm2 $gx1 [expr {$mfr + 0.8}] $gy

@@ -292,12 +292,22 @@ wire m2 [g XMTF x] [g XMTF rb] [g XMTF x] 46.0
 wire m2 [g XMTF x] 46.0 31.0 46.0
 wire m2 31.0 46.0 31.0 $rgt
 
-# ---- follower MF: nfet_01v8_lvt W=24 L=0.5 in an isolated p-well on IN -------------------
+# ---- follower MF: nfet_01v8_lvt W=36 L=0.5 as two 18 um fingers (sources outside, drain ZA
+# in the middle) in an isolated p-well on IN ---------------------------------------------------
 # deep n-well 1.03 um past the cell's p-well, n-well ring over its edge tapped to VDD,
-# the cell's own ring (p-tap) is the isolated well's tap, on IN with the source
-set FX 56.0; set FY 36.0
-mos XMF nfet_01v8_lvt 24 0.5 $FX $FY viagl 80 viagr 80
-set dx 2.26; set dy 14.08
+# the cell's own ring (p-tap) is the isolated well's tap, on IN with both sources. The
+# fingers' top sits where the 24 um single finger's did (FY + 9 = 48), so GP and ZA keep
+# their tracks.
+set FX 56.0; set FY 39.0
+lay::dev nfet_01v8_lvt XMF $FX $FY w 18 l 0.5 nf 2 m 1 guard 1 viagl 80 viagr 80
+set ::G(XMF,xl) [expr {$FX - 0.79}]
+set ::G(XMF,xr) [expr {$FX + 0.79}]
+set ::G(XMF,xd) $FX
+set ::G(XMF,gt) [expr {$FY + 9.0 + 0.275}]
+set ::G(XMF,gb) [expr {$FY - 9.0 - 0.275}]
+set ::G(XMF,x) $FX
+set ::G(XMF,y) $FY
+set dx 2.66; set dy 11.08
 lay::rect dnwell [expr {$FX-$dx}] [expr {$FY-$dy}] [expr {$FX+$dx}] [expr {$FY+$dy}]
 set ox [expr {$dx+0.40}]; set oy [expr {$dy+0.40}]
 set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
@@ -314,7 +324,8 @@ via13 $xfv $yft
 wire m3 $xfv $yft $xfv $vb
 via13 $xfv $vb
 # IN: source strip and body ring joined, then metal3/metal2 to MKP's drain
-lay::rect m1 [expr {$FX-1.08}] [expr {$FY-6.0}] [expr {[g XMF xl]+0.115}] [expr {$FY+6.0}]
+lay::rect m1 [expr {$FX-1.48}] [expr {$FY-6.0}] [expr {[g XMF xl]+0.115}] [expr {$FY+6.0}]
+lay::rect m1 [expr {[g XMF xr]-0.115}] [expr {$FY-6.0}] [expr {$FX+1.48}] [expr {$FY+6.0}]
 # (metal3 straight up over XCBD, clear of ZA's metal3: IN-ZA coupling sits across MF)
 set xin 55.3; set yin 84.0
 via13 $xin [expr {$FY+4.0}]
@@ -324,13 +335,15 @@ lay::via1 [g XMKP xr] $yin
 wire m2 [g XMKP xr] $yin $xin $yin
 # ZA: drain up to the units' drain bus, and on to the port next to ZB
 set yzf 46.5
-lay::via1 [g XMF xr] $yzf
-wire m2 [g XMF xr] $yzf $xza $yzf
+lay::via1 [g XMF xd] $yzf
+wire m2 [g XMF xd] $yzf $xza $yzf
 lay::via2 $xza $yzf
 wire m3 $xza $yzf $xza 90.3
 lay::via2 $xza $yza
-# GP
-lay::via1 $FX [g XMF gt]
+# GP: a via1 on each finger's gate contact, joined on metal2 over the drain strip
+lay::via1 [expr {$FX-0.395}] [g XMF gt]
+lay::via1 [expr {$FX+0.395}] [g XMF gt]
+wire m2 [expr {$FX-0.395}] [g XMF gt] [expr {$FX+0.395}] [g XMF gt] 0.26
 
 # ZB: the array's gate track down to its port, beside ZA's
 set xzb 46.9

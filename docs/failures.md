@@ -271,3 +271,19 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    (1.35 dB at ff_hot); each window's DC ramp is now removed before the correlation.
    Not covered: a burst of several us still winds the integrator by ~12.6 mV a us at
    ff_hot through what the clip lets pass.
+53. **The P follower left saturation at sf, 1.71 V, 0 C** (-0.46 mV on the extracted
+   core after the balance's clip moved IQ; +0.02 mV before), and with MN2 drawn in
+   1 um fingers the N follower kept only 50.6 mV at ss_cold against R6's 50. IN sits
+   at VDD/2 (+13 mV of VSET and servo offset), so the headroom H = VDD - VSG(MP2) -
+   VGS(MN2) is split between the two followers by IN's level: moving IN helps one and
+   costs the other, and the two are tightest at different corners (N at ss_cold, P at
+   sf/1.71 V/0 C). A wider P follower alone (W 36 in two fingers) gave the P side
+   +4 mV but took the N side to 49.7 mV. *Fix:* both followers wider, so that both
+   VDSATs fall: the N follower W/L 24/0.5 (two 12 um fingers), the P follower 36/0.5
+   (two 18 um fingers; a single 30 um finger gave only +0.9 mV), the balance's
+   replicas scaled with them (8/0.5 and 12/0.5). On the extracted core: P +5.8 mV at
+   sf/1.71 V/0 C (the IN servo's tail is then the worst device), halves 65.2 / 61.2 mV
+   at ss_cold, and their larger gm lowers Rin: 719 Ohm worst at the five corners (fs),
+   982 Ohm at fs/1.71 V/85 C, where it had read 1072 (a case the ranges allow, now a
+   row). The lasting cure is an IN level that tracks both references' VGS (the
+   midpoint of Y and Z), not VDD/2; not built.
