@@ -40,7 +40,7 @@ BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
 REVIEW := shares paths
 CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
-CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi x_fs_hot_hv x_sf_cold_lv
+CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi x_fs_hot_hv x_sf_cold_lv x_fs_hot_lv
 # the commit a generated record names ('+changes' when the sources differ from it)
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches signoff model layout || echo '+changes')
 
