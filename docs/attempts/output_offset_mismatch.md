@@ -105,23 +105,55 @@ What the two show:
   gives back its margin on the schematic (52.6 deg at ff_hot, against 50.5 deg
   before the change). Its cost to the N - P phase at 10 MHz was not run.
 
-Why 7a is not yet the design:
-- It was run on the schematic only. On the extracted core the spread has read
-  about 1.24 times the schematic's (4.65 against 3.75 uA before this attempt), so
-  2.72 uA on the schematic may read about 3.4 uA drawn; only drawing it tells.
-  Drawing it means redrawing the shared ratio array (layout/ratio_array.tcl) of
-  both halves with a four-unit reference, whose inner node is routed between the
-  pairs.
-- The composite's upper devices run in triode by design. The supply bench's
-  saturation check reads them as such (-91 mV at ss_cold), and on the extracted
-  halves it cannot tell them from a device that has fallen out of saturation,
-  since the extraction renames devices and the check has no connectivity. With
-  the rows of design review R23 (every device >= 0 mV, the halves' devices
-  >= 50 mV) that check would fail; it would need a way to know a composite's inner
-  device that holds on the extraction.
-- Rin at the two crossings rises to 907 Ohm on the schematic (from 760 and 823);
-  the extraction has added about 7% to it.
+### 7a drawn
 
-The row stays pending with its figure on the extracted core of the design that
-is drawn; 7a is the next step for it (draw the composite references, and give the
-saturation check a way to know their inner devices).
+7a was then drawn on the design of that time (the reference pair in 1 um
+fingers, design review R25; commit 27c4c16 of this step) in the shared ratio
+array: each composite as four groups of two cells of 3 um fingers with the
+strips VDD | DMID | DREF | DMID | VDD, `D S x9 R0 KL KR KL KR Q | KL KR KL KR R0 S x9 D`,
+the inner node on its own metal2 track; both halves DRC-clean and LVS-matched
+(signoff run of both kind-analog configurations: SIGNOFF PASS, the layout fault
+caught). The N half grew to 7283.5 um2 (from 6614.2), the P half to 7932.4
+(6718.9); NT's wiring 75.4 -> 87.7 fF, Z's 82.9 -> 95.2 fF. The supply bench's
+saturation check was taught to find a series composite's source-end devices from
+the run's netlist and print them apart (-90 to -124 mV, triode by design).
+Runs on the extracted core (`signoff sim signoff/vga.toml BENCH --corner C
+--samples 0`, and the supply bench at tt with 20 and 80 samples), against the
+same tree without the composites:
+
+| figure | without | 7a drawn |
+|---|---|---|
+| output_offset_mismatch, 20 fixed seeds at tt (limit 3 uA) | 5.24 | **4.08** |
+| the same over 80 samples | 4.34 | 3.48 |
+| the same on the schematic, 20 seeds | | 2.69 |
+| gain_0db over the five corners (dB) | -0.22 to -0.10 | +0.89 to +0.98 |
+| gain_20db (dB, limit 21.5) | 19.30 to 19.97 | 20.41 to 21.03 |
+| rin_ss_hot (ss, 1.71 V, 85 C; limit 1000 Ohm) | 936 | **1014** |
+| hd2 worst (dBc) / hd2 at tt against the stretch -46 | -46.9 / -49.0 | -45.0 / -46.3 |
+| hd2_mismatch worst of 20 (dBc) | -47.1 | -45.1 |
+| pm_local worst (deg) | 48.0 | 49.9 |
+| tgc worst (dB, limit 1.5) | 0.71 | 0.85 |
+| model_gain worst / model_gain_vdd at tt (dB, limit 0.5) | 0.06 / 0.12 | 0.33 / 0.40 |
+| P half's own bandwidth, worst of three corners (MHz) | 17.9 | 15.5 |
+| N - P phase at 10 MHz, tt (schematic, paths) | 4.6 deg | 7.3 deg |
+
+What the drawn attempt shows:
+- The spread falls by about a fifth on the drawn core (4.34 -> 3.48 uA over 80
+  samples), not by the schematic's 28%: the extraction reads 1.5 times the
+  schematic's 2.69 uA. The row stays missed.
+- The three more unit gates on Z slow the P sensor's loop: its half's bandwidth
+  falls to 15.5 MHz, the input impedance's peak near 9 MHz rises, and the crossing
+  row rin_ss_hot, met before, reads 1014 Ohm. HD2 loses 2 to 3 dB (the paths part
+  by 2.7 deg at 10 MHz), and the model's agreement loosens to 0.33 dB.
+- So area at the references buys less on the drawn core than on the schematic,
+  and on the P side it costs the sensor's speed that Rin and HD2 rest on. 7a is
+  not taken into the design; its commits (trial 4e7b886, drawn 9076722 to 407e0ce)
+  are kept in the project's history by a merge that takes none of their changes.
+
+Left for a later step, each with its own cost: a composite at MPD alone (the N
+turnaround, off the P sensor's loop; about half of the gain in spread at most),
+or buying back the P loop's speed with more follower current, which the supply
+row leaves little room for (328.7 uA of 350 at tt in this step's design).
+
+The row stays pending with its figure on the extracted core of the design as it
+stands (signoff/pending).
