@@ -85,10 +85,25 @@ XMN3 DMN3 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.58 pd
 * (gm ~120 uS into ~15 fF, above 1 GHz): it lies in the N FVF loop
 XMK2 IN VCN DMN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK3 HA VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* turnaround MPD: the ratio unit (W/L 12/1), NOT diode-connected. Its drain DPD
-* sits under MKD, the twin of the output cascode MC0 (gate VCP, 8 uA), so MPD's
-* VSD equals the ratio units' (~0.40 V, R14; it was 0.61 V as a plain diode)
-XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* turnaround MPD: NOT diode-connected. Its drain DPD sits under MKD, the twin of
+* the output cascode MC0 (gate VCP, 8 uA), so MPD's VSD equals the ratio units'
+* (~0.40 V, R14; it was 0.61 V as a plain diode).
+* MPD is a 2 x 2 series-parallel composite of four ratio units (W/L 12/1, nf=4):
+* MPDA || MPDB from VDD to MPDM, MPDC || MPDD from MPDM to DPD, one gate NT, bodies
+* on VDD (design review R26). Area for matching: the output error weighs the
+* reference's mismatch ~10x, a unit's ~3x, and four units' area halves the
+* reference's sigma (row output_offset_mismatch 3.75 -> 2.72 uA, 20 seeds, tt,
+* schematic). The composite acts as W/L 12/1 but is not exactly the unit: the
+* series pair's upper devices run in triode (by design, ~-90 mV past VDSAT at
+* ss_cold; the supply bench counts them apart) and the stack carries ~11% less
+* than a unit at the same VSG (0.887 to 0.897 at VSD 0.4 V, tt, own op run), so
+* the ratio units carry ~12% more than IQ: a systematic gain of ~+1 dB at both
+* ends that hardly moves with corner (0 dB end +0.92 to +0.99 dB over the five
+* corners, schematic); the gain rows allow it.
+XMPDA MPDM NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDB MPDM NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDC DPD NT MPDM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDD DPD NT MPDM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * gate helper MH (R15): a PMOS-LVT follower from MPD's drain side HA to NT, the
 * eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
@@ -118,7 +133,10 @@ XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 * capacitor speeds the N path and costs margin, a larger one the reverse (N - P
 * phase at 10 MHz ~0.6 deg more per 0.5 um of side)
 XRZ HA NZ VSS sky130_fd_pr__res_high_po_0p35 l=15
-XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* With MPD as four units (R26), NT carries three more unit gates and the loop's
+* unity gain moves up: 6.4 x 6.4 um left the helper loop 33.5 deg at ff_hot; 8 x 8
+* (~140 fF) restores it (52.6 deg at ff_hot, schematic), RZ l=15 kept
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * IQ_N sense for the current balance (vga_biasamp_p): one finger of the
 * turnaround array's unit (W 3 of 12, same L, gate NT, same current density),
 * IQ_N/4 into IQN through its own VCP cascode (a quarter of MC0), so it sees the

@@ -64,7 +64,19 @@ XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=37
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
-XMP2 DMP2 ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* MP2 is a 2 x 2 series-parallel composite of four such units (design review R26),
+* as the N half's turnaround MPD: MP2A || MP2B from VDD to MP2M, MP2C || MP2D from
+* MP2M to DMP2, one gate ZB, bodies on VDD. Four units' area halves the reference's
+* mismatch, which the output error weighs ~10x (row output_offset_mismatch, with
+* MPD: 3.75 -> 2.72 uA, 20 seeds, tt, schematic). The stack is not exactly the unit:
+* its upper devices run in triode by design (the supply bench counts them apart),
+* and it carries ~11% less than a unit at the same VSG, so the ratio units carry ~12%
+* more than IQ, a systematic ~+1 dB of gain at both ends, nearly the same at every
+* corner (the N half's MPD gives the same)
+XMP2A MP2M ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2B MP2M ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2C DMP2 ZB MP2M VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2D DMP2 ZB MP2M VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * MP2's cascode (R14): the twin of the output cascode MC0 (gate VCP, 8 uA), so
 * MP2's drain sits where its ratio devices' drains sit (~VDD - 0.4 V) and not at
 * IN (~VDD/2); the node lies in the P FVF loop: L=0.5, a pole near 1 GHz
