@@ -1,31 +1,41 @@
 # ratio_array.tcl: the PMOS-LVT ratio array shared by both halves of babyscan_tgc_vga.
 #
 # One common-centroid row, in the kit's generator cells (pfet_01v8_lvt, L=1, 3 um fingers):
-#   reference unit REF (W=12, MPD in vga_half_n, MP2 in vga_half_p), fixed unit R0 (W=12),
-#   nine steered units R1-9 (W=12 each, drains on one net) and the one-finger IQ sense
-#   device Q (W=3), with a dummy pair of fingers at each end, one n-well and one n-tap
-#   ring on VDD.
+#   the reference REF (MPD in vga_half_n, MP2 in vga_half_p), fixed unit R0 (W=12), nine
+#   steered units R1-9 (W=12 each, drains on one net) and the one-finger IQ sense device Q
+#   (W=3), with a dummy pair of fingers at each end, one n-well and one n-tap ring on VDD.
 # Every W=12 unit is drawn as two nf=2 cells (two 3 um fingers each) placed mirror-wise
-# about the row's centre; netgen merges the two halves (W=6 + W=6 = 12). Order of the
-# 2-finger cells, left to right (Q sits on the centre line):
-#   D S S S S S S S S S R0 REF Q | REF R0 S S S S S S S S S D
-# so REF, R0, the nine S units and Q share one centroid, and every finger of a unit sees
-# the same neighbours (continuous diffusion, sources shared with the next cell).
+# about the row's centre; netgen merges the two halves (W=6 + W=6 = 12).
+# The reference is a 2 x 2 series-parallel composite of four units (design review R26):
+# two in parallel from VDD to the inner node DMID, two from DMID to DREF, one gate. Its
+# sixteen fingers are four groups of two cells, each group one piece of the continuous
+# diffusion with the strips
+#   VDD | DMID | DREF | DMID | VDD      (fingers: upper, lower, lower, upper)
+# so that every group begins and ends on a VDD strip shared with its neighbour, as the
+# units' cells do, and DMID and DREF are each one strip between two of the reference's
+# own fingers. K below is one such cell (KL: VDD DMID DREF, KR: DREF DMID VDD). Order of
+# the 2-finger cells, left to right (Q sits on the centre line):
+#   D S S S S S S S S S R0 KL KR KL KR Q | KL KR KL KR R0 S S S S S S S S S D
+# so REF (upper and lower fingers alike), R0, the nine S units and Q share one centroid,
+# and every finger of a unit sees the same neighbours (continuous diffusion, sources
+# shared with the next cell). DMID runs on its own metal2 track over the reference's
+# cells only (across Q, which it does not touch).
 #
 # Call (after `source layout/ratio_array.tcl`, with the edit cell open, units internal):
-#   set pins [ratio_array X0 Y0 GATE DREF DFIX DSTEER DSENSE ?LABEL?]
+#   set pins [ratio_array X0 Y0 GATE DREF DFIX DSTEER DSENSE DMID ?LABEL?]
 # X0 Y0 (um) is the lower-left corner of the array's n-well. GATE is the common gate net,
-# DREF the reference unit's drain, DFIX R0's drain, DSTEER the steered units' drain,
-# DSENSE the sense finger's drain. LABEL 1 also labels the five nets on their tracks
-# (for a test cell where they are ports; leave 0 in a half, which labels its own ports).
+# DREF the reference's drain, DMID its inner node, DFIX R0's drain, DSTEER the steered
+# units' drain, DSENSE the sense finger's drain. LABEL 1 also labels the six nets on their
+# tracks (for a test cell where they are ports; leave 0 in a half, which labels its own ports).
 # Returns a dict:
 #   bbox  {x1 y1 x2 y2}  the n-well (um)
 #   VDD   {x1 y1 x2 y2}  the ring's metal1, top side (the whole ring is metal1 on VDD)
 #   and for each of GATE DREF DFIX DSTEER DSENSE: {xl xr yc} a metal2 track 0.26 um high,
 #   centred on yc, running the whole length of the array from xl to xr (both ends open
-#   over the ring's left and right sides: connect on metal2, or via2 to metal3, at either end).
+#   over the ring's left and right sides: connect on metal2, or via2 to metal3, at either end);
+#   DMID {xl xr yc}: its track, over the reference's cells only.
 # The ring's metal1 is VDD; the sources of all units reach it through the bottom side.
-# Size: about 69 x 6.4 um.
+# Size: about 84.6 x 6.4 um.
 
 namespace eval lay {}
 
@@ -95,17 +105,21 @@ proc lay::pin {name layer x y} {
     label $name FreeSans 0.2 0 0 0 c $layer
 }
 
-proc ratio_array {x0 y0 gate dref dfix dsteer dsense {labels 0}} {
+proc ratio_array {x0 y0 gate dref dfix dsteer dsense dmid {labels 0}} {
     # Generator geometry of a W=3 L=1 pfet_01v8_lvt finger (um, about the cell's centre):
     # finger pitch 1.29, diffusion y -1.68..1.32, gate pads (metal1) y 1.525..1.755.
     set p 1.29
     set unit {w 3 l 1 m 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
     # metal2 tracks (y about the cells' centre): one drain net each, gate above the diffusion
     set ty [dict create $gate 1.64 $dref 0.9 $dfix 0.4 $dsteer -0.1 $dsense -0.6]
+    # the reference's inner node: a track below the others, over its cells only
+    set ymid -1.1
     # ring (outer edges) 0.52 um outside the diffusion at the sides, 0.52 below and
     # 0.4 above the gate poly; n-well 0.2 um past the ring
-    set row {D S S S S S S S S S R0 REF Q REF R0 S S S S S S S S S D}
-    set net [dict create D VDD S $dsteer R0 $dfix REF $dref Q $dsense]
+    set row {D S S S S S S S S S R0 KL KR KL KR Q KL KR KL KR R0 S S S S S S S S S D}
+    # each cell's three strips (left, middle, right); Q has two, drawn apart below
+    set net [dict create D {VDD VDD VDD} S [list VDD $dsteer VDD] R0 [list VDD $dfix VDD] \
+                 KL [list VDD $dmid $dref] KR [list $dref $dmid VDD]]
 
     # x of each cell's centre, from the left end (x = 0 at the first dummy's centre)
     set xs {}
@@ -151,18 +165,22 @@ proc ratio_array {x0 y0 gate dref dfix dsteer dsense {labels 0}} {
     # source/drain strips: sources (shared between neighbouring cells) go down to the
     # ring's bottom side (VDD); drains get one via1 to their net's metal2 track
     set sy1 [expr {$ringb + 0.06 + $dy}]
+    set xmid {}
     set sy2 [expr {-1.60 + $dy}]
     foreach c $row xc $xs {
         set X [expr {$xc + $dx}]
         if {$c eq "Q"} {
             set strips [list [expr {$X - $p/2}] VDD [expr {$X + $p/2}] $dsense]
         } else {
-            set d [expr {$c eq "D" ? "VDD" : [dict get $net $c]}]
-            set strips [list [expr {$X - $p}] VDD $X $d [expr {$X + $p}] VDD]
+            lassign [dict get $net $c] sl d sr
+            set strips [list [expr {$X - $p}] $sl $X $d [expr {$X + $p}] $sr]
         }
         foreach {sx sn} $strips {
             if {$sn eq "VDD"} {
                 lay::rect m1 [expr {$sx-0.115}] $sy1 [expr {$sx+0.115}] $sy2
+            } elseif {$sn eq $dmid} {
+                lay::via1 $sx [expr {$ymid + $dy}]
+                lappend xmid $sx
             } else {
                 lay::via1 $sx [expr {[dict get $ty $sn] + $dy}]
             }
@@ -202,6 +220,13 @@ proc ratio_array {x0 y0 gate dref dfix dsteer dsense {labels 0}} {
         dict set pins $nm [list [expr {$L+0.06}] [expr {$R-0.06}] $Y]
         if {$labels} { lay::pin $nm m2 [expr {$L+0.3}] $Y }
     }
+    # the inner node's track, from the reference's first DMID strip to its last
+    set Y [expr {$ymid + $dy}]
+    set ml [expr {[tcl::mathfunc::min {*}$xmid] - 0.16}]
+    set mr [expr {[tcl::mathfunc::max {*}$xmid] + 0.16}]
+    lay::rect m2 $ml [expr {$Y-0.13}] $mr [expr {$Y+0.13}]
+    dict set pins $dmid [list $ml $mr $Y]
+    if {$labels} { lay::pin $dmid m2 [expr {$ml+0.3}] $Y }
     if {$labels} { lay::pin VDD m1 [expr {($L+$R)/2}] [expr {$T-0.2}] }
     return $pins
 }

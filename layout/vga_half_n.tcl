@@ -17,7 +17,8 @@
 #   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5,
 #           MBP, and the cascodes MKD, MC0, MKQ and the steering pair MSP/MSM under the
 #           array, each under the array track it connects to (short NT, DPD, NC, NS, NQN).
-#   top:    the PMOS-LVT ratio array (layout/ratio_array.tcl): MPD, MR0, MR1-9, MQN.
+#   top:    the PMOS-LVT ratio array (layout/ratio_array.tcl): MPD (four units in series-
+#           parallel, inner node MPDM on its own track, R26), MR0, MR1-9, MQN.
 #   right:  helper-loop compensation XRZ and XCZ (MIM) above XCBD.
 
 set here [file dirname [file normalize [info script]]]
@@ -400,7 +401,7 @@ lassign [dict get $cb NB] y a b;  tobus NB [expr {$a + 0.3}] $y
 set xmh [expr {$X0 + 2.0}]           ;# MH's centre (own well at the left end)
 set ax0 [expr {$X0 + 6.0}]           ;# array's n-well, lower-left corner
 set ay0 [expr {$H - 0.41 - 0.5 - 5.625}]
-set arr [ratio_array $ax0 $ay0 NT DPD NC NS NQN]
+set arr [ratio_array $ax0 $ay0 NT DPD NC NS NQN MPDM]
 lassign [dict get $arr bbox] AL AB AR AT
 proc atrack {nm} { global arr; return [lindex [dict get $arr $nm] 2] }
 
@@ -467,7 +468,8 @@ set rzt [expr {$yrz + $lrz/2.0 + 1.0}]
 set rzb [expr {$yrz - $lrz/2.0 - 1.0}]
 set xcz $xcb
 set ycz 40.0
-lay::dev cap_mim_m3_1 XCZ $xcz $ycz w 6.4 l 6.4
+set hcz 4.0                             ;# half the MIM's side (8 x 8 um, R26)
+lay::dev cap_mim_m3_1 XCZ $xcz $ycz w [expr {2*$hcz}] l [expr {2*$hcz}]
 # XRZ's lower end is HA: via1, metal2 stub, drop to the HA bus
 lay::via1 $xrz $rzb
 lay::hm2 $xrz [expr {$xrz + 0.76}] $rzb
@@ -481,8 +483,8 @@ lay::via3 [expr {$xrz + 1.2}] $rzt
 lay::rect m4 [expr {$xrz + 1.0}] [expr {$rzt - 0.2}] [expr {$xcz - 0.6}] [expr {$rzt + 0.2}]
 lay::rect m4 [expr {$xcz - 1.4}] [expr {$ycz + 2.0}] [expr {$xcz - 0.6}] [expr {$rzt + 0.2}]
 # the MIM's bottom plate (metal3) to the VSS bus, its via2 off the capacitor
-lay::rect m3 [expr {$xcz + 3.0}] [expr {$ycz - 5.0}] [expr {$xcz + 3.6}] [expr {$ycz - 3.3}]
-tobus VSS [expr {$xcz + 3.3}] [expr {$ycz - 4.6}]
+lay::rect m3 [expr {$xcz + $hcz - 0.2}] [expr {$ycz - $hcz - 1.8}] [expr {$xcz + $hcz + 0.4}] [expr {$ycz - $hcz - 0.1}]
+tobus VSS [expr {$xcz + $hcz + 0.1}] [expr {$ycz - $hcz - 1.4}]
 
 # ================= channel buses, ports =================
 dict for {nm xx} $busx {

@@ -66,7 +66,7 @@ set xvdd [rrx 1]
 # Gate ZB; drains DMP2 (reference), NC (fixed), NS (steered), NQS (sense). Drawn exactly as in
 # the N half, so that Z here and the turnaround's gate there carry the same array.
 set AY 91.0
-set A [ratio_array 0.8 $AY ZB DMP2 NC NS NQS 0]
+set A [ratio_array 0.8 $AY ZB DMP2 NC NS NQS MP2M 0]
 proc track {net} { return [lindex [dict get $::A $net] 2] }
 set aring [expr {$AY + 0.405}]     ;# the array ring's bottom side (metal1, VDD)
 
