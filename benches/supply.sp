@@ -17,8 +17,13 @@
 *
 * The drawn halves are simulated from their extraction (devices X0, X1, ...), so no
 * line below names a device of theirs: their MOS capacitors and dummies are
-* the devices with no VDS and no current, which sat_margin.py counts apart; every
-* other device of the halves is judged, the steering pair's off side too.
+* the devices with no VDS and no current, which sat_margin.py counts apart. The
+* references MPD and MP2 are series composites (design review R26) whose source-end
+* units run in triode by design: sat_margin.py finds them from the run's netlist
+* (run.sp and cells.spice: a drain net that only the sources of devices of the same
+* gate and size touch) and counts them apart too, printed with their worst margin.
+* Every other device of the halves is judged, the composites' drain-end units and
+* the steering pair's off side too.
 * Devices exempt from the saturation check (read by benches/post/sat_margin.py:
 * "exempt:" instance path, the gains it applies to, the reason). Paths are the
 * flattened instance names below X1; * matches within one level.
