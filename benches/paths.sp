@@ -13,6 +13,10 @@
 * sources less for a rising gate, so
 *   path_n = I(OUTP) / ( gm(MN2) * v(Y))     path_p = I(OUTN) / (-gm(MP2) * v(Z))
 * with output currents leaving the IP; both are +1 at low frequency and 0 dB.
+* MP2 is a series composite of four units (design review R26): its current is that
+* of its drain-end units MP2C and MP2D, whose source is the inner node MP2M, so
+*   i_ref(P) = gm(C+D) * (v(MP2M) - v(Z)) + gmbs(C+D) * v(MP2M)   (source-drain,
+* body on VDD, gds left out as above), which is -gm * v(Z) for a single device.
 * (@m...[gm] reads the schematic's devices: run with --schematic once the halves
 * are drawn.)
 * Printed at 0 dB (VCTRL = 0.3 V, the hd2 bench's gain) and at 20 dB (1.3 V,
@@ -55,12 +59,14 @@ foreach mv 300 1300
   alter vcs dc={$mv}m
   op
   let gmn = @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let gmp = @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let gmp = @m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let gmbp = @m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gmbs] + @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gmbs]
   set gmnv = "$&gmn"
   set gmpv = "$&gmp"
+  set gmbpv = "$&gmbp"
   if $mv = 1300
     let idn = abs(@m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[id])
-    let idp = abs(@m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+    let idp = abs(@m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
     let iop = i(vop)
     let iom = i(vom)
     let out_dc_diff_ua = 1e6*(iop - iom)
@@ -87,7 +93,7 @@ foreach mv 300 1300
   * six points, 5 to 10 MHz in 1 MHz steps: index 0 is 5 MHz, index 5 is 10 MHz
   ac lin 6 5meg 10meg
   let hn = i(vop)/($gmnv*v(x1.y))
-  let hp = i(vom)/(-$gmpv*v(x1.z))
+  let hp = i(vom)/($gmpv*(v(x1.xhp.mp2m) - v(x1.z)) + $gmbpv*v(x1.xhp.mp2m))
   let path_n_mag5{$sfx} = mag(hn[0])
   let path_n_mag10{$sfx} = mag(hn[5])
   let path_p_mag5{$sfx} = mag(hp[0])

@@ -4,6 +4,8 @@
 * the sign of MP2's drain current turned, since the input current lowers the P
 * reference's current), their ratio and phase difference, at 5 MHz and, in a
 * second run with 0.5 uA peak, at 10 MHz.
+* MP2 is a series composite of four units (design review R26): its drain current
+* is that of its two drain-end units, MP2C and MP2D, summed.
 * It probes the reference devices by name, which only the schematic keeps: it
 * runs from benches/review.toml with --schematic (make review), outside CI.
 .include ../ip/vga_top.spice
@@ -23,13 +25,14 @@ CLP lp vcm 1p
 RLM lm vcm 1k
 CLM lm vcm 1p
 VCM vcm 0 0.9
-.save @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id]
 .options reltol=1e-5
 .control
 tran 0.25n 5u 0 0.25n
 let w = 2*pi*5e6
 let yn = @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-let yp = -@m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
+let yp = -(@m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
 let ns = yn*sin(w*time)
 let nc = yn*cos(w*time)
 let ps = yp*sin(w*time)
@@ -48,7 +51,7 @@ alter @iin[sin] = [ 0 0.5u 10meg 0 0 0 ]
 tran 0.25n 5u 0 0.25n
 let w = 2*pi*10e6
 let yn = @m.x1.xhn.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-let yp = -@m.x1.xhp.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
+let yp = -(@m.x1.xhp.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xhp.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
 let ns = yn*sin(w*time)
 let nc = yn*cos(w*time)
 let ps = yp*sin(w*time)
