@@ -72,7 +72,10 @@ XMK3 HA VCN DMN3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * turnaround MPD: the ratio unit (W/L 12/1), NOT diode-connected. Its drain DPD
 * sits under MKD, the twin of the output cascode MC0 (gate VCP, 8 uA), so MPD's
 * VSD equals the ratio units' (~0.40 V, R14; it was 0.61 V as a plain diode)
-XMPD DPD NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDA MPDM NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDB MPDM NT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDC DPD NT MPDM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPDD DPD NT MPDM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMKD HA VCP DPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * gate helper MH (R15): a PMOS-LVT follower from MPD's drain side HA to NT, the
 * eleven unit gates (~0.5 pF). As a diode, MPD's 78 uS put a pole at ~27 MHz on
@@ -102,7 +105,7 @@ XMHB5 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 * capacitor speeds the N path and costs margin, a larger one the reverse (N - P
 * phase at 10 MHz ~0.6 deg more per 0.5 um of side)
 XRZ HA NZ VSS sky130_fd_pr__res_high_po_0p35 l=15
-XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * IQ_N sense for the current balance (vga_biasamp_p): one finger of the
 * turnaround array's unit (W 3 of 12, same L, gate NT, same current density),
 * IQ_N/4 into IQN through its own VCP cascode (a quarter of MC0), so it sees the

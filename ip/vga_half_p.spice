@@ -63,7 +63,10 @@ XRTS VDD PSS VSS sky130_fd_pr__res_high_po_1p41 l=37
 * reference MP2: IQ = 8 uA, LVT for the follower's headroom (R6); W/L 12/1
 * rather than 8/1 lowers VSG by ~40 mV, which the NMOS follower needs at
 * ss/1.71 V/0 C (it had 3 mV past VDSAT there)
-XMP2 DMP2 ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMP2A MP2M ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2B MP2M ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2C DMP2 ZB MP2M VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2D DMP2 ZB MP2M VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * MP2's cascode (R14): the twin of the output cascode MC0 (gate VCP, 8 uA), so
 * MP2's drain sits where its ratio devices' drains sit (~VDD - 0.4 V) and not at
 * IN (~VDD/2); the node lies in the P FVF loop: L=0.5, a pole near 1 GHz
