@@ -15,6 +15,8 @@ output carries 80 uA of DC at 20 dB, so 3 uA is 3.75% of one output.
 | 4 | as 3, MN2 and MN3 at W/L 8/4 (four times the area) | 3.66 | pm_local 37.6 deg at tt (limit 45): rejected |
 | 5 | as 3 (with the array units as four fingers, 3.75 uA), the N turnaround's array (MPD, MR0-MR9, the sense finger) at L = 2 | 3.12 | the gate helper's loop 29 deg at ff_hot (pm_local), N - P phase 7.9 deg at 10 MHz (R15): rejected |
 | 6 | as 5 with L = 1.5 | 3.30 | gate helper 37 deg at ff_hot, N - P phase 6.7 deg at fs: rejected |
+| 7a | MPD and MP2 each a 2 x 2 series-parallel composite of four W/L 12/1 units, XCZ 8 x 8 um (design review R26) | 2.72 (schematic); drawn: 4.08 extraction, 3.48 over 80 samples | gain +1 dB at both ends; rin_ss_hot 1014 Ohm on the extraction: rejected |
+| 7b | MPD and MP2 each one W/L 24/2 device | 3.53 (schematic) | 0 dB end +1.37 dB at fs, helper loop 44.9 deg at ff_hot: rejected |
 
 Best figure with every other row met: attempt 3 with the array units drawn as
 four 3 um fingers, 3.75 uA (CI's `signoff run`).
