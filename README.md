@@ -26,13 +26,14 @@ open is in `signoff/pending`.
 ## Block diagram
 
 ```
- IREF ─► vga_bias ── VSET (VDD/2, FVF buffer, filtered), VBN, VBP, VCN, VCP ─────────────► every block
+ IREF ─► vga_bias ── VSET (VDD/2, FVF buffer, filtered), VBN, VBP, VCN, VCP, VBH ────────► every block
             │
  CMUT ─► IN ┼─► vga_half_n: PMOS-LVT follower (gate GN) + NMOS-LVT MN2 (cascoded) ─► MN3 1:1 (cascoded)
  (5 pF)     │       ▲ GN          follower sink (NB) ──┐     ─► turnaround MPD + gate helper (HA/HB) ─► 1 + 9 ─► OUTP
             │  vga_biasamp_n: IN servo (OTA, ~100 kHz) │              └─ IQ_N/4 finger ─┐        ▲ 9 steered (VSP/VSM)
-            │       ║ C_GG                             │                                ├─► IQS
-            │  vga_biasamp_p: GP = GN + replica stack; PI trim of the stack on IQS ◄────┘
+            │       ║ C_GG                             │                          IQN ──┤
+            │  vga_biasamp_p: GP = GN + replica stack; PI trim on the clipped sum ◄─────┤ (QA/QB)
+            │       ║                                  │                          IQP ──┘
             │       ▼ GP                               ▼ NB (P source copies the N sink)  ┌─ IQ_P/4 finger
             └─► vga_half_p: NMOS-LVT follower (gate GP) + PMOS-LVT MP2 (cascoded) ─► ratio 1 + 9 ─► OUTN
  VCTRL ─► vga_gainctl ── VSP, VSM (replica-loaded, degenerated pair; ends clamped)
@@ -44,13 +45,13 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 
 | file | cell |
 |---|---|
-| `ip/vga_bias.spice` | bias: VSET = VDD/2 (diode-replica divider, FVF buffer, 10 kHz filter), VBN, VBP, VCN, VCP from IREF (10 uA into the pin) |
+| `ip/vga_bias.spice` | bias: VSET = VDD/2 (diode-replica divider, FVF buffer, 10 kHz filter), VBN, VBP, VCN, VCP from IREF (10 uA into the pin); VBH, the gate helper's bias, following the PMOS threshold and VDD (R23) |
 | `ip/vga_biasamp_n.spice` | IN servo: degenerated OTA drives GN, dominant pole on 10 pF of MIM (~100 kHz crossover) |
-| `ip/vga_biasamp_p.spice` | current balance: GP one replica stack (P follower over N follower) above GN, C_GG across; PI integrator on the sum of both references' sense fingers (IQS) trims the stack's current |
+| `ip/vga_biasamp_p.spice` | current balance: GP one replica stack (P follower over N follower) above GN, C_GG across; each reference's sense finger (IQN, IQP) clipped at twice its working current, then summed (QA, R24); a PI integrator on the sum (QB) trims the stack's current |
 | `ip/vga_half_n.spice` | N sensor, cascoded MN2/MN3, turnaround with gate helper, PMOS-LVT ratio mirror, steering pair into OUTP, IQ_N sense finger; exports its sink's bias NB |
 | `ip/vga_half_p.spice` | P sensor (source current copied from NB), cascoded MP2, ratio devices in MP2's array, steering pair into OUTN, IQ_P sense finger |
 | `ip/vga_gainctl.spice` | VCTRL to VSP/VSM |
-| `ip/vga_top.spice` | wiring only (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, the sense net IQS and NB) |
+| `ip/vga_top.spice` | wiring only (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, QA-QB; carries IQN, IQP, NB and VBH) |
 
 ## Results
 
@@ -172,7 +173,11 @@ The equations (each in `model/vga.py`'s header):
   currents), composed at IN with the shares and the 5 pF; what is left is the N/P
   gain and phase mismatch (`hd2_dbc(..., mismatch=...)`);
 - noise: each block's input-referred density S_b = F_b + O_b / |G|^2, solved at the
-  two control ends and checked at 0.8 V.
+  two control ends and checked at 0.8 V;
+- supply (design review R21, R27, R28): the converter compares VCTRL with VREF =
+  VDD/2, a tap of VDD, so the law's middle is a function of VCTRL - VDD/2; fitted at
+  the corner's supply, at another supply x_dc(VCTRL, VDD) = x_dc,fit(VCTRL - (VDD -
+  VDD_fit)/2), while the clamped ends stay put.
 
 Model against the extracted VGA (run: `signoff sim signoff/vga.toml ac noise hd2
 loops step startup supply tgc sweep psrr model --corner tt,ss_cold,ff_hot,sf,fs
@@ -260,6 +265,14 @@ core's gain_0db must fail). Both rebuild the layout in signoff's copy (`make lay
 
 ## How to run
 
+`make setup` makes a virtual environment, `.venv`, with the distribution's
+Python (`python3 -m venv`; Debian's python3-venv) and installs the packages the
+project imports into it; every other target runs in it, and its `bin/` leads
+`PATH`, so that signoff's post scripts and the model's command bench run in it
+too (design review R29: a system-wide pip install is refused on a machine whose
+only Python is the distribution's). `.ci/run` installs python3-venv and makes the
+environment from `/usr/bin/python3`.
+
 Needs ngspice, the SKY130A kit under `$PDK_ROOT`, and the sign-off command
 `signoff` (installed on the machine; `signoff help`). `signoff` is the project's
 sign-off: only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
@@ -268,6 +281,7 @@ that everything that failed is listed in `signoff/pending`.
 ```
 make setup && make tt     # set up, then the main job: draw the halves, every bench at tt, the plots
 make test                 # the tests of the project's own measurement code
+make step-check           # outside CI: the step bench at tt, and tightened once more (R22)
 make review               # outside CI: the benches that probe inside the halves (shares, paths), schematic
 make crossings            # outside CI: every bench at the crossings, docs/crossings.md
 make layout               # the drawn halves from layout/vga_half_*.tcl (Magic, batch) into build/layout/
@@ -343,6 +357,15 @@ extraction renames the halves' devices (benches/review.toml).
 
 ## Where the design leaves the plan
 
+- **Gate helper's bias (R23).** MH's current comes from vga_bias's new output VBH
+  and follows the PMOS threshold and VDD (a PMOS-LVT at VSG = VDD/2 plus a small
+  fixed part, x10 into MHB: 16 uA at sf/1.71 V/0 C, 40 at tt, 78 at fs/1.89 V/85 C,
+  schematic), so that HA = VDD - VSG(MPD) - VSG(MH) stays between MK3's and MKD's
+  limits at every corner; MH is W/L 16/0.38. vga_bias and vga_half_n gain the port VBH.
+- **The balance's senses clipped (R24).** Each half's IQ sense reaches
+  vga_biasamp_p on its own pin (IQN, IQP), is clipped at twice its working current,
+  and only then summed, so a large burst, which cuts each class-A reference off in
+  turn, no longer winds up the integrator; the balance's loop breaks at QA/QB.
 - **Current balance (architecture decision 1, as revised).** GP - GN moves each
   reference by ~0.7 mA/V, so the spacing is not trimmed across C_GG by a folded
   cascode. vga_biasamp_p hangs GP one replica stack above GN: a replica of the P
@@ -350,12 +373,14 @@ extraction renames the halves' devices (benches/review.toml).
   each at the followers' current density and drain voltage, so the stack tracks
   the spacing the followers need over process, supply and temperature (its
   current is 6.1 to 6.3 uA at the five corners: supply bench's device tables,
-  extraction). A PI integrator (C_I ~60 pF, RZ) on IQS trims the stack's current; IQS sums one 3 um finger of each reference array (IQ_N/4 from
-  the N turnaround's array, IQ_P/4 from MP2's), which carries no signal to the
-  extent that the shares match, against two VBN units. An anti-windup clamp holds
-  IQS near a replica of its working level at power-up. Ports: vga_biasamp_p is
-  `VDD VSS GN GP IQS VBN VBP VCN VCP` (IQS now the sum of both halves' sense
-  outputs, joined in vga_top).
+  extraction). A PI integrator (C_I ~60 pF, RZ) trims the stack's current; its
+  input sums one 3 um finger of each reference array (IQ_N/4 from the N
+  turnaround's array at IQN, IQ_P/4 from MP2's at IQP), each clipped at twice its
+  working current first (R24), which carries no signal to the extent that the
+  shares match, against two VBN units. An anti-windup clamp holds the integrator
+  near a replica of its working level at power-up. Ports: vga_biasamp_p is
+  `VDD VSS GN GP IQN IQP QA QB VBN VBP VCN VCP` (QA, the clipped sum, and QB, the
+  integrator's input, are the loop's break pair, joined in vga_top).
 - **IQ_N - IQ_P by construction (R13).** The P follower source's replica is fed
   by a copy of the N sink's replica (same device over the same nine resistor
   units), so both followers carry one current; vga_half_n exports its sink's
@@ -378,17 +403,23 @@ extraction renames the halves' devices (benches/review.toml).
   weak-inversion NMOS mirror (output limit ~0.07 V at ss_cold).
 - **P follower** is nfet_01v8_lvt W/L 24/0.5 (the plan's 12/0.5 left it 23 mV past
   VDSAT at ss_cold; R6, supply bench, schematic).
-- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2, each two
-  2 um fingers (nf = 2), so that the pair is drawn A B B A.
+- **MN2 and MN3** are nfet_01v8_lvt (the plan's LVT option), W/L 4/2, each four
+  1 um fingers (nf = 4) drawn as two source-drain-source cells, A B B A in one
+  diffusion with VSS dummies at both ends (design review R25; W = 8 in 2 um fingers
+  would keep the old VGS but took pm_local to 43.2 deg).
 - **Follower sources** are degenerated and replica-biased inside each half
   (noise); their resistors are 1.41 um poly, the replicas' nine units in series.
 - **vga_bias has two more ports, XA and XB**, its VSET buffer's FVF break pair, so
   that the loops bench can measure that loop as it does the halves'. Its VCN
   replica puts the NMOS cascodes' sources at ~0.24 V (0.22 to 0.27 V over the
   corners; supply bench's device tables).
-- **N follower** is pfet_01v8_lvt W/L 18/0.5 (two 9 um fingers), not the plan's
-  12/0.5: its VSD is VDD/2 - VGS(MN2), and at 12/0.5 it sat 42 mV past VDSAT at
-  ss_cold (R6; supply bench, schematic); at 18/0.5 67 mV (extraction). The balance's replica of it follows (6/0.5).
+- **Followers** are wider than the plan's 12/0.5: the N follower pfet_01v8_lvt
+  W/L 24/0.5 (two 12 um fingers), the P follower nfet_01v8_lvt 36/0.5 (two 18 um
+  fingers). IN sits near VDD/2, so the headroom VDD - VSG(MP2) - VGS(MN2) is split
+  between them by IN's level; the N side is tightest at ss_cold, the P side at
+  sf/1.71 V/0 C (design review R23's crossing). Wider followers lower both VDSATs
+  (docs/failures.md 53), and their gm lowers Rin. The balance's replicas follow
+  them (8/0.5 and 12/0.5).
 - **No gate pad on the N side** (R1): the shares still differ (N/P 0.62 at 5 MHz at tt; bench shares, make review, schematic).
 - **Model (architecture, "Model (third step)").** x(VCTRL) in the gain law is the
   small-signal steered fraction, derived from the DC fraction and the steering
