@@ -48,7 +48,23 @@ def prepare(folder, header, netlist):
         shutil.copyfile(os.path.join(ROOT, "benches", name), os.path.join(folder, name))
     shutil.copyfile(os.path.join(ROOT, "ip", "vga_top.spice"), os.path.join(folder, "vga_top.spice"))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+        handle.write(startup())
+
+
+def startup():
+    """The start-up lines of each block run. A .spiceinit in the run's folder hides the one
+    that signoff's environment points at (SPICE_USERINIT_DIR), which sets the kit's
+    behaviour (ngbehavior=hsa: without it the schematic's multi-finger LVT devices fail the
+    model check); so its lines are carried over, and one thread is set in any case."""
+    lines = []
+    where = os.environ.get("SPICE_USERINIT_DIR")
+    if where:
+        path = os.path.join(where, ".spiceinit")
+        if not os.path.isfile(path):
+            raise RunFailed(f"SPICE_USERINIT_DIR has no .spiceinit: {path}")
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
 
 
 def subfolder(folder, name, files):

@@ -229,3 +229,15 @@ def test_bench_with_a_garbled_supply_fails(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8 V")
     assert bench.main() == 1
+
+
+def test_block_runs_carry_signoffs_startup_lines(monkeypatch, tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=4\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    lines = blocks.startup().splitlines()
+    assert lines[0] == "set ngbehavior=hsa" and lines[-1] == "set num_threads=1"   # one thread wins
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    with pytest.raises(blocks.RunFailed):
+        blocks.startup()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    assert blocks.startup() == "set num_threads=1\n"

@@ -287,3 +287,11 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    982 Ohm at fs/1.71 V/85 C, where it had read 1072 (a case the ranges allow, now a
    row). The lasting cure is an IN level that tracks both references' VGS (the
    midpoint of Y and Z), not VDD/2; not built.
+54. **The model bench failed on the schematic** (`signoff sim ... model --schematic`:
+   "Fatal: Dsub is negative" in the N half's block run) once MN2 and MN3 became
+   nf = 4 devices of 1 um fingers (R25). The block runs wrote their own .spiceinit
+   (one thread) in their folder, which hides the start-up file signoff's environment
+   points at (SPICE_USERINIT_DIR), and with it the kit's `ngbehavior=hsa`, without
+   which ngspice checks the multi-finger LVT device's bin on its total width. The
+   extracted halves (separate fingers) did not show it. *Fix:* the block runs carry
+   signoff's start-up lines over and add one thread (model/blocks.py, with a test).
