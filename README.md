@@ -59,83 +59,92 @@ Two columns per row: **schematic** (the halves' netlists, no wiring) and
 **extraction** (both halves from their layouts, capacitance only, inside
 vga_top; the other blocks are schematic). The five corners are those of the
 locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V, 85 C; sf; fs;
-res/cap as locked). Runs, on commit 78f8230, after `make layout`:
-- extraction: `signoff sim signoff/vga.toml ac noise hd2 loops step startup supply
-  tgc sweep psrr --samples 0` (each row at its own corners; one bench at one corner
-  a run), and for the mismatch rows `signoff sim signoff/vga.toml hd2 supply
-  --corner tt` (20 fixed-seed samples);
-- schematic: the same commands with `--schematic`.
-The crossing rows are read at their own corner (ff_hot at 1.71 V; ss_cold at
-85 C; ff_hot at 1.89 V and 0 C). CI's `signoff run` gives the extraction's table
-in build/signoff/vga/spec/table.md.
+res/cap as locked). Runs, on commit 6646269, after `make layout`:
+- extraction: the sign-off run `signoff run signoff/vga.toml` of `make datasheet`
+  (every row at its own corners, the mismatch rows with 20 fixed-seed samples at
+  tt, the faults), whose table is build/signoff/vga/spec/table.md;
+- schematic: `signoff sim signoff/vga.toml ac noise hd2 loops step startup supply
+  tgc sweep psrr overload model --schematic --samples 0` and, for the mismatch rows,
+  `signoff sim signoff/vga.toml hd2 supply --corner tt --schematic` (20 samples).
+  The model bench failed in that schematic run (docs/failures.md 54; mended in the
+  next commit); its schematic figures at tt are from `signoff sim signoff/vga.toml
+  model --corner tt --schematic` after the mend.
+Each crossing row is read at its own corner and conditions (shown in brackets).
 
-| row | limit | bench | tt schematic | tt extraction | worst schematic | worst extraction | met |
-|---|---|---|---|---|---|---|---|
-| gain_0db | -1.5 to 1.5 dB | ac | -0.09 dB | -0.10 dB | -0.20 dB (ff_hot) | -0.21 dB (ff_hot) | yes |
-| gain_20db | 18.5 to 21.5 dB | ac | 19.82 dB | 19.80 dB | 19.33 dB (ff_hot) | 19.30 dB (ff_hot) | yes |
-| bw_20db | >= 10 MHz | ac | 38.5 MHz | 36.6 MHz | 34.1 MHz (fs) | 32.6 MHz (fs) | yes |
-| noise | <= 5 pA/rtHz | noise | 3.54 | 3.59 | 4.15 (ff_hot) | 4.23 (ff_hot) | yes |
-| hd2 | <= -38 dBc | hd2 | -50.3 dBc | -49.6 dBc | -48.0 dBc (fs) | -47.8 dBc (fs) | yes |
-| hd2_mismatch | <= -38 dBc, 20 fixed-seed samples at tt | hd2 | worst -49.0 dBc | worst -47.9 dBc | | | yes |
-| rin | <= 1000 Ohm | ac | 573 Ohm | 610 Ohm | 687 Ohm (fs) | 734 Ohm (fs) | yes |
-| pm_bias | >= 45 deg | loops | 90.3 deg | 90.3 deg | 89.6 deg (ff_hot) | 89.6 deg (ff_hot) | yes |
-| settle | <= 60 ns | step | 6.3 ns | 6.5 ns | 7.5 ns (ff_hot) | 7.8 ns (ff_hot) | yes |
-| idd | <= 350 uA at tt | supply | 317.1 uA | 317.1 uA |  |  | yes |
-| tgc_tt | <= 1.5 dB at tt | tgc | 0.27 dB | 0.32 dB |  |  | yes |
-| tgc | <= 1.5 dB | tgc | 0.27 dB | 0.32 dB | 0.67 dB (ff_hot) | 0.71 dB (ff_hot) | yes |
-| pm_local | >= 45 deg | loops | 53.6 deg | 54.7 deg | 50.5 deg (ff_hot) | 48.0 deg (ff_hot) | yes |
-| startup | <= 30 us | startup | 15.4 us | 15.0 us | 20.5 us (ss_cold) | 20.5 us (ss_cold) | yes |
-| model_gain | <= 0.5 dB | model | | 0.060 dB | | 0.060 dB (tt) | yes (model against extraction; run below) |
-| hd2_stretch | <= -46 dBc at tt | hd2 | -50.3 dBc | -49.6 dBc |  |  | yes (stretch) |
-| noise_stretch | <= 3 pA/rtHz at tt | noise | 3.54 | 3.59 |  |  | no (stretch) |
-| gain_slope (project) | <= 100 dB/V | sweep | 69.8 dB/V | 69.8 dB/V | 73.8 dB/V (sf) | 73.3 dB/V (sf) | yes |
-| gain_monotonic (project) | step >= -0.01 dB | sweep | 8e-10 dB | 4e-09 dB | -9e-10 dB (sf) | -4e-09 dB (sf) | yes |
-| output_offset (project, R13) | -2 to 2 uA | supply | +0.04 uA | +0.04 uA | -1.23 uA (ss_cold) | -1.20 uA (ss_cold) | yes |
-| output_offset_mismatch (project, R13) | sigma <= 3 uA, 20 samples at tt | supply | 3.75 uA | 4.65 uA | | | **no** (pending, docs/attempts) |
-| rin_ff_lv (project, R18) | <= 1000 Ohm at ff_hot, 1.71 V | ac |  |  | 760 Ohm | 804 Ohm | yes |
-| rin_ss_hot (project, R18) | <= 1000 Ohm at ss_cold, 85 C | ac |  |  | 823 Ohm | 880 Ohm | yes |
-| pm_local_ff_cold (project, R18) | >= 45 deg at ff_hot, 1.89 V, 0 C | loops |  |  | 50.3 deg | 51.0 deg | yes |
-| startup_ss_hot (project, R18) | <= 30 us at ss_cold, 85 C | startup |  |  | 17.4 us | 17.5 us | yes |
-| startup_ff_lv (project, R18) | <= 30 us at ff_hot, 1.71 V | startup |  |  | 12.7 us | 11.7 us | yes |
+| row | limit | tt schematic | tt extraction | worst schematic | worst extraction | met |
+|---|---|---|---|---|---|---|
+| gain_0db | at least -1.5, at most 1.5 dB | -0.088 | -0.100 | -0.216 (ff_hot) | -0.226 (ff_hot) | yes |
+| gain_20db | at least 18.5, at most 21.5 dB | 19.82 | 19.81 | 19.34 (ff_hot) | 19.31 (ff_hot) | yes |
+| bw_20db | at least 10 MHz | 38.84 | 36.25 | 34.22 (fs) | 31.94 (fs) | yes |
+| noise | at most 5 pA/rtHz | 3.48 | 3.52 | 4.09 (ff_hot) | 4.15 (ff_hot) | yes |
+| hd2 | at most -38 dBc | -50.07 | -49.30 | -47.99 (fs) | -47.54 (fs) | yes |
+| hd2_mismatch | at most -38 dBc |  |  | -47.39 (tt sample 17) | -47.46 (tt sample 16) | yes |
+| rin | at most 1000 Ohm | 566.1 | 603.9 | 668.6 (fs) | 718.8 (fs) | yes |
+| pm_bias | at least 45 deg | 90.41 | 90.41 | 89.40 (ff_hot) | 89.39 (ff_hot) | yes |
+| settle | at most 60 ns | 6.25 | 6.48 | 7.45 (ff_hot) | 7.72 (ff_hot) | yes |
+| idd | at most 350 uA | 328.7 | 328.7 | 328.7 (tt) | 328.7 (tt) | yes |
+| tgc_tt | at most 1.5 dB | 0.290 | 0.329 | 0.290 (tt) | 0.329 (tt) | yes |
+| tgc | at most 1.5 dB | 0.290 | 0.329 | 0.699 (ff_hot) | 0.726 (ff_hot) | yes |
+| pm_local | at least 45 deg | 54.96 | 55.40 | 52.59 (sf) | 52.65 (sf) | yes |
+| startup | at most 30 us | 15.23 | 15.17 | 20.57 (ss_cold) | 20.51 (ss_cold) | yes |
+| model_gain | at most 0.5 dB | 0.071 | 0.070 |  | 0.099 (ff_hot) | yes |
+| hd2_stretch | at most -46 dBc | -50.07 | -49.30 | -50.07 (tt) | -49.30 (tt) | yes (stretch) |
+| noise_stretch | at most 3 pA/rtHz | 3.48 | 3.52 | 3.48 (tt) | 3.52 (tt) | no (stretch) |
+| gain_slope (project) | at most 100 dB/V | 69.67 | 69.67 | 73.70 (sf) | 73.15 (sf) | yes |
+| gain_monotonic (project) | at least -0.01 dB | 4.9e-10 | -5.7e-10 | -5e-09 (sf) | -2.7e-09 (ss_cold) | yes |
+| output_offset (project, R13) | at least -2, at most 2 uA | 0.118 | 0.118 | -1.19 (ss_cold) | -1.17 (ss_cold) | yes |
+| output_offset_mismatch (project, R13) | at most 3 uA |  |  | 3.88 (tt, sigma of 20 samples) | 5.61 (tt, sigma of 20 samples) | **no** (pending, docs/attempts) |
+| model_gain_vdd (project, R28) | at most 0.5 dB | 0.122 | 0.121 |  | 0.121 (tt) | yes |
+| rin_ff_lv (project, R18) | at most 1000 Ohm |  |  | 722.8 (ff_hot vdd=1.71) | 761.4 (ff_hot vdd=1.71) | yes |
+| rin_ss_hot (project, R18) | at most 1000 Ohm |  |  | 805.1 (ss_cold temp=85) | 864.9 (ss_cold temp=85) | yes |
+| pm_local_ff_cold (project, R18) | at least 45 deg |  |  | 51.98 (ff_hot temp=0 vdd=1.89) | 52.37 (ff_hot temp=0 vdd=1.89) | yes |
+| startup_ss_hot (project, R18) | at most 30 us |  |  | 17.18 (ss_cold temp=85) | 17.08 (ss_cold temp=85) | yes |
+| startup_ff_lv (project, R18) | at most 30 us |  |  | 13.26 (ff_hot vdd=1.71) | 13.22 (ff_hot vdd=1.71) | yes |
+| rin_fs_hot_lv (project) | at most 1000 Ohm |  |  | 910.4 (fs temp=85 vdd=1.71) | 982.4 (fs temp=85 vdd=1.71) | yes |
+| sat_margin (project, R16, R23) | at least 0 mV | 74.81 | 74.81 | 26.81 (ss_cold) | 26.81 (ss_cold) | yes |
+| sat_margin_fs_hot_hv (project, R23) | at least 0 mV |  |  | 10.34 (fs temp=85 vdd=1.89) | 10.36 (fs temp=85 vdd=1.89) | yes |
+| sat_margin_sf_cold_lv (project, R23) | at least 0 mV |  |  | 5.77 (sf temp=0 vdd=1.71) | 5.76 (sf temp=0 vdd=1.71) | yes |
+| sat_half_n (project, R6) | at least 50 mV | 74.81 | 74.81 | 63.26 (ss_cold) | 65.17 (ss_cold) | yes |
+| sat_half_p (project, R6) | at least 50 mV | 203.4 | 203.4 | 61.13 (ss_cold) | 61.17 (ss_cold) | yes |
+| overload_gain (project, R24) | at most 0.5 dB | 5.7e-05 | 0.0012 | 0.010 (ff_hot) | 0.013 (ff_hot) | yes |
+| overload_iq (project, R24) | at most 10 % | 0.061 | 0.119 | 1.90 (ff_hot) | 2.04 (ff_hot) | yes |
+
+Over 80 samples (`signoff sim signoff/vga.toml supply --corner tt --samples 80`,
+extraction, same commit) the output DC spreads 4.18 uA; a sigma from 20 samples
+is itself uncertain by ~16%.
 
 Each half alone (its own configuration, kind analog: DRC, LVS, extraction and the
 bench `half`; `signoff run signoff/vga_half_n.toml` and `signoff/vga_half_p.toml`,
-same commit):
+commit 8af3c36, the circuit of 6646269):
 
 | row | limit | bench | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|---|
-| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 32.3 MHz | 26.7 MHz | 31.7 MHz | yes |
-| bw_20db, vga_half_p (extraction) | >= 10 MHz | half_p | 20.3 MHz | 20.4 MHz | 17.9 MHz | yes |
+| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 32.0 MHz | 25.4 MHz | 31.6 MHz | yes |
+| bw_20db, vga_half_p (extraction) | >= 10 MHz | half_p | 20.5 MHz | 20.9 MHz | 18.0 MHz | yes |
 
-The extracted core's figures sit close to the schematic's: the wiring costs ~5%
-of bandwidth, adds ~7% to the input resistance (IN, Y and Z wiring) and 2.5 deg
-of the gate-helper loop's margin at ff_hot (NT drawn at 75 fF); DC figures do not
-move (the extraction adds capacitance only). `output_offset_mismatch` reads
-4.65 uA on the extraction against 3.75 on the schematic. The cause is not traced.
-In the extraction each drawn finger is its own device with its own mismatch draw,
-so the 20 fixed seeds fall on other devices; four separate 3 um fingers against
-one four-finger device gave the same spread in an own scratch run (sigma 0.27
-against 0.29 uA of 9 uA, 40 samples), and a sigma estimated from 20 samples is
-itself uncertain by ~16%, so the difference may be the draw; it was not run with
-more samples.
+The extracted core's figures sit close to the schematic's: the wiring costs ~5
+to 7% of bandwidth and adds ~7% to the input resistance (IN, Y and Z wiring); DC
+figures do not move (the extraction adds capacitance only). `output_offset_mismatch`
+reads 5.61 uA on the extraction against 3.88 on the schematic over the same 20
+seeds, and 4.18 uA over 80 extracted samples: in the extraction each drawn finger
+is its own device with its own mismatch draw, so the fixed seeds fall on other
+devices, and a sigma from 20 samples is itself uncertain by ~16%.
 
-Also printed by the benches (same runs, extraction unless named): peaking at
-20 dB 0.63 dB at tt, 1.27 dB at ff_hot, 0.92 dB at sf (ac); IQ 8.06 uA at tt,
-7.89 to 8.14 uA over the corners, IQ_N and IQ_P within 0.13 uA of each other
-(startup); V(IN) - VDD/2 +7.4 mV at tt, +12.9 mV at ss_cold (supply); the
-smallest VDS - VDSAT over every device of every block at three gains 79 mV at tt,
-27 mV at ss_cold (the converter's tail), and at least 54 mV for every device of
-the halves at every corner (supply; the halves' MOS capacitors and dummies, read
-by their zero VDS and current, are counted and not judged); the largest noise
-contributors at tt (the N sink's resistor RSS 1.18, the fingers of MN3 1.12 each
-and of MN2 1.11 each, pA/rtHz) and each block's part (N half 2.91, P half 1.25,
-servo 0.43, balance 0.20) (noise); each loop's margin by name at tt: servo 90.3,
-balance 101.7, bias buffer 71.7, gate helper 55.4, N FVF 86.1, P FVF 102.9, both
-FVF loops together 54.7 deg (loops); supply rejection at 20 dB and 1 MHz: 2.22
-uA/V at the input, 21.7 uA/V differential and 157 uA/V of output common mode at
-the output (tt), 2.52 uA/V input-referred at ff_hot (psrr, no row). The `sweep`
-bench writes the gain law, `ac` the three responses and `hd2` the output waveform
-for the plots below.
+Also printed by the benches (the sign-off run above, extraction; the datasheet's
+"Other figures" has them at every corner): peaking at 20 dB 0.52 dB at tt, 1.07 dB
+at ff_hot (ac); IQ 7.99 uA at tt, 7.68 to 8.20 uA over the corners, IQ_N and IQ_P
+within 0.11 uA of each other (startup); V(IN) - VDD/2 +7.0 mV at tt, +12.3 mV at
+ss_cold (supply); supply current at 20 dB 328.7 uA at tt, 366.8 uA at ff_hot and
+352.1 uA at fs (no row outside tt); the largest noise contributors at tt (the N
+sink's resistor RSS 1.14, the P source's RTS 0.87, the fingers of MN2 and MN3 0.77
+each, pA/rtHz) and each block's part (N half 2.83, P half 1.25, servo 0.43,
+balance 0.20) (noise); each loop's margin by name at tt: servo 90.4, balance
+101.6, bias buffer 71.7, gate helper 55.7, N FVF 89.5, P FVF 102.9, both FVF loops
+together 55.4 deg (loops); supply rejection at 20 dB and 1 MHz: 2.04 uA/V at the
+input, 19.9 uA/V differential and 158 uA/V of output common mode at the output
+(tt), 2.38 uA/V input-referred at ff_hot (psrr, no row). The `sweep` bench writes
+the gain law, `ac` the three responses and `hd2` the output waveform for the
+plots below.
 
 ![gain against VCTRL](docs/gain_vs_vctrl.png)
 ![magnitude response](docs/magnitude.png)
@@ -144,7 +153,8 @@ for the plots below.
 The plots are made by `docs/make_plots.py` from the tt runs (`make tt`, extraction).
 
 The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
-low and ff with high resistors and capacitors) are in `docs/crossings.md`,
+low and ff with high resistors and capacitors; and, since design review R23, fs at
+1.89 V and 85 C, sf at 1.71 V and 0 C, and fs at 1.71 V and 85 C) are in `docs/crossings.md`,
 made by `make crossings` (outside CI; every bench of `signoff/vga.toml`, so on
 the extracted core).
 
@@ -228,28 +238,36 @@ VDD), so that the two halves' arrays, and with them NT and Z, are drawn alike.
 
 | cell | area (um2) | wiring_fF | checks | extracted loop nodes (fF) |
 |---|---|---|---|---|
-| vga_half_n | 6614.2 | 400.2 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 14.7, NT 75.4, HA 13.3, IN 21.3 |
-| vga_half_p | 6718.9 | 613.3 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Z = ZA + ZB 82.9, IN 27.4, PBD 57.6, NS 43.5 |
+| vga_half_n | 6614.2 | 413.3 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 20.7, NT 71.9, HA 12.7, IN 24.0 |
+| vga_half_p | 6718.9 | 613.2 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Z = ZA + ZB 81.4, IN 25.1 |
 
 Area and wiring_fF are signoff's figures (`signoff run signoff/vga_half_X.toml`,
-commit 78f8230); the node capacitances are read from the extracted netlists
-(`signoff extract`).
+commit 8af3c36, the circuit of the results' runs); the node capacitances are
+read from the extracted netlists (`signoff extract`, same commit: the sum of the
+wiring capacitors on each net).
 
 - **vga_half_n**: the sink's resistor bank (RBR1-9 with RSS in the middle and a
-  dummy bar at each end) on the left; an NMOS row with the follower MF in its own
-  n-well on IN (two 9 um fingers, drain YA in the middle), the sink units MS1-9 beside their replica, the reference pair
-  MN2/MN3 as A B B A with dummies (each now two 2 um fingers), the cascodes and
-  the replica's MOS capacitor; a channel of metal2 buses; a PMOS row with the gate
-  helper MH in its own n-well on NT, its bias, the cascodes and the steering pair,
-  each under the array track it joins; the ratio array on top; the helper loop's
-  RZ and MIM capacitor at the right. One p-tap ring on VSS round the cell. MF,
-  the sink and MN2/MN3 sit side by side so that Y stays ~15 fF (R20).
+  dummy bar at each end) on the left; the follower MF in its own n-well on IN (two
+  12 um fingers, drain YA in the middle); right of it two NMOS rows: row 1 holds
+  the replica MBR, the reference pair MN2/MN3 and their cascodes, row 2 the sink
+  units MS1-9. Every matched diffusion ends on its source net with a dummy finger
+  tied to that net (design review R25): the pair is
+  `VSS | VSS DMN2 VSS DMN3 VSS DMN3 VSS DMN2 VSS | VSS` (each device two
+  source-drain-source cells of 1 um fingers, A B B A), the sink
+  `NSS | NSS YA NSS ... YA NSS | NSS` and the replica, in its own diffusion,
+  `NBS | NBS NB NBS | NBS`, so no dummy bridges two signal nets. Then a channel of
+  metal2 buses; a PMOS row with the gate helper MH in its own n-well on NT, its
+  bias MHB (gate VBH), the cascodes and the steering pair, each under the array
+  track it joins; the ratio array on top; the helper loop's RZ and MIM capacitor at
+  the right. One p-tap ring on VSS round the cell. MF, the pair and the sink sit
+  side by side so that Y stays ~21 fF (R20).
 - **vga_half_p**: the ratio array on top; under it the cascodes MKP, MC0, MQC and
   the steering pair; the source row MT1-9 with its replica MTR in the middle and
   dummies at both ends, and the replica's MOS capacitor, in one n-well on VDD; the
   two resistor arrays (RTR1-9 with RTS in the middle; RTF1-9), each with dummies
-  and its own p-tap ring on VSS; the feed MTF; the follower MF in an isolated
-  p-well (deep n-well) on IN, its n-well ring tapped to VDD.
+  and its own p-tap ring on VSS; the feed MTF (drawn as the N half's MBR, with
+  dummies on its source PFS); the follower MF (two 18 um fingers, drain ZA in the
+  middle) in an isolated p-well (deep n-well) on IN, its n-well ring tapped to VDD.
 
 ![vga_half_n layout](docs/layout_vga_half_n.png)
 ![vga_half_p layout](docs/layout_vga_half_p.png)
@@ -322,38 +340,50 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 | `docs/layout_vga_half_n.png`, `docs/layout_vga_half_p.png` | pictures of the drawn halves (generated by `make layout-png` with `layout/png.py`) |
 | `docs/design_review.rst` | the second review of the plan, case by case |
 
-## Design review (R1 to R21)
+## Design review (R1 to R30)
 
-The findings of the plan's design review (R1 to R11) and of the review of the
-first landing (R12 to R21), each with the run that shows it. Runs are those of
-the table of results unless named (commit 78f8230), on the extracted core unless
-marked schematic; tt unless a corner is named. `make review` runs the two benches
-that probe inside the halves by name (shares, paths) on the schematic, since the
-extraction renames the halves' devices (benches/review.toml).
+The findings of the plan's design review (R1 to R11), of the review of the first
+landing (R12 to R21) and of the review of the built specification (R22 to R30),
+each with the run that shows it. Runs are those of the table of results (commit
+6646269: the sign-off run, extraction, and the schematic runs) unless named; tt
+unless a corner is named. `make review` runs the two benches that probe inside
+the halves by name (shares, paths) on the schematic, since the extraction renames
+the halves' devices (benches/review.toml); its figures below are from `make
+review` at commit 6646269 (`git log` after it changed only documents and the
+model's start-up lines).
 
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
-| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.62 at 5 MHz, 55 deg apart, 1.13 at 10 MHz (tt); 0.57 (ss_cold), 0.87 (ff_hot), 0.79 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.6 dBc (tt), -47.8 dBc (fs), extraction |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 54.7 deg (52.1 sf); peaking 0.63 dB (1.27 at ff_hot); Rin 610 Ohm (734 at fs, 880 at ss/1.71 V/85 C with high passives); BW >= 32.6 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
-| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.3 deg, ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
-| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz): 96.5 to 102.0 deg; start-up <= 20.5 us | met |
-| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.17 to 0.29 over the corners) | met |
-| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply | every device of the halves >= 54 mV at the five corners (P follower 54.8 mV at ss_cold; N follower, now W/L 18/0.5, 67 mV) | met |
-| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.18 V at ss_cold, 113 mV above the servo's output limit; GP 1.43 V at tt, below T's limit (VDD - ~0.15 V) | met (GN's level is the N follower's, below the plan's 0.28 V) |
-| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +7.4 mV (tt), +12.9 (ss_cold), +1.7 (ff_hot) | met |
-| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.59 pA/rtHz (tt), 4.23 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
-| R10 | gain settles fast after a downward step | step | down 5.6 ns, up 6.5 ns (tt); worst 7.8 ns (ff_hot) | met |
-| R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias) and HA/HB (the gate helper); each loop printed by name | met |
-| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), <= 17.5 us at the crossings (docs/crossings.md); Rin <= 734 Ohm (fs), 880 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
-| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.13 uA at every corner; output DC -1.20 to +0.60 uA; spread 4.65 uA on the extraction, 3.75 uA on the schematic (sigma, 20 samples) | offset met; spread unmet (pending, attempts recorded) |
-| R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 within 5.5 mV; each reference against its fixed unit within 21 mV; against the steered units (drain NS, under the steering pair) up to 60 mV (N) and 75 mV (P) at ff_hot, 4.5 and -1.5 mV at tt; gain ends -0.10 and 19.80 dB (extraction, tt), within their rows at every corner | met (the ac rows the review names) |
+| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.60 at 5 MHz, 55 deg apart, 1.09 at 10 MHz (tt); 0.49 (ss_cold), 0.88 (ff_hot), 0.73 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.3 dBc (tt), -47.5 dBc (fs), extraction |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 55.4 deg (tt), >= 52 at every corner; peaking 0.52 dB (1.07 at ff_hot); Rin 604 Ohm (719 at fs, 865 at ss/1.71 V/85 C, 982 at fs/1.71 V/85 C); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
+| R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.4 deg (>= 89.4), ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
+| R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz), broken at QA/QB: 96.6 to 102.1 deg; start-up <= 20.5 us | met |
+| R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.18 to 0.28 over the corners) | met |
+| R6 | P sensor headroom: LVT reference, saturation margin >= 50 mV | supply (rows sat_half_n, sat_half_p) | every device of the halves >= 61.2 mV at the five corners (P half 61.2, N half 65.2 mV at ss_cold), with both followers widened (N 24/0.5, P 36/0.5) | met |
+| R7 | follower bodies on IN; servo outputs within 0.2 V of the rails | supply | GN 0.20 V at ss_cold, 133 mV above the servo's output limit; GP 1.41 V at tt, 1.44 V at fs | met (GN's level is the N follower's, below the plan's 0.28 V) |
+| R8 | VSET at VDD/2 through a diode replica | supply | V(IN) - VDD/2 +7.0 mV (tt), +12.3 (ss_cold), +1.2 (ff_hot) | met |
+| R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.52 pA/rtHz (tt), 4.15 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
+| R10 | gain settles fast after a downward step | step | down 5.6 ns, up 6.5 ns (tt); worst 7.7 ns (up, ff_hot) | met |
+| R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias), HA/HB (the gate helper) and QA/QB (the balance); each loop printed by name | met |
+| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), crossings in docs/crossings.md; Rin <= 719 Ohm (fs), 865 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
+| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.11 uA at every corner; output DC -1.17 to +0.62 uA; spread 5.61 uA on the extraction, 3.88 uA on the schematic (sigma, 20 samples), 4.18 uA over 80 extracted samples | offset met; spread unmet (pending, seven attempts recorded) |
+| R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 within 4.4 mV; each reference against its fixed unit within 20.1 mV; against the steered units (drain NS, under the steering pair) up to 65.6 mV (N) and 73.7 mV (P) at ff_hot, 4.8 and -1.8 mV at tt; gain ends -0.10 and 19.81 dB (extraction, tt), within their rows at every corner | met (the ac rows the review names) |
 | R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 4.6 deg (tt), at most 5.0 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
-| R16 | bias devices outside saturation | supply (sat_margin) | every device of every block at three gains: >= 27 mV at the five corners (the converter's tail at ss_cold); crossings in docs/crossings.md | met |
-| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.89 to 8.14 uA over the corners (the balance's clamp no longer conducts at the working point) | met |
-| R18 | crossings not run | make crossings | docs/crossings.md (commit 78f8230, extracted core): every locked and project row met at the five crossings (Rin <= 882 Ohm, start-up <= 17.5 us, pm_local >= 51.0 deg; stretch rows aside); five cases kept as rows (rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv); the halves' devices 27 mV past VDSAT at ff/1.71 V/85 C (no row) | met |
-| R19 | supply rejection unmeasured | psrr | 2.22 uA/V input-referred, 157 uA/V output common mode at 1 MHz (tt); 2.52 uA/V worst (ff_hot) | figure recorded (no row) |
-| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit) | drawn: Y 14.7 fF, Z 82.9 fF, NT 75.4 fF (estimate 30). FVF loops together 53.6 -> 54.7 deg (tt); N FVF 86.7 -> 86.1, P FVF 102.2 -> 102.9; gate helper 59.6 -> 55.4 (tt), 50.5 -> 48.0 deg (ff_hot, the row's worst); HD2 -50.3 -> -49.6 dBc (tt), -48.0 -> -47.8 (fs); BW 38.5 -> 36.6 MHz (tt), 34.1 -> 32.6 (fs) | rows met on the extraction; the gate helper at ff_hot is the thinnest margin (3.0 deg) |
-| R21 | the gain law is ratiometric to VDD | sweep | the converter's taps are fractions of VDD (vga_gainctl) | stated here; the model's law takes VDD when the model is built |
+| R16 | bias devices outside saturation | supply (row sat_margin) | every device of every block at three gains: >= 26.8 mV at the five corners (the converter's tail at ss_cold) | met |
+| R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.68 to 8.20 uA over the corners | met |
+| R18 | crossings not run | make crossings | docs/crossings.md (see its command and commit); cases kept as rows: rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv, and since R23 sat_margin_fs_hot_hv, sat_margin_sf_cold_lv and rin_fs_hot_lv | met (rows) |
+| R19 | supply rejection unmeasured | psrr | 2.04 uA/V input-referred, 158 uA/V output common mode at 1 MHz (tt); 2.38 uA/V worst (ff_hot) | figure recorded (no row; datasheet) |
+| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit); signoff extract | drawn: Y 20.7 fF (YA 12.8 + YB 7.9), Z 81.4 fF (ZA 33.2 + ZB 48.2), NT 71.9 fF, HA 12.7 fF, IN 24.0 / 25.1 fF (N / P half). FVF loops and gate helper (pm_local) 55.0 -> 55.4 deg (tt), 52.6 -> 52.6 (sf, the row's worst); HD2 -50.1 -> -49.3 dBc (tt), -48.0 -> -47.5 (fs); BW 38.8 -> 36.3 MHz (tt), 34.2 -> 31.9 (fs) | rows met on the extraction |
+| R21 | the gain law is ratiometric to VDD | model (R28), datasheet (R27) | the converter compares VCTRL with VDD/2; the model's law takes VDD | met (R27, R28) |
+| R22 | the settle figure rested on default tolerance and a 1.9 us window | step; make step-check | two copies of the VGA in one run (one time grid for the difference), reltol 1e-5 and a 0.5 ns step explicit, 15 us dwells, final values from each dwell's end; settle 6.48 ns (tt), 7.72 ns worst (ff_hot); in the dwells' second halves the largest error is 0.17 of the 5% bound (ss_cold); tightened once more (reltol 1e-6, 0.25 ns; make step-check, tt): see below the table | met |
+| R23 | the turnaround's cascodes left saturation at the skew crossings | supply (rows sat_margin, sat_margin_fs_hot_hv, sat_margin_sf_cold_lv, sat_half_n, sat_half_p); make crossings | MH's bias from vga_bias's VBH follows the PMOS threshold and VDD, MH 16/0.38: every device >= 10.4 mV at fs/1.89 V/85 C (MKD was -65.6) and >= 5.8 mV at sf/1.71 V/0 C (MK3 was -18.5; the P follower, then at -0.5 mV, is back in saturation with both followers widened; the worst device there is now the IN servo's tail); halves >= 61.2 mV at the five corners; gate helper >= 52.6 deg | met |
+| R24 | overload: the sensors' bias collapsed after a large burst | overload (rows overload_gain, overload_iq) | 50 uA, 5 MHz, 1 us burst at 20 dB: each output's DC 2 us after within 2.04% (ff_hot; 10.6 / 6.3 / 13.9 / 7.4 / 12.6% at tt / ss_cold / ff_hot / sf / fs before the mend), gain 1 us after within 0.013 dB; each IQ sense clipped at twice its working current before the balance's sum | met (a burst of several us is not covered) |
+| R25 | MN2 and MN3 saw different diffusion edges; the sink row had no dummies | signoff run of both halves (DRC, LVS); layout pictures; supply | the pair A B B A as source-drain-source cells of 1 um fingers with VSS dummies in one diffusion; the sink units and MBR with end dummies on NSS / NBS (the P half's MTF drawn alike); LVS match, DRC clean; offset rows as R13 | met |
+| R26 | the offset's lever is the references | supply, 20 seeds and 80 samples; docs/attempts/output_offset_mismatch.md | attempt 7: references as four-unit composites, 2.72 uA on the schematic; drawn and extracted 4.08 uA (3.48 over 80 samples), rin_ss_hot 1014 Ohm, HD2 2 to 3 dB worse; not taken | row unmet (pending, attempt recorded) |
+| R27 | the law is ratiometric to VDD; the documents said absolute | datasheet (pins, "Gain law and the supply"); pending | VCTRL stated in fractions of VDD; at tt VCTRL = 0.8 V gives 13.48 / 11.96 / 10.09 dB at 1.71 / 1.80 / 1.89 V (model bench, extraction); the pending echo row names supply first, then process and temperature | met |
+| R28 | model_gain was close to a self-check | model (row model_gain_vdd) | the model fitted at tt's 1.8 V against the VGA run at 1.71 and 1.89 V, five points each: 0.121 dB (limit 0.5) | met |
+| R29 | make setup failed on a fresh machine (PEP 668) | the README's two commands in a fresh clone with the distribution's Python alone (see below the table); .ci/run | make setup makes .venv with /usr/bin/python3; every target and signoff's scripts run in it | met |
+| R30 | the review table must name R22 to R29 | this table | | met |
 
 ## Where the design leaves the plan
 
