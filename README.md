@@ -13,15 +13,17 @@ State: the whole VGA works on transistors, and its core, the two sensor halves
 `vga_half_n` and `vga_half_p`, is drawn in Magic Tcl from the kit's generators,
 DRC-clean, LVS-matched and extracted (C only). Every locked row is met with both
 halves extracted inside the VGA at the five corners of the specification and in
-the 20-sample mismatch run at tt; each half alone meets its bandwidth row on its
-extraction. The Python model (`model/`) takes its parameters from block runs at
-each corner and meets the VGA within 0.06 dB at five control points (row
-`model_gain`, model against extraction; sign-off run of ba32ca0, `make datasheet`);
-`make echo` passes a fading echo train through it, and `docs/datasheet.md` is
-written from that sign-off run. The project row `output_offset_mismatch` is unmet
-(4.65 uA on the extracted core against 3, same run; six attempts recorded), and
-the echo train's level misses stand listed. Everything
-open is in `signoff/pending`.
+the 20-sample mismatch run at tt, and so is every project row but one: the
+repairs of the review of the built specification (design review R22 to R30: a
+settle figure on an explicit tolerance, every device in saturation at the skew
+crossings, recovery from a 50 uA burst, the reference pair's diffusion edges, the
+law stated ratiometric to VDD, the model held at supplies outside its fit, set-up
+in a virtual environment) are built and their rows met (sign-off run of 6646269,
+`make datasheet`). The project row `output_offset_mismatch` is unmet (5.61 uA on
+the extracted core against 3 over the row's 20 seeds, 4.18 uA over 80 samples;
+seven attempts recorded), and the echo train's level misses stand listed.
+Everything open is in `signoff/pending`. TGC mode (a gain DAC) and the ramp
+generator's sequencer are the next work.
 
 ## Block diagram
 
@@ -463,5 +465,10 @@ model's start-up lines).
 
 The unmet project row `output_offset_mismatch` (docs/attempts), the echo train's
 level misses (docs/echo.md), review items R1 and R15's pole and the noise stretch
-target are listed in `signoff/pending`. The dB-linear ramp generator is the
-specification's later work.
+target are listed in `signoff/pending`. The dB-linear ramp generator (TGC mode: a
+gain DAC, then its sequencer) is the specification's later work and the next
+step. Noted without a row: a burst of several microseconds still winds the
+balance's integrator through what the clip passes (R24); IN's level splits the
+followers' headroom and is held at VDD/2, not at a level that tracks both
+references (docs/failures.md 53); the supply current at 20 dB is 366.8 uA at
+ff_hot and 352.1 uA at fs (the row holds it at tt only).
