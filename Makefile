@@ -36,7 +36,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/vga_half_*.tcl)
 DRAWN := $(notdir $(LAYOUTS:.tcl=))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr overload
 REVIEW := shares paths
 CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2

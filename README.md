@@ -317,7 +317,7 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 
 | path | what |
 |---|---|
-| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step, startup, supply, tgc, sweep, psrr; half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
+| `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step (two copies of the VGA in one run, R22), startup, supply, tgc, sweep, psrr, overload (R24); half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
 | `benches/half_n_fixture.spice`, `benches/half_p_fixture.spice` | the circuit around each half alone, shared by the half benches and the model's block runs |
 | `model/vga.py` | the model: gain law, HD2 of the halves and their mismatch, noise density |
 | `model/blocks.py`, `model/decks/` | the model's block runs at one corner (each half alone, the steering device, the whole VGA) |
