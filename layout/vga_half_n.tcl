@@ -75,6 +75,18 @@ proc lay::tap {diff cont x1 y1 x2 y2} {
 # each of its strips), or net -> dn: metal1 from its strips down to a bar 0.34-0.64 um under
 # the diffusion. The gates get one metal1 bar over their pads and a metal2 track above it.
 # Returns a dict: net -> {y x1 x2} (metal2 tracks, gate too), dn -> {y1 y2 x1 x2}, dtop.
+# a strip's via1 onto its net's metal2 track at height ty: the track (res: net -> y x1 x2)
+# grows to cover it
+proc lay::strip_via {res sn sx ty} {
+    lay::via1 $sx $ty
+    if {[dict exists $res $sn]} {
+        lassign [dict get $res $sn] yy a b
+        dict set res $sn [list $ty [expr {min($a,$sx-0.16)}] [expr {max($b,$sx+0.16)}]]
+    } else {
+        dict set res $sn [list $ty [expr {$sx-0.16}] [expr {$sx+0.16}]]
+    }
+    return $res
+}
 proc lay::mos {dev name x dbot w l nf strips gate trk} {
     set sh [expr {[string match p* $dev] ? 0.18 : 0.155}]
     set yc [expr {$dbot + $w/2.0 + $sh}]
@@ -97,14 +109,7 @@ proc lay::mos {dev name x dbot w l nf strips gate trk} {
                 dict set res dn [list [expr {$dbot-0.64}] [expr {$dbot-0.34}] [expr {$sx-0.115}] [expr {$sx+0.115}]]
             }
         } else {
-            set ty [expr {$dbot + $t}]
-            lay::via1 $sx $ty
-            if {[dict exists $res $sn]} {
-                lassign [dict get $res $sn] yy a b
-                dict set res $sn [list $ty [expr {min($a,$sx-0.16)}] [expr {max($b,$sx+0.16)}]]
-            } else {
-                dict set res $sn [list $ty [expr {$sx-0.16}] [expr {$sx+0.16}]]
-            }
+            set res [lay::strip_via $res $sn $sx [expr {$dbot + $t}]]
         }
     }
     if {[dict exists $res dn]} {
@@ -174,14 +179,7 @@ proc lay::mosd {dev name x dbot w l strips gate trk nd {gx ""}} {
         if {$t eq "dn"} {
             lay::rect m1 [expr {$sx-0.115}] [expr {$dbot-0.64}] [expr {$sx+0.115}] [expr {$dbot+0.1}]
         } else {
-            set ty [expr {$dbot + $t}]
-            lay::via1 $sx $ty
-            if {[dict exists $res $sn]} {
-                lassign [dict get $res $sn] yy a b
-                dict set res $sn [list $ty [expr {min($a,$sx-0.16)}] [expr {max($b,$sx+0.16)}]]
-            } else {
-                dict set res $sn [list $ty [expr {$sx-0.16}] [expr {$sx+0.16}]]
-            }
+            set res [lay::strip_via $res $sn $sx [expr {$dbot + $t}]]
         }
     }
     # the bar under the diffusion, from one outer gate wire to the other
