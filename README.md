@@ -152,7 +152,7 @@ plots below.
 ![magnitude response](docs/magnitude.png)
 ![HD2 spectrum at 0 dB](docs/hd2_spectrum.png)
 
-The plots are made by `docs/make_plots.py` from the tt runs (`make tt`, extraction).
+The plots are made by `docs/make_plots.py` from the tt runs (`make tt`, extraction; the run of R29's check below, commit 26b2bb6).
 
 The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
 low and ff with high resistors and capacitors; and, since design review R23, fs at
@@ -386,6 +386,20 @@ model's start-up lines).
 | R28 | model_gain was close to a self-check | model (row model_gain_vdd) | the model fitted at tt's 1.8 V against the VGA run at 1.71 and 1.89 V, five points each: 0.121 dB (limit 0.5) | met |
 | R29 | make setup failed on a fresh machine (PEP 668) | the README's two commands in a fresh clone with the distribution's Python alone (see below the table); .ci/run | make setup makes .venv with /usr/bin/python3; every target and signoff's scripts run in it | met |
 | R30 | the review table must name R22 to R29 | this table | | met |
+
+R22, the figure against the bench's own numerics: `make step-check` (commit
+26b2bb6, the circuit of 6646269; extraction, tt) ran the step bench as it is and
+with its tolerance and time step tightened once more (reltol 1e-6, 0.25 ns):
+settle_ns 6.4777 against 6.4818. At the layout step the two-run bench read 6.53 ns
+at tt; the gain now comes from one run of two copies, so the step's numerical
+error no longer lands in the difference.
+
+R29, set-up on the distribution's Python alone: a fresh clone of commit 26b2bb6,
+run as `env -i HOME=(an empty folder) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=...
+PYTHON_EXE=... bash -c 'make setup && make tt'`, so that `python3` is
+/usr/bin/python3 (3.13, Debian's, which refuses a system-wide pip install): the
+environment was made, every bench and the model ran at tt, the plots were drawn,
+exit 0. The plots in this README are that run's.
 
 ## Where the design leaves the plan
 
