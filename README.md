@@ -191,22 +191,30 @@ The equations (each in `model/vga.py`'s header):
   the corner's supply, at another supply x_dc(VCTRL, VDD) = x_dc,fit(VCTRL - (VDD -
   VDD_fit)/2), while the clamped ends stay put.
 
-Model against the extracted VGA (run: `signoff sim signoff/vga.toml ac noise hd2
-loops step startup supply tgc sweep psrr model --corner tt,ss_cold,ff_hot,sf,fs
---samples 0` at commit ba32ca0, halves extracted):
+Model against the extracted VGA (the sign-off run of 6646269, `make datasheet`,
+halves extracted; the model's block runs and the VGA at each corner):
 
 | figure | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
-| model_gain: largest gain difference over the five points (row, <= 0.5 dB) | 0.060 | 0.058 | 0.039 | 0.048 | 0.059 |
-| HD2 at 5 MHz, 0 dB: model (dBc) | -50.1 | -52.1 | -50.3 | -53.5 | -48.2 |
-| HD2 at 5 MHz, 0 dB: bench hd2, extraction (dBc) | -49.6 | -53.2 | -49.6 | -53.2 | -47.8 |
-| noise at 0.8 V, 5 MHz: model against the VGA's .noise (%) | -0.76 | -0.76 | -0.65 | -0.76 | -0.73 |
+| model_gain: largest gain difference over the five points (row, <= 0.5 dB) | 0.070 | 0.055 | 0.099 | 0.057 | 0.070 |
+| model fitted at the corner's supply against the VGA at 1.71 and 1.89 V (row model_gain_vdd at tt, <= 0.5 dB) | 0.121 | 0.086 | 0.977 | 0.095 | 0.143 |
+| HD2 at 5 MHz, 0 dB: model (dBc) | -49.9 | -51.1 | -50.4 | -53.1 | -48.1 |
+| HD2 at 5 MHz, 0 dB: bench hd2, extraction (dBc) | -49.3 | -51.9 | -49.2 | -52.7 | -47.5 |
+| noise at 0.8 V, 5 MHz: model against the VGA's .noise (%) | -0.82 | -0.79 | -0.78 | -0.81 | -0.78 |
+
+The supply row: at tt both supplies lie 90 mV from the fit, and the law moved by
+half the supply step meets the VGA within 0.12 dB. At the corners whose own supply
+is an end, one point is the fit itself and the other lies 180 mV away: within
+0.09 dB at ss_cold (fit at 1.71 V), but 0.98 dB at ff_hot (fit at 1.89 V, compared
+at 1.71 V). The row holds the model at tt only, as design review R28 asks; the
+ff_hot figure says the half-step shift is not the whole of the supply's effect
+there.
 
 The noise at the two ends is where the model is fitted (at 20 dB it gives the
-noise bench's 3.59 pA/rtHz at tt by construction); the middle is its check. The
+noise bench's 3.52 pA/rtHz at tt by construction); the middle is its check. The
 planted fault `top_p_steering_swapped` (vga_top wires the P half's steering
 gates the wrong way round; each half alone is unchanged) moves the row's figure
-to 17.96 dB at tt (own run of the model bench on a patched copy; signoff's fault
+to 17.96 dB at tt (own run of the model bench on a patched copy at the model step, commit ba32ca0; signoff's fault
 check runs it at every corner).
 
 `make echo` passes an echo train that fades 20 dB (eleven 5 MHz bursts, 1 uA to
