@@ -188,10 +188,10 @@ plot by `make echo` (model). Layout of the drawn halves:
 
 What is not met or not built stands in signoff/pending, printed by CI; at this run:
 
-- `vga:spec:output_offset_mismatch`: unmet: the differential output DC at 20 dB spreads 4.65 uA on the extracted core (sigma, 20 fixed-seed samples at tt, bench supply, both halves drawn; 3.75 uA on the schematic of the same commit) against 3 uA. IQ_N - IQ_P spreads 0.15 uA (1.5 uA at the output); the rest is each reference against its ratio devices (kit mismatch of pfet_01v8_lvt W/L 12/1 pairs 4.9%, nfet_01v8_lvt W/L 4/2 pairs 3.2%, own runs), whose sizes the sensors' headroom, speed and share hold. Six attempts in docs/attempts/output_offset_mismatch.md (best 3.75 uA on the schematic with every other row met; 3.12 uA only with the gate-helper loop at 29 deg).
-- `R1`: design review R1 unmet: the N and P shares of the input current differ by more than 5% (N/P 0.62 at 5 MHz and 1.13 at 10 MHz, 55 deg apart at tt; 0.57 at ss_cold, 0.53 at fs; bench shares, make review, schematic: it probes MN2 and MP2 by name, which the extraction renames); HD2 meets its rows on the extracted core (-49.6 dBc at tt, -47.8 dBc at fs, bench hd2).
-- `R15_pole`: design review R15: the N - P phase at 10 MHz is within 6 deg at every corner (5.0 deg at most, bench paths, make review, schematic), but the N path's extra lag is that of a pole near 120 MHz, not decision 5's 150 MHz.
-- `noise_stretch`: stretch target unmet: 3.59 pA/rtHz at tt on the extracted core against 3 (bench noise; 3.54 on the schematic); stretch rows gate nothing.
+- `vga:spec:output_offset_mismatch`: unmet: the differential output DC at 20 dB spreads 5.61 uA on the extracted core (sigma, the row's 20 fixed-seed samples at tt, bench supply, both halves drawn; sign-off run of 6646269) against 3 uA, 4.18 uA over 80 samples (`signoff sim signoff/vga.toml supply --corner tt --samples 80`, same commit); a sigma from 20 samples is itself uncertain by ~16%, and the 20 seeds fall on other devices each time the drawn halves gain or lose a finger. The error is each reference against its ratio devices, weighing ~10x a reference's mismatch and ~3x a unit's (design review R26), plus IQ_N - IQ_P (~1.5 uA at the output). Seven attempts in docs/attempts/output_offset_mismatch.md: the seventh (R26), references of four units' area drawn and extracted, gave 4.08 uA (3.48 over 80 samples) and broke rin_ss_hot (1014 Ohm), so it was not taken; best with every other row met: 3.75 uA on the schematic of the design before R25.
+- `R1`: design review R1 unmet: the N and P shares of the input current differ by more than 5% (N/P 0.60 at 5 MHz and 1.09 at 10 MHz, 55 deg apart at tt; 0.49 at ss_cold, 0.53 at fs, 0.73 at sf, 0.88 at ff_hot; bench shares, make review, schematic, commit 6646269: it probes MN2 and MP2 by name, which the extraction renames); HD2 meets its rows on the extracted core (-49.3 dBc at tt, -47.5 dBc at fs, bench hd2, sign-off run of 6646269).
+- `R15_pole`: design review R15: the N - P phase at 10 MHz is within 6 deg at every corner (5.02 deg at most, ss_cold; bench paths, make review, schematic, commit 6646269), but the N path's extra lag is that of a pole near 120 MHz, not decision 5's 150 MHz.
+- `noise_stretch`: stretch target unmet: 3.52 pA/rtHz at tt on the extracted core against 3 (bench noise, sign-off run of 6646269; 3.48 on the schematic); stretch rows gate nothing.
 - `echo_linear_ramp`: make echo (model, five corners, docs/echo.md): with VCTRL ramped straight from 0.3 to 1.3 V the echo train's output level leaves the first echo's by up to 6.0 dB (spread 9.1 to 9.9 dB) against +-1.5 dB: the gain law is 1 + 9x with x steered by the converter, linear in magnitude, not in dB; the dB-linear ramp generator is the specification's later work.
 - `echo_db_linear_corners`: make echo (model, docs/echo.md): a VCTRL ramp shaped on the typical corner's law keeps the echoes within 0.55 dB at tt, sf and fs, but leaves them 2.65 dB off at ss_cold and 3.13 dB off at ff_hot against +-1.5 dB: the middle of the law moves with the supply and, less, with process and temperature (the model's x at 0.8 V is 0.34 at tt, 0.43 at ss_cold, 0.26 at ff_hot): the converter compares VCTRL with VDD/2, so ss_cold's 1.71 V and ff_hot's 1.89 V set the law 45 mV earlier and later (at tt alone VCTRL = 0.8 V gives 13.48 / 11.96 / 10.09 dB at 1.71 / 1.80 / 1.89 V, model bench at tt, extraction), and with VCTRL a fixed fraction of VDD process and temperature still move it up to 1.7 dB at the low end at ff_hot (design review R27); the gain rows hold only the two ends.
 
