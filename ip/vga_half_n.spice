@@ -120,8 +120,11 @@ XMHB2 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 XMHB3 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHB4 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHB5 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the helper loop's compensation on HA: ~90 fF of MIM (6.4 x 6.4 um: 6 x 6 left
-* 47 deg at ff_hot, 7 x 7 cost 6 deg of N - P phase at 10 MHz) sets its unity gain near
+* the helper loop's compensation on HA: ~100 fF of MIM (6.8 x 6.8 um; 6 x 6 left
+* 47 deg at ff_hot; with MH's bias following the PMOS threshold (R23) MH carries
+* least at slow and cold, and 6.4 x 6.4 left 44.8 deg at ss/1.71 V/0 C with low
+* passives (make crossings, extraction): 6.8 gives 48.4 there, 7 x 7 50.2 but the N - P
+* phase at 10 MHz 5.8 deg at ss_cold against 5.5 at 6.8; paths, schematic) sets its unity gain near
 * gm(MPD)/C ~100 MHz; the ~14 kOhm in series puts a zero near the follower's
 * pole (gm(MH)/C(NT)). NT drawn holds ~75 fF of wiring (extraction), which lowers
 * that pole: RZ l=15 rather than 12 moves the zero with it (ff_hot 48.4 -> 50.5
@@ -131,7 +134,7 @@ XMHB5 NT VBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 * capacitor speeds the N path and costs margin, a larger one the reverse (N - P
 * phase at 10 MHz ~0.6 deg more per 0.5 um of side)
 XRZ HA NZ VSS sky130_fd_pr__res_high_po_0p35 l=15
-XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 * IQ_N sense for the current balance (vga_biasamp_p): one finger of the
 * turnaround array's unit (W 3 of 12, same L, gate NT, same current density),
 * IQ_N/4 into IQN through its own VCP cascode (a quarter of MC0), so it sees the

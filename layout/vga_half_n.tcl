@@ -467,7 +467,7 @@ set rzt [expr {$yrz + $lrz/2.0 + 1.0}]
 set rzb [expr {$yrz - $lrz/2.0 - 1.0}]
 set xcz $xcb
 set ycz 40.0
-lay::dev cap_mim_m3_1 XCZ $xcz $ycz w 6.4 l 6.4
+lay::dev cap_mim_m3_1 XCZ $xcz $ycz w 6.8 l 6.8
 # XRZ's lower end is HA: via1, metal2 stub, drop to the HA bus
 lay::via1 $xrz $rzb
 lay::hm2 $xrz [expr {$xrz + 0.76}] $rzb

@@ -295,3 +295,14 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    which ngspice checks the multi-finger LVT device's bin on its total width. The
    extracted halves (separate fingers) did not show it. *Fix:* the block runs carry
    signoff's start-up lines over and add one thread (model/blocks.py, with a test).
+55. **The gate helper's loop fell to 44.8 deg at ss, 1.71 V, 0 C with low passives**
+   (make crossings, extraction; the locked pm_local row asks 45) once MH's bias
+   followed the PMOS threshold (R23): MH carries least where the PMOS is slow and
+   cold, so the follower's pole gm(MH)/C(NT) moves down there, and low capacitors
+   shrink the compensation beside it. More of MH's fixed bias part helps the margin
+   but lowers HA, which took MK3 to -21 mV at sf/1.71 V/0 C (W/L 4/4 in place of 2/8;
+   2/4 gave 47.0 deg and 15.7 mV). *Fix:* the compensation MIM 6.4 -> 6.8 um square:
+   48.4 deg there, the N - P phase at 10 MHz 5.5 deg at ss_cold (7 x 7 gave 50.2 deg
+   and 5.8 deg against the review's 6). The case cannot be a row: the locked
+   corners fix the passives, and a row's `at` moves supply and temperature only; it
+   stands in make crossings.
