@@ -158,7 +158,15 @@ The crossings (ss, 1.71 V, 85 C; ff, 1.89 V, 0 C; ff, 1.71 V, 85 C; ss with
 low and ff with high resistors and capacitors; and, since design review R23, fs at
 1.89 V and 85 C, sf at 1.71 V and 0 C, and fs at 1.71 V and 85 C) are in `docs/crossings.md`,
 made by `make crossings` (outside CI; every bench of `signoff/vga.toml`, so on
-the extracted core).
+the extracted core; commit ab823b2). Every locked row is met there but one, which
+was then mended: the gate helper's loop (pm_local) read 44.8 deg at ss with low
+passives; with its compensation MIM at 6.8 um square (commit 41a2591) it reads
+48.4 deg there (`signoff sim benches/crossings.toml loops --corner x_ss_cold_rlo`).
+The table also shows what no row holds at the crossings: the supply current over
+350 uA where fast and hot (the row is at tt only), the halves' devices under R6's
+50 mV (held at the five corners; the rows at the crossings ask 0 mV and are met),
+and the project row output_offset at -2.41 and -2.45 uA at fs and 85 C (listed in
+`signoff/pending`).
 
 ## Model
 
