@@ -18,9 +18,10 @@ repairs of the review of the built specification (design review R22 to R30: a
 settle figure on an explicit tolerance, every device in saturation at the skew
 crossings, recovery from a 50 uA burst, the reference pair's diffusion edges, the
 law stated ratiometric to VDD, the model held at supplies outside its fit, set-up
-in a virtual environment) are built and their rows met (sign-off run of 6646269,
-`make datasheet`). The project row `output_offset_mismatch` is unmet (5.61 uA on
-the extracted core against 3 over the row's 20 seeds, 4.18 uA over 80 samples;
+in a virtual environment) are built and their rows met (sign-off run of 41a2591,
+`make datasheet`). The project row `output_offset_mismatch` is unmet (5.77 uA on
+the extracted core against 3 over the row's 20 seeds, 4.18 uA over 80 samples at
+6646269;
 seven attempts recorded), and the echo train's level misses stand listed.
 Everything open is in `signoff/pending`. TGC mode (a gain DAC) and the ramp
 generator's sequencer are the next work.
@@ -61,55 +62,58 @@ Two columns per row: **schematic** (the halves' netlists, no wiring) and
 **extraction** (both halves from their layouts, capacitance only, inside
 vga_top; the other blocks are schematic). The five corners are those of the
 locked limits (tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V, 85 C; sf; fs;
-res/cap as locked). Runs, on commit 6646269, after `make layout`:
+res/cap as locked). Runs, after `make layout`:
 - extraction: the sign-off run `signoff run signoff/vga.toml` of `make datasheet`
-  (every row at its own corners, the mismatch rows with 20 fixed-seed samples at
-  tt, the faults), whose table is build/signoff/vga/spec/table.md;
-- schematic: `signoff sim signoff/vga.toml ac noise hd2 loops step startup supply
-  tgc sweep psrr overload model --schematic --samples 0` and, for the mismatch rows,
-  `signoff sim signoff/vga.toml hd2 supply --corner tt --schematic` (20 samples).
-  The model bench failed in that schematic run (docs/failures.md 54; mended in the
-  next commit); its schematic figures at tt are from `signoff sim signoff/vga.toml
+  at commit 41a2591 (every row at its own corners, the mismatch rows with 20
+  fixed-seed samples at tt, the faults), whose table is
+  build/signoff/vga/spec/table.md;
+- schematic: at commit 6646269, whose circuit differs from 41a2591 only in the
+  gate helper's compensation MIM (6.4 against 6.8 um square): `signoff sim
+  signoff/vga.toml ac noise hd2 loops step startup supply tgc sweep psrr overload
+  model --schematic --samples 0` and, for the mismatch rows, `signoff sim
+  signoff/vga.toml hd2 supply --corner tt --schematic` (20 samples). The model
+  bench failed in that schematic run (docs/failures.md 54; mended in the next
+  commit); its schematic figures at tt are from `signoff sim signoff/vga.toml
   model --corner tt --schematic` after the mend.
 Each crossing row is read at its own corner and conditions (shown in brackets).
 
 | row | limit | tt schematic | tt extraction | worst schematic | worst extraction | met |
 |---|---|---|---|---|---|---|
-| gain_0db | at least -1.5, at most 1.5 dB | -0.088 | -0.100 | -0.216 (ff_hot) | -0.226 (ff_hot) | yes |
+| gain_0db | at least -1.5, at most 1.5 dB | -0.088 | -0.100 | -0.216 (ff_hot) | -0.225 (ff_hot) | yes |
 | gain_20db | at least 18.5, at most 21.5 dB | 19.82 | 19.81 | 19.34 (ff_hot) | 19.31 (ff_hot) | yes |
-| bw_20db | at least 10 MHz | 38.84 | 36.25 | 34.22 (fs) | 31.94 (fs) | yes |
-| noise | at most 5 pA/rtHz | 3.48 | 3.52 | 4.09 (ff_hot) | 4.15 (ff_hot) | yes |
-| hd2 | at most -38 dBc | -50.07 | -49.30 | -47.99 (fs) | -47.54 (fs) | yes |
-| hd2_mismatch | at most -38 dBc |  |  | -47.39 (tt sample 17) | -47.46 (tt sample 16) | yes |
+| bw_20db | at least 10 MHz | 38.84 | 35.94 | 34.22 (fs) | 31.67 (fs) | yes |
+| noise | at most 5 pA/rtHz | 3.48 | 3.51 | 4.09 (ff_hot) | 4.13 (ff_hot) | yes |
+| hd2 | at most -38 dBc | -50.07 | -49.21 | -47.99 (fs) | -47.45 (fs) | yes |
+| hd2_mismatch | at most -38 dBc |  |  | -47.39 (tt sample 17) | -47.38 (tt sample 19) | yes |
 | rin | at most 1000 Ohm | 566.1 | 603.9 | 668.6 (fs) | 718.8 (fs) | yes |
 | pm_bias | at least 45 deg | 90.41 | 90.41 | 89.40 (ff_hot) | 89.39 (ff_hot) | yes |
 | settle | at most 60 ns | 6.25 | 6.48 | 7.45 (ff_hot) | 7.72 (ff_hot) | yes |
 | idd | at most 350 uA | 328.7 | 328.7 | 328.7 (tt) | 328.7 (tt) | yes |
-| tgc_tt | at most 1.5 dB | 0.290 | 0.329 | 0.290 (tt) | 0.329 (tt) | yes |
-| tgc | at most 1.5 dB | 0.290 | 0.329 | 0.699 (ff_hot) | 0.726 (ff_hot) | yes |
-| pm_local | at least 45 deg | 54.96 | 55.40 | 52.59 (sf) | 52.65 (sf) | yes |
+| tgc_tt | at most 1.5 dB | 0.290 | 0.320 | 0.290 (tt) | 0.320 (tt) | yes |
+| tgc | at most 1.5 dB | 0.290 | 0.320 | 0.699 (ff_hot) | 0.718 (ff_hot) | yes |
+| pm_local | at least 45 deg | 54.96 | 55.40 | 52.59 (sf) | 53.10 (sf) | yes |
 | startup | at most 30 us | 15.23 | 15.17 | 20.57 (ss_cold) | 20.51 (ss_cold) | yes |
-| model_gain | at most 0.5 dB | 0.071 | 0.070 |  | 0.099 (ff_hot) | yes |
-| hd2_stretch | at most -46 dBc | -50.07 | -49.30 | -50.07 (tt) | -49.30 (tt) | yes (stretch) |
-| noise_stretch | at most 3 pA/rtHz | 3.48 | 3.52 | 3.48 (tt) | 3.52 (tt) | no (stretch) |
+| model_gain | at most 0.5 dB | 0.071 | 0.070 |  | 0.097 (ff_hot) | yes |
+| hd2_stretch | at most -46 dBc | -50.07 | -49.21 | -50.07 (tt) | -49.21 (tt) | yes (stretch) |
+| noise_stretch | at most 3 pA/rtHz | 3.48 | 3.51 | 3.48 (tt) | 3.51 (tt) | no (stretch) |
 | gain_slope (project) | at most 100 dB/V | 69.67 | 69.67 | 73.70 (sf) | 73.15 (sf) | yes |
 | gain_monotonic (project) | at least -0.01 dB | 4.9e-10 | -5.7e-10 | -5e-09 (sf) | -2.7e-09 (ss_cold) | yes |
 | output_offset (project, R13) | at least -2, at most 2 uA | 0.118 | 0.118 | -1.19 (ss_cold) | -1.17 (ss_cold) | yes |
-| output_offset_mismatch (project, R13) | at most 3 uA |  |  | 3.88 (tt, sigma of 20 samples) | 5.61 (tt, sigma of 20 samples) | **no** (pending, docs/attempts) |
+| output_offset_mismatch (project, R13) | at most 3 uA |  |  | 3.88 (tt, sigma of 20 samples) | 5.77 (tt, sigma of 20 samples) | **no** (pending, docs/attempts) |
 | model_gain_vdd (project, R28) | at most 0.5 dB | 0.122 | 0.121 |  | 0.121 (tt) | yes |
 | rin_ff_lv (project, R18) | at most 1000 Ohm |  |  | 722.8 (ff_hot vdd=1.71) | 761.4 (ff_hot vdd=1.71) | yes |
 | rin_ss_hot (project, R18) | at most 1000 Ohm |  |  | 805.1 (ss_cold temp=85) | 864.9 (ss_cold temp=85) | yes |
 | pm_local_ff_cold (project, R18) | at least 45 deg |  |  | 51.98 (ff_hot temp=0 vdd=1.89) | 52.37 (ff_hot temp=0 vdd=1.89) | yes |
 | startup_ss_hot (project, R18) | at most 30 us |  |  | 17.18 (ss_cold temp=85) | 17.08 (ss_cold temp=85) | yes |
 | startup_ff_lv (project, R18) | at most 30 us |  |  | 13.26 (ff_hot vdd=1.71) | 13.22 (ff_hot vdd=1.71) | yes |
-| rin_fs_hot_lv (project) | at most 1000 Ohm |  |  | 910.4 (fs temp=85 vdd=1.71) | 982.4 (fs temp=85 vdd=1.71) | yes |
+| rin_fs_hot_lv (project) | at most 1000 Ohm |  |  | 910.4 (fs temp=85 vdd=1.71) | 982.5 (fs temp=85 vdd=1.71) | yes |
 | sat_margin (project, R16, R23) | at least 0 mV | 74.81 | 74.81 | 26.81 (ss_cold) | 26.81 (ss_cold) | yes |
 | sat_margin_fs_hot_hv (project, R23) | at least 0 mV |  |  | 10.34 (fs temp=85 vdd=1.89) | 10.36 (fs temp=85 vdd=1.89) | yes |
 | sat_margin_sf_cold_lv (project, R23) | at least 0 mV |  |  | 5.77 (sf temp=0 vdd=1.71) | 5.76 (sf temp=0 vdd=1.71) | yes |
 | sat_half_n (project, R6) | at least 50 mV | 74.81 | 74.81 | 63.26 (ss_cold) | 65.17 (ss_cold) | yes |
 | sat_half_p (project, R6) | at least 50 mV | 203.4 | 203.4 | 61.13 (ss_cold) | 61.17 (ss_cold) | yes |
-| overload_gain (project, R24) | at most 0.5 dB | 5.7e-05 | 0.0012 | 0.010 (ff_hot) | 0.013 (ff_hot) | yes |
-| overload_iq (project, R24) | at most 10 % | 0.061 | 0.119 | 1.90 (ff_hot) | 2.04 (ff_hot) | yes |
+| overload_gain (project, R24) | at most 0.5 dB | 5.7e-05 | 0.0011 | 0.010 (ff_hot) | 0.014 (ff_hot) | yes |
+| overload_iq (project, R24) | at most 10 % | 0.061 | 0.123 | 1.90 (ff_hot) | 2.04 (ff_hot) | yes |
 
 Over 80 samples (`signoff sim signoff/vga.toml supply --corner tt --samples 80`,
 extraction, same commit) the output DC spreads 4.18 uA; a sigma from 20 samples
@@ -117,23 +121,23 @@ is itself uncertain by ~16%.
 
 Each half alone (its own configuration, kind analog: DRC, LVS, extraction and the
 bench `half`; `signoff run signoff/vga_half_n.toml` and `signoff/vga_half_p.toml`,
-commit 8af3c36, the circuit of 6646269):
+vga_half_n at commit 41a2591, vga_half_p at 8af3c36, whose P half is the same):
 
 | row | limit | bench | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|---|
-| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 32.0 MHz | 25.4 MHz | 31.6 MHz | yes |
+| bw_20db, vga_half_n (extraction) | >= 10 MHz | half_n | 31.8 MHz | 25.1 MHz | 31.4 MHz | yes |
 | bw_20db, vga_half_p (extraction) | >= 10 MHz | half_p | 20.5 MHz | 20.9 MHz | 18.0 MHz | yes |
 
 The extracted core's figures sit close to the schematic's: the wiring costs ~5
 to 7% of bandwidth and adds ~7% to the input resistance (IN, Y and Z wiring); DC
 figures do not move (the extraction adds capacitance only). `output_offset_mismatch`
-reads 5.61 uA on the extraction against 3.88 on the schematic over the same 20
-seeds, and 4.18 uA over 80 extracted samples: in the extraction each drawn finger
+reads 5.77 uA on the extraction against 3.88 on the schematic over the same 20
+seeds (5.61 at 6646269), and 4.18 uA over 80 extracted samples (6646269): in the extraction each drawn finger
 is its own device with its own mismatch draw, so the fixed seeds fall on other
 devices, and a sigma from 20 samples is itself uncertain by ~16%.
 
-Also printed by the benches (the sign-off run above, extraction; the datasheet's
-"Other figures" has them at every corner): peaking at 20 dB 0.52 dB at tt, 1.07 dB
+Also printed by the benches (the sign-off run of 6646269, extraction; the
+datasheet's "Other figures" has those of 41a2591 at every corner): peaking at 20 dB 0.52 dB at tt, 1.07 dB
 at ff_hot (ac); IQ 7.99 uA at tt, 7.68 to 8.20 uA over the corners, IQ_N and IQ_P
 within 0.11 uA of each other (startup); V(IN) - VDD/2 +7.0 mV at tt, +12.3 mV at
 ss_cold (supply); supply current at 20 dB 328.7 uA at tt, 366.8 uA at ff_hot and
@@ -199,7 +203,8 @@ The equations (each in `model/vga.py`'s header):
   the corner's supply, at another supply x_dc(VCTRL, VDD) = x_dc,fit(VCTRL - (VDD -
   VDD_fit)/2), while the clamped ends stay put.
 
-Model against the extracted VGA (the sign-off run of 6646269, `make datasheet`,
+Model against the extracted VGA (the sign-off run of 6646269, `make datasheet`; the
+run of 41a2591 reads model_gain 0.070 at tt and 0.097 worst, model_gain_vdd 0.121,
 halves extracted; the model's block runs and the VGA at each corner):
 
 | figure | tt | ss_cold | ff_hot | sf | fs |
@@ -256,11 +261,11 @@ VDD), so that the two halves' arrays, and with them NT and Z, are drawn alike.
 
 | cell | area (um2) | wiring_fF | checks | extracted loop nodes (fF) |
 |---|---|---|---|---|
-| vga_half_n | 6614.2 | 413.3 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 20.7, NT 71.9, HA 12.7, IN 24.0 |
+| vga_half_n | 6614.2 | 413.8 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Y = YA + YB 20.7, NT 71.9, HA 12.7, IN 24.0 |
 | vga_half_p | 6718.9 | 613.2 | Magic DRC 0, KLayout DRC 0, LVS match, C extraction | Z = ZA + ZB 81.4, IN 25.1 |
 
 Area and wiring_fF are signoff's figures (`signoff run signoff/vga_half_X.toml`,
-commit 8af3c36, the circuit of the results' runs); the node capacitances are
+commit 41a2591 for vga_half_n, 8af3c36 for vga_half_p); the node capacitances are
 read from the extracted netlists (`signoff extract`, same commit: the sum of the
 wiring capacitors on each net).
 
@@ -363,17 +368,17 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 The findings of the plan's design review (R1 to R11), of the review of the first
 landing (R12 to R21) and of the review of the built specification (R22 to R30),
 each with the run that shows it. Runs are those of the table of results (commit
-6646269: the sign-off run, extraction, and the schematic runs) unless named; tt
+41a2591 for the extraction, 6646269 for the schematic) unless named; tt
 unless a corner is named. `make review` runs the two benches that probe inside
 the halves by name (shares, paths) on the schematic, since the extraction renames
 the halves' devices (benches/review.toml); its figures below are from `make
-review` at commit 6646269 (`git log` after it changed only documents and the
-model's start-up lines).
+review` at commit 41a2591 (R1's shares did not move from 6646269's run; the
+N - P phase rose by ~0.5 deg with the larger compensation MIM).
 
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
-| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.60 at 5 MHz, 55 deg apart, 1.09 at 10 MHz (tt); 0.49 (ss_cold), 0.88 (ff_hot), 0.73 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.3 dBc (tt), -47.5 dBc (fs), extraction |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 55.4 deg (tt), >= 52 at every corner; peaking 0.52 dB (1.07 at ff_hot); Rin 604 Ohm (719 at fs, 865 at ss/1.71 V/85 C, 982 at fs/1.71 V/85 C); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
+| R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.60 at 5 MHz, 55 deg apart, 1.09 at 10 MHz (tt); 0.49 (ss_cold), 0.88 (ff_hot), 0.73 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.2 dBc (tt), -47.5 dBc (fs), extraction |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 55.4 deg (tt), >= 52 at every corner (pm_local, with the gate helper: >= 53.1); peaking 0.52 dB (1.07 at ff_hot); Rin 604 Ohm (719 at fs, 865 at ss/1.71 V/85 C, 982 at fs/1.71 V/85 C); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
 | R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.4 deg (>= 89.4), ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
 | R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz), broken at QA/QB: 96.6 to 102.1 deg; start-up <= 20.5 us | met |
 | R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.18 to 0.28 over the corners) | met |
@@ -384,17 +389,17 @@ model's start-up lines).
 | R10 | gain settles fast after a downward step | step | down 5.6 ns, up 6.5 ns (tt); worst 7.7 ns (up, ff_hot) | met |
 | R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias), HA/HB (the gate helper) and QA/QB (the balance); each loop printed by name | met |
 | R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), crossings in docs/crossings.md; Rin <= 719 Ohm (fs), 865 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
-| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.11 uA at every corner; output DC -1.17 to +0.62 uA; spread 5.61 uA on the extraction, 3.88 uA on the schematic (sigma, 20 samples), 4.18 uA over 80 extracted samples | offset met; spread unmet (pending, seven attempts recorded) |
+| R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.11 uA at every corner; output DC -1.17 to +0.62 uA; spread 5.77 uA on the extraction, 3.88 uA on the schematic (sigma, 20 samples), 4.18 uA over 80 extracted samples (6646269) | offset met; spread unmet (pending, seven attempts recorded) |
 | R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 within 4.4 mV; each reference against its fixed unit within 20.1 mV; against the steered units (drain NS, under the steering pair) up to 65.6 mV (N) and 73.7 mV (P) at ff_hot, 4.8 and -1.8 mV at tt; gain ends -0.10 and 19.81 dB (extraction, tt), within their rows at every corner | met (the ac rows the review names) |
-| R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 4.6 deg (tt), at most 5.0 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
+| R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 5.1 deg (tt), at most 5.5 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
 | R16 | bias devices outside saturation | supply (row sat_margin) | every device of every block at three gains: >= 26.8 mV at the five corners (the converter's tail at ss_cold) | met |
 | R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.68 to 8.20 uA over the corners | met |
 | R18 | crossings not run | make crossings | docs/crossings.md (see its command and commit); cases kept as rows: rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv, and since R23 sat_margin_fs_hot_hv, sat_margin_sf_cold_lv and rin_fs_hot_lv | met (rows) |
 | R19 | supply rejection unmeasured | psrr | 2.04 uA/V input-referred, 158 uA/V output common mode at 1 MHz (tt); 2.38 uA/V worst (ff_hot) | figure recorded (no row; datasheet) |
-| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit); signoff extract | drawn: Y 20.7 fF (YA 12.8 + YB 7.9), Z 81.4 fF (ZA 33.2 + ZB 48.2), NT 71.9 fF, HA 12.7 fF, IN 24.0 / 25.1 fF (N / P half). FVF loops and gate helper (pm_local) 55.0 -> 55.4 deg (tt), 52.6 -> 52.6 (sf, the row's worst); HD2 -50.1 -> -49.3 dBc (tt), -48.0 -> -47.5 (fs); BW 38.8 -> 36.3 MHz (tt), 34.2 -> 31.9 (fs) | rows met on the extraction |
+| R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit); signoff extract | drawn: Y 20.7 fF (YA 12.8 + YB 7.9), Z 81.4 fF (ZA 33.2 + ZB 48.2), NT 71.9 fF, HA 12.7 fF, IN 24.0 / 25.1 fF (N / P half). schematic (6646269) -> extraction (41a2591, the compensation MIM 6.8 um square in place of 6.4): pm_local 55.0 -> 55.4 deg (tt), 52.6 -> 53.1 (sf, the row's worst); HD2 -50.1 -> -49.2 dBc (tt), -48.0 -> -47.5 (fs); BW 38.8 -> 35.9 MHz (tt), 34.2 -> 31.7 (fs) | rows met on the extraction |
 | R21 | the gain law is ratiometric to VDD | model (R28), datasheet (R27) | the converter compares VCTRL with VDD/2; the model's law takes VDD | met (R27, R28) |
 | R22 | the settle figure rested on default tolerance and a 1.9 us window | step; make step-check | two copies of the VGA in one run (one time grid for the difference), reltol 1e-5 and a 0.5 ns step explicit, 15 us dwells, final values from each dwell's end; settle 6.48 ns (tt), 7.72 ns worst (ff_hot); in the dwells' second halves the largest error is 0.17 of the 5% bound (ss_cold); tightened once more (reltol 1e-6, 0.25 ns; make step-check, tt): see below the table | met |
-| R23 | the turnaround's cascodes left saturation at the skew crossings | supply (rows sat_margin, sat_margin_fs_hot_hv, sat_margin_sf_cold_lv, sat_half_n, sat_half_p); make crossings | MH's bias from vga_bias's VBH follows the PMOS threshold and VDD, MH 16/0.38: every device >= 10.4 mV at fs/1.89 V/85 C (MKD was -65.6) and >= 5.8 mV at sf/1.71 V/0 C (MK3 was -18.5; the P follower, then at -0.5 mV, is back in saturation with both followers widened; the worst device there is now the IN servo's tail); halves >= 61.2 mV at the five corners; gate helper >= 52.6 deg | met |
+| R23 | the turnaround's cascodes left saturation at the skew crossings | supply (rows sat_margin, sat_margin_fs_hot_hv, sat_margin_sf_cold_lv, sat_half_n, sat_half_p); make crossings | MH's bias from vga_bias's VBH follows the PMOS threshold and VDD, MH 16/0.38: every device >= 10.4 mV at fs/1.89 V/85 C (MKD was -65.6) and >= 5.8 mV at sf/1.71 V/0 C (MK3 was -18.5; the P follower, then at -0.5 mV, is back in saturation with both followers widened; the worst device there is now the IN servo's tail); halves >= 61.2 mV at the five corners; gate helper >= 53.1 deg at the five corners, 48.4 at ss/1.71 V/0 C with low passives (compensation MIM 6.8 um square, failure 55) | met |
 | R24 | overload: the sensors' bias collapsed after a large burst | overload (rows overload_gain, overload_iq) | 50 uA, 5 MHz, 1 us burst at 20 dB: each output's DC 2 us after within 2.04% (ff_hot; 10.6 / 6.3 / 13.9 / 7.4 / 12.6% at tt / ss_cold / ff_hot / sf / fs before the mend), gain 1 us after within 0.013 dB; each IQ sense clipped at twice its working current before the balance's sum | met (a burst of several us is not covered) |
 | R25 | MN2 and MN3 saw different diffusion edges; the sink row had no dummies | signoff run of both halves (DRC, LVS); layout pictures; supply | the pair A B B A as source-drain-source cells of 1 um fingers with VSS dummies in one diffusion; the sink units and MBR with end dummies on NSS / NBS (the P half's MTF drawn alike); LVS match, DRC clean; offset rows as R13 | met |
 | R26 | the offset's lever is the references | supply, 20 seeds and 80 samples; docs/attempts/output_offset_mismatch.md | attempt 7: references as four-unit composites, 2.72 uA on the schematic; drawn and extracted 4.08 uA (3.48 over 80 samples), rin_ss_hot 1014 Ohm, HD2 2 to 3 dB worse; not taken | row unmet (pending, attempt recorded) |
