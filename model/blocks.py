@@ -201,7 +201,7 @@ def top_run(folder, supply=None):
     sub = subfolder(folder, name, ["header.spice", "cells.spice", "vga_top.spice"])
     keys = [f"top_gain_{k}" for k in range(len(vga.CONTROL_POINTS))]
     fill = "{vdd}" if supply is None else f"{supply:.4f}"
-    v = run(sub, deck("top.sp", supply=fill), "top", keys)
+    v = run(sub, deck("top.sp", supply=fill, noise="1" if supply is None else "0"), "top", keys)
     gains = [v[k] for k in keys]
     if supply is not None:
         return gains, None

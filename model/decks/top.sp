@@ -10,7 +10,7 @@
 * No KLU here (it breaks .noise). Run by model/blocks.py in a folder that holds
 * header.spice, cells.spice and vga_top.spice. model/blocks.py fills in the supply of
 * VDD: the corner's vdd parameter for the fit's run, or a supply in volts for the runs
-* at the specification's supply ends (row model_gain_vdd).
+* at the specification's supply ends (row model_gain_vdd), which skip the .noise runs.
 .include header.spice
 .include cells.spice
 .include vga_top.spice
@@ -32,6 +32,9 @@ CLM lm vcm 1p
 VCM vcm 0 0.9
 .control
 set filetype=ascii
+* the .noise runs only where the model is fitted (model/blocks.py fills in 1); the
+* runs at the supply ends need the gains alone (0)
+if {noise}
 alter vcs dc=0.3
 op
 noise v(lp,lm) iin lin 10 1meg 10meg 1
@@ -50,6 +53,7 @@ noise v(lp,lm) iin lin 10 1meg 10meg 1
 setplot noise5
 write noise_v1300.raw all
 setplot const
+end
 alter vcs dc=0.3
 op
 ac lin 1 1meg 1meg
