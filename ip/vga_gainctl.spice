@@ -89,15 +89,24 @@ XMT9 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMT10 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT11 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT12 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- replica load: same VSG as the steering device at its density
-* (3.6 uA/um at L=0.5), body on VDD as in the VGA half
-* VSP replica diode: 24 uA in W=6.67 = 72 uA in W=20
-XMDP VSP VSP NR VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=0.5 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+* --- replica loads: same VSG as the steering devices at their density. Each is a
+* third of a steering device (W/L 40/1, six 6.67 um fingers, 72 uA): two fingers of the
+* same width and L (W/L 13.33/1) at 24 uA, the V->I tail's or the gain DAC's whole
+* current; body on VDD as in the VGA half. One pair of replicas serves both modes: the
+* V->I pair (VCTRL mode) and the gain DAC (TGC mode) each sink 24 uA from VSP and VSM,
+* so both run them at the pair's current density, and a second set (switched in by
+* mode) would load VSP/VSM with its gates in both modes or put a switch's drop into the
+* replica's VSG. L = 1 (was 0.5) with the steering pair, for TGC mode's matching
+* (design review T4); the same W/L, so the VCTRL law holds
+* VSP replica diode: 24 uA in W=13.33 = 72 uA in W=40
+XMDP VSP VSP NR VDD sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8
 * VSM replica diode
-XMDM VSM VSM NR VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=0.5 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
-* high-end fold: about half a diode, driven by VSP; pulls VSM up as VSP reaches
-* its on level (x -> 1 by ~0.95 V at tt) and holds VSM near NR at the top
-XMXH VSM VSP NR VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMDM VSM VSM NR VDD sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8
+* high-end fold: about half a diode (W/L 7.2/1), driven by VSP; pulls VSM up as VSP
+* reaches its on level (x -> 1 by ~0.95 V at tt) and holds VSM near NR at the top.
+* In TGC mode its source is cut by MXS (design review T1: left on, it folds the DAC's
+* ratio to x/(1 - 0.54x)); MXS is a wide switch in VCTRL mode (~1 mV at its current)
+XMXH VSM VSP NXH VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * NR drop: 24 uA x ~16 kOhm ~ 0.39 V, so NS ~ VDD - 0.39 V (window 1.25 V .. VDD - 0.30 V)
 XRNR VDD NR VSS sky130_fd_pr__res_high_po_0p35 l=16
 * NR reservoir, 2 x ~3.8 pF: carries the charge of the rising gate during a step

@@ -96,6 +96,13 @@ XMR7 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=
 XMR8 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XMR9 NS ZB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 * steering pair, also the cascode of the steered units: VSP low sends 9 IQ to OUTN
-XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* W/L 40/1 in six 6.67 um fingers (was 20/0.5 in one): the same W/L, so the law and the
+* pair's VSG hold, at four times the gate area. In TGC mode the gain is set by the ratio of
+* the gain DAC's currents in the replica loads (vga_gainctl), and the pair reproduces it
+* only as well as its VT matches the replicas': at 20/0.5 the gain at the 8 dB code had a
+* sigma of 0.57 dB over 20 samples (schematic, ideal DAC), at 40/1 0.34, at 49/1.22 0.30
+* but the 0 -> 2 dB code step 0.35 us (T2 asks 0.3), the gate load slowing it (design
+* review T4; docs/attempts). Finger width and L are the replicas'; sources at both ends
+XMSP OUTN VSP NS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=6 ad=5.8 as=7.74 pd=41.76 ps=55.68
+XMSM VSS VSM NS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=6 ad=5.8 as=7.74 pd=41.76 ps=55.68
 .ends vga_half_p
