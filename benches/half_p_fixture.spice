@@ -11,7 +11,7 @@ RIREF vdd iref 100meg
 XBIAS vdd 0 iref vset vbn vbp vcn vcp vbh x x vga_bias
 VCS vcs 0 dc 1.3
 RCTRL vcs vctrl 1k
-XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
+XGC vdd 0 vctrl vsp vsm vbn vbp 0 0 0 vga_gainctl
 * CMUT element: current source with 5 pF in shunt
 IIN 0 in dc 0 ac 1
 CMUT in 0 5p

@@ -26,7 +26,7 @@ XSRV vdd 0 in vset srv_x vbn vbp vcn vcp vga_biasamp_n
 XTRM vdd 0 srv_y gp iqn iqp trm_x trm_y vbn vbp vcn vcp vga_biasamp_p
 XHN vdd 0 in srv_y outp iqn nb vsp vsm fy_x fy_y fh_x fh_y vbn vbp vcn vcp vbh vga_half_n
 XHP vdd 0 in gp outn iqp nb vsp vsm fz_x fz_y vbn vbp vcn vcp vga_half_p
-XGC vdd 0 vctrl vsp vsm vbn vbp vga_gainctl
+XGC vdd 0 vctrl vsp vsm vbn vbp 0 0 0 vga_gainctl
 VPRB_SRV srv_y srv_x dc 0 ac 0
 IPRB_SRV 0 srv_x dc 0 ac 0
 VPRB_TRM trm_y trm_x dc 0 ac 0

@@ -30,7 +30,7 @@ RCTRLA vcs vctrla 1k
 IINA 0 cmuta dc 0.5u
 CMUTA cmuta 0 5p
 VRINA cmuta ina 0
-XA vdd 0 irefa vctrla ina outpa outna vga_top
+XA vdd 0 irefa vctrla ina outpa outna 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vga_top
 VOPA outpa lpa 0
 VOMA outna lma 0
 RLPA lpa vcm 1k
@@ -44,7 +44,7 @@ RCTRLB vcs vctrlb 1k
 IINB 0 cmutb dc -0.5u
 CMUTB cmutb 0 5p
 VRINB cmutb inb 0
-XB vdd 0 irefb vctrlb inb outpb outnb vga_top
+XB vdd 0 irefb vctrlb inb outpb outnb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vga_top
 VOPB outpb lpb 0
 VOMB outnb lmb 0
 RLPB lpb vcm 1k

@@ -61,7 +61,7 @@ RCTRL vcs vctrl 1k
 IIN 0 cmut dc 0
 CMUT cmut 0 5p
 VRIN cmut in 0
-X1 vdd 0 iref vctrl in outp outn vga_top
+X1 vdd 0 iref vctrl in outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vga_top
 VOP outp lp 0
 VOM outn lm 0
 RLP lp vcm 1k

@@ -14,7 +14,7 @@ RCTRL vcs vctrl 1k
 BIN 0 cmut i = (time >= 0.5u && time < 2.5u) ? 1u*sin(2*pi*5meg*(time - 0.5u)) : ((time >= 4u && time < 6u) ? 0.1u*sin(2*pi*5meg*(time - 4u)) : 0)
 CMUT cmut 0 5p
 VRIN cmut in 0
-X1 vdd 0 iref vctrl in outp outn vga_top
+X1 vdd 0 iref vctrl in outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vga_top
 VOP outp lp 0
 VOM outn lm 0
 RLP lp vcm 1k

@@ -14,9 +14,16 @@
 *   bounded impedance, and the end gains rest on device ratios alone.
 * - MXH (gate VSP) lifts VSM toward NR as VSP reaches its on level: it folds the
 *   top of the law so that x is ~1 well before VH, and speeds the VSM edge.
-* Supply ~28 uA at tt (24 tail, 2 + 2 comparators, 1 divider).
+* - TGC mode (TGC_EN high; architecture, "TGC mode: the ramp generator"): the gain DAC
+*   (vga_gaindac) sinks the replica loads' 24 uA instead; the V->I tail and both
+*   comparators are off (their bias gates switched to the off rail), MXS cuts the fold
+*   MXH (design review T1), and the end clamps MUP and MUM are driven from END_LO and
+*   END_HI through tri-state inverters on their gate nodes, whose comparator drivers are
+*   then held off, so that no clamp gate floats (T1, T2).
+* Supply ~28 uA at tt in VCTRL mode (24 tail, 2 + 2 comparators, 1 divider); 1 uA
+* (the divider) in TGC mode.
 * Biases: VBN sets 2 uA in nfet_01v8 W=2 L=2; VBP sets 2 uA in pfet_01v8 W=4 L=2.
-.subckt vga_gainctl VDD VSS VCTRL VSP VSM VBN VBP
+.subckt vga_gainctl VDD VSS VCTRL VSP VSM VBN VBP TGC_EN END_LO END_HI
 * reference divider: 36 equal segments (about 50 kOhm each, 1 uA at 1.8 V);
 * VL at 8/36, VREF at 18/36 (VDD/2), VH at 23/36 of VDD. Ratios, not absolute values,
 * set the taps; all three follow VDD by the same fraction.
@@ -77,18 +84,18 @@ XRSB SB ST VSS sky130_fd_pr__res_high_po_0p35 l=4
 * copy (VDSAT ~0.12 V) in triode at ss/0 C (design review R16). Mended by VREF
 * one tap higher (VDD/2) and a wider pair (lower VGS), not by a weak-inversion
 * tail: that one took a 20% kick from ST at full-range steps (settling 79 ns).
-XMT1 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT5 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT6 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT7 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT8 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT9 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT10 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT11 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT12 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT7 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT8 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT9 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT10 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT11 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT12 ST VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- replica loads: same VSG as the steering devices at their density. Each is a
 * third of a steering device (W/L 40/1, six 6.67 um fingers, 72 uA): two fingers of the
 * same width and L (W/L 13.33/1) at 24 uA, the V->I tail's or the gain DAC's whole
@@ -116,7 +123,7 @@ XMCNR2 VSS NR VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=15 nf=1 ad=8.7 as=8.7 pd=60
 * --- low end: VCTRL < VL turns MUP on and holds VSP at NR (x = 0)
 * 5-transistor comparator, 2 uA; GP swings 0 .. ~CL, full VSG on the switch
 * tail: one VBP unit
-XMTL CL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTL CL VBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * inputs W/L 4/0.5: weak inversion, fully steered 0.1 V below VL (VCTRL = 0.3 V)
 XMCL1 DL VCTRL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCL2 GP VL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -128,7 +135,7 @@ XMNL2 GP DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XMUP VSP GP NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * --- high end: VCTRL > VH turns MUM on and holds VSM at NR (x = 1)
 * tail: one VBP unit; CH ~ VH + 0.45 V leaves >0.2 V at VDD = 1.71 V
-XMTH CH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTH CH VBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCH1 DH VCTRL CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCH2 HO VH CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * HO high (~CH) when VCTRL > VH, 0 otherwise
@@ -140,6 +147,42 @@ XMIP GM HO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218
 XMIN GM HO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VSM pull-up, as MUP
 XMUM VSM GM NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* --- mode: TGC_EN high selects TGC mode. TE/TB: TGC_EN buffered and inverted on VDD
+* (the logic's level comes in from its own supply; minimum inverters, static)
+XMEP TB TGC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMEN TB TGC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFP TE TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMFN TE TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* V->I tail gate VBT: VBN through a transmission gate in VCTRL mode, VSS in TGC mode.
+* The gates are DC; the gate's ~10 kOhm into the tail's ~0.4 pF is a ~4 ns corner
+XMBTN VBN TB VBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBTP VBN TE VBT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBTO VBT TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* comparator tail gate VBC: VBP in VCTRL mode, VDD in TGC mode
+XMBCN VBP TB VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBCP VBP TE VBC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBCO VBC TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the comparators' mirror gates held at VSS in TGC mode, so that their output devices
+* are off and leave GP and HO to the tri-state inverters below
+XMDLO DL TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDHO DH TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* GP (MUP's gate) = not END_LO in TGC mode, left to the comparator in VCTRL mode:
+* a tri-state inverter (two series devices each side; enables TE/TB outside)
+XMLP1 GL1 TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLP2 GP END_LO GL1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLN2 GP END_LO GL2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLN1 GL2 TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* HO (the high comparator's output, MUM on when HO is high) = END_HI in TGC mode:
+* END_HI inverted, then a tri-state inverter as for GP
+XMHIP EHB END_HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMHIN EHB END_HI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKP1 GK1 TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMKP2 HO EHB GK1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMKN2 HO EHB GK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKN1 GK2 TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MXS: the fold's series switch (T1), on in VCTRL mode (gate TE at VSS, VSG = NR ~1.4 V):
+* W/L 10/0.15, ~0.3 kOhm, a few mV at MXH's current; off in TGC mode (gate at VDD)
+XMXS NXH TE NR VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire-load estimate (removed once drawn)
 CWNR NR VSS 3f
 CWVREF VREF VSS 3f
@@ -155,6 +198,9 @@ CWCH CH VSS 3f
 CWDH DH VSS 3f
 CWHO HO VSS 3f
 CWGM GM VSS 3f
+CWNXH NXH VSS 3f
+CWVBT VBT VSS 3f
+CWVBC VBC VSS 3f
 CWRV1 RV1 VSS 1f
 CWRV2 RV2 VSS 1f
 CWRV3 RV3 VSS 1f
