@@ -16,13 +16,16 @@
 #           the N row and the PMOS row reach them by metal3 drops, the array by its own tracks.
 #   upper:  PMOS row: gate helper MH (own n-well on NT, at the left end), its bias MHB1-5
 #           (gates on VBH, a port labelled on their own gate track),
-#           MBP, and the cascodes MKD, MC0, MKQ and the steering pair MSP/MSM under the
-#           array, each under the array track it connects to (short NT, DPD, NC, NS, NQN).
+#           MBP, and the cascodes MKD, MC0, MKQ under the array, each under the array
+#           track it connects to (short NT, DPD, NC, NQN); right of them the steering pair
+#           MSP/MSM (layout/steer_pair.tcl: six 6.67 um fingers each, one diffusion, dummies
+#           at both ends), its sources NS up to the array by one drop from its middle.
 #   top:    the PMOS-LVT ratio array (layout/ratio_array.tcl): MPD, MR0, MR1-9, MQN.
 #   right:  helper-loop compensation XRZ and XCZ (MIM) above XCBD.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here ratio_array.tcl]
+source [file join $here steer_pair.tcl]
 set out [file normalize [file join $here .. build layout]]
 file mkdir $out
 # a stale top cell would be loaded and painted over: start from none (the generated
@@ -427,11 +430,10 @@ set mbp [lay::mos pfet_01v8 XMBP $xmbp [expr {$dtp - 4}] 4 2 1 {VDD NB} VBP {VDD
 lassign [dict get $mbp VBP] y a b; lay::hm2 $a [expr {$b + 1.0}] $y; tobus VBP [expr {$b + 0.8}] $y
 lassign [dict get $mbp NB] y a b;  lay::hm2 $a [expr {$b + 1.8}] $y; tobus NB [expr {$b + 1.6}] $y
 
-# cascodes and steering pair: sources up to the array (gate above diffusion, source track
-# highest), drains and gates down to the channel; each column 3.2 um wide
+# cascodes: sources up to the array (gate above diffusion, source track highest), drains
+# and gates down to the channel; each column 3.2 um wide
 set cx [expr {$xmbp + 1.15 + 3.2}]
-set cols {}
-foreach {nm w s d g} {XMKD 8 DPD HA VCP  XMC0 8 NC OUTP VCP  XMKQ 2 NQN IQN VCP  XMSP 20 NS OUTP VSP  XMSM 20 NS VSS VSM} {
+foreach {nm w s d g} {XMKD 8 DPD HA VCP  XMC0 8 NC OUTP VCP  XMKQ 2 NQN IQN VCP} {
     set m [lay::mos pfet_01v8_lvt $nm $cx [expr {$dtp - $w}] $w 0.5 1 [list $s $d] $g \
                [list $s [expr {$w - 0.55}] $d [expr {$w - 1.15}]]]
     lassign [dict get $m $s] y a b
@@ -441,12 +443,27 @@ foreach {nm w s d g} {XMKD 8 DPD HA VCP  XMC0 8 NC OUTP VCP  XMKQ 2 NQN IQN VCP 
     if {$d ne "IQN"} { tobus $d [expr {$b + 1.0}] $y } else { set iqn_pin [list [expr {$b + 1.0}] $y] }
     lassign [dict get $m $g] y a b
     lay::hm2 $a [expr {$b + 0.6}] $y
-    if {$g eq "VCP"} { tobus VCP [expr {$b + 0.4}] $y } else { dict set gpin $g [list [expr {$b + 0.4}] $y] }
+    tobus VCP [expr {$b + 0.4}] $y
     set cx [expr {$cx + 3.2}]
 }
-set pxe [expr {$cx - 3.2 + 0.54 + 1.5}]
-# n-tap strip (VDD) under the row, tied to the array's ring by metal1 at the row's left end
-set ntb [expr {$dtp - 20 - 1.6}]
+# steering pair MSP/MSM (layout/steer_pair.tcl): W/L 40/1 as six 6.67 um fingers each in one
+# diffusion, MSP left, MSM right, a dummy at each end, under the array as the cascodes (top
+# aligned, the array's n-tap ring 0.95 um over it), its first strip 0.35 um into what was its
+# column. The sources NS on the bar under the diffusion, up to the array's NS track by one
+# drop at the shared middle strip; the drains OUTP and VSS down to their buses, each from the
+# same place on its device's track; the gates VSP and VSM are ports on their stubs.
+set nsp 14
+set xsp [expr {$cx - 1.25 + $nsp*1.29/2.0}]
+set sp [steer_pair pfet_01v8_lvt XMS $xsp [expr {$dtp - 6.67}] 6.67 1 6 NS {OUTP VSP} {VSS VSM}]
+lassign [dict get $sp NS] a b c d
+lay::via1 [dict get $sp mid] [expr {($a + $b)/2}]
+lay::drop [dict get $sp mid] [expr {($a + $b)/2}] [atrack NS]
+lassign [dict get $sp OUTP] y a b; tobus OUTP [lindex [dict get $sp xs] 3] $y
+lassign [dict get $sp VSS] y a b;  tobus VSS [lindex [dict get $sp xs] 9] $y
+set pxe [expr {[lindex [dict get $sp xs] end] + 0.145 + 1.5}]
+# n-tap strip (VDD) under the row's tallest devices (MHB, MKD, MC0: 8 um), tied to the
+# array's ring by metal1 at the row's left end
+set ntb [expr {$dtp - 8 - 1.6}]
 lay::tapbar nsd nsc [expr {$AL + 0.4}] $pxe $ntb
 lay::rect m1 [expr {$AL + 0.54}] $ntb [expr {$AL + 0.84}] [expr {$AB + 0.6}]
 lay::rect nwell $AL [expr {$ntb - 0.2}] [expr {$pxe + 0.2}] [expr {$AB + 0.1}]
@@ -511,8 +528,10 @@ lay::pin GN m2 {*}$gn_pin
 lay::pin OUTP m2 {*}[busl OUTP]
 lay::pin IQN m2 {*}$iqn_pin
 lay::pin NB m2 {*}[busl NB]
-lay::pin VSP m2 {*}[dict get $gpin VSP]
-lay::pin VSM m2 {*}[dict get $gpin VSM]
+lassign [dict get $sp VSP] y a b
+lay::pin VSP m2 [expr {($a + $b)/2}] $y
+lassign [dict get $sp VSM] y a b
+lay::pin VSM m2 [expr {($a + $b)/2}] $y
 lassign [dict get $ms YA] y a b
 lay::pin YA m2 [expr {$b - 0.3}] $y
 lassign [dict get $ab YB] y a b

@@ -5,8 +5,10 @@
 #
 # Floorplan (um, origin lower left, about 70 x 98):
 #   top     the shared PMOS-LVT ratio array (MP2, MR0, MR1-9, sense finger MQS), ratio_array.tcl
-#   y 68-91 cascodes MKP, MC0, MQC and the steering pair MSM/MSP under the array, each with a
-#           metal3 drop to its drain's track (DMP2, NC, NQS, NS stay a few um off the array)
+#   y 80-91 cascodes MKP, MC0, MQC under the array, each with a metal3 drop to its drain's
+#           track (DMP2, NC, NQS stay a few um off the array); left of them the steering pair
+#           MSM/MSP (layout/steer_pair.tcl, drawn as in the N half: six 6.67 um fingers each,
+#           one diffusion, dummies at both ends), NS up to the array from its middle
 #   y 57-68 source units MT1-9 with their replica MTR (one row, dummies at both ends);
 #           MOS capacitor XCBD at the right; one n-well on VDD over all of it
 #   y 0-56  p-substrate: the resistor arrays RTF1-9 and RTR1-9 + RTS, the feed MTF, and the
@@ -18,6 +20,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here ratio_array.tcl]
+source [file join $here steer_pair.tcl]
 set out [file normalize [file join $here .. build layout]]
 file mkdir $out
 cd $out
@@ -129,26 +132,29 @@ wire m2 48.0 [g XCBD gb] 49.5 [g XCBD gb]
 # Each drain of the array leaves its metal2 track by a short metal3 drop to its device.
 # MKP, MC0, MQC share VCP on one bar over their top gate pads (tops aligned).
 set ytop 90.33
-mos XMSM pfet_01v8_lvt 20 0.5 32.0   [expr {$ytop - 10.83}] viagb 80
-mos XMSP pfet_01v8_lvt 20 0.5 34.73  [expr {$ytop - 10.83}] viagb 80
 mos XMC0 pfet_01v8_lvt 8 0.5  37.46  [expr {$ytop - 4.83}] viagb 80
 mos XMQC pfet_01v8_lvt 2 0.5  40.19  [expr {$ytop - 1.83}] viagb 80
 mos XMKP pfet_01v8_lvt 8 0.5  42.92  [expr {$ytop - 4.83}] viagb 80
 # VCP
 set yvcp [g XMC0 gt]
 lay::rect m1 [expr {[g XMC0 x] - 0.23}] [expr {$yvcp - 0.115}] [expr {[g XMKP x] + 0.23}] [expr {$yvcp + 0.115}]
-# NS: both steering sources, then up to the array's steered track
-set yns 75.0
-lay::via1 [g XMSM xl] $yns
-via13 [g XMSP xl] $yns
-wire m2 [g XMSM xl] $yns [g XMSP xl] $yns
-wire m3 [g XMSP xl] $yns [g XMSP xl] [track NS]
-lay::via2 [g XMSP xl] [track NS]
-# OUTN: MSP's and MC0's drains
-set yout 83.0
-lay::via1 [g XMSP xr] $yout
+# Steering pair MSM/MSP (layout/steer_pair.tcl, drawn as in the N half): W/L 40/1 as six
+# 6.67 um fingers each in one diffusion, MSM left, MSP right (MSP next to MC0, which shares
+# OUTN), a dummy at each end; top 0.75 um under the array's n-well, as in the N half. Its
+# right end 1.2 um clear of MC0's ring; the VDD metal3 (xvdd) passes over MSP.
+set nsp 14
+set xsp [expr {34.95 - $nsp*1.29/2.0}]
+set sp [steer_pair pfet_01v8_lvt XMS $xsp [expr {$AY - 0.75 - 6.67}] 6.67 1 6 NS {VSS VSM} {OUTN VSP}]
+# NS: the source bar up to the array's steered track from the shared middle strip
+lassign [dict get $sp NS] a b c d
+set yns [expr {($a + $b)/2}]
+via13 [dict get $sp mid] $yns
+wire m3 [dict get $sp mid] $yns [dict get $sp mid] [track NS]
+lay::via2 [dict get $sp mid] [track NS]
+# OUTN: MSP's drain track on to MC0's drain
+lassign [dict get $sp OUTN] yout a b
 lay::via1 [g XMC0 xr] $yout
-wire m2 [g XMSP xr] $yout [g XMC0 xr] $yout
+wire m2 $b $yout [g XMC0 xr] $yout 0.26
 # NC, NQS, DMP2: sources of the cascodes up to their tracks
 foreach n {XMC0 XMQC XMKP} net {NC NQS DMP2} yv {87.0 88.5 87.0} {
     via13 [g $n xl] $yv
@@ -157,26 +163,14 @@ foreach n {XMC0 XMQC XMKP} net {NC NQS DMP2} yv {87.0 88.5 87.0} {
 }
 # IQS
 lay::via1 [g XMQC xr] 88.5
-# MSM's drain to VSS: metal3 down to the resistor ring
-set xvss [g XMSM xr]
-via13 $xvss 72.0
-wire m3 $xvss 72.0 $xvss 44.145
-via13 $xvss 44.145
 # VDD: the cells' ring bottoms on metal2, to the VDD metal3 (xvdd) that runs from RTR1 through
 # the row's rail to the array's ring (drawn with the resistors below)
-set yr1 [g XMSM rb]
-foreach n {XMSM XMSP} { lay::via1 [g $n x] $yr1 }
-via13 $xvdd $yr1
-wire m2 $xvdd $yr1 [g XMSP x] $yr1
 set yr2 [g XMC0 rb]
 foreach n {XMC0 XMKP} { lay::via1 [g $n x] $yr2 }
 lay::via2 $xvdd $yr2
 wire m2 $xvdd $yr2 [g XMKP x] $yr2
 lay::rect m1 [expr {[g XMQC x] - 0.15}] [expr {$yr2 - 0.1}] [expr {[g XMQC x] + 0.15}] [g XMQC rb]
 lay::via1 [g XMQC x] $yr2
-# gate pads of the steering pair (bottom) for VSP and VSM
-lay::via1 [g XMSP x] [g XMSP gb]
-lay::via1 [g XMSM x] [g XMSM gb]
 
 # ---- resistor arrays (p-substrate, body VSS) --------------------------------------------
 # RTR1-9 and RTS: one cell of twelve 1.41 um strips (l=37): a dummy at each end, RTS in the
@@ -238,6 +232,13 @@ foreach {a b} {1 2 3 4 5 6 7 8} { lay::rect m1 [rfx $b] [expr {$rft - 0.4}] [rfx
 # chain's end (RTF9 bottom) to the ring (VSS); dummies (k = 9 and -1) to the ring
 tie [rfx 8] $rfb $fgb 1
 foreach k {9 -1} d {1 -1} { tie [rfx $k] $rft $fgt $d; tie [rfx $k] $rfb $fgb $d }
+# the steering pair's MSM: its drain to VSS: metal3 from the place on its track where the N half's MSM leaves its
+# own (over the device's second strip) down to RTF's ring (VSS), on the tie of its last dummy
+lassign [dict get $sp VSS] y a b
+set xvss [lindex [dict get $sp xs] 3]
+lay::via2 $xvss $y
+wire m3 $xvss $y $xvss $fgt
+via13 $xvss $fgt
 
 # ---- feed MTF (nfet W=2 L=2, gate NB) beside RTF's top ----------------------------------
 # The same device as the N half's replica MBR, which it copies (design review R13, R25): one
@@ -363,10 +364,10 @@ lay::pin OUTN m2 36.5 $yout
 wire m2 [g XMQC xr] 88.5 [g XMQC xr] 87.3
 lay::pin IQS m2 [g XMQC xr] 87.4
 lay::pin NB m2 $xnb 52.2
-wire m2 [g XMSP x] [g XMSP gb] [g XMSP x] 70.8
-lay::pin VSP m2 [g XMSP x] 70.7
-wire m2 [g XMSM x] [g XMSM gb] [g XMSM x] 70.8
-lay::pin VSM m2 [g XMSM x] 70.7
+lassign [dict get $sp VSP] y a b
+lay::pin VSP m2 [expr {($a + $b)/2}] $y
+lassign [dict get $sp VSM] y a b
+lay::pin VSM m2 [expr {($a + $b)/2}] $y
 lay::pin ZA m3 $xza 90.2
 lay::pin ZB m3 $xzb 90.5
 lay::pin VCP m1 [g XMQC x] $yvcp
