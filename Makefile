@@ -19,6 +19,12 @@
 #   make echo     the model bench at the five corners (drawn halves extracted), then an
 #                 echo train that fades 20 dB through the model under a gain ramp:
 #                 docs/echo.md and docs/echo.png (about two minutes)
+#   make table    the TGC pre-distortion table: the gain against the DAC code at tt (drawn
+#                 halves extracted, benches/tgc_sweep.sp), inverted by model/tgc_table.py
+#                 into rtl/vga_tgc_table.hex and benches/tgc_codes.spice (both generated;
+#                 rerun after any change that moves the law)
+#   make dac-sweep  every code of the gain DAC at the five corners (benches/dac_sweep.sp),
+#                 outside CI; writes docs/dac_sweep.md
 #   make datasheet  signoff run signoff/vga.toml and the psrr bench at the five corners,
 #                 the echo train on that run's model parameters, and docs/datasheet.md
 #                 from the runs (about ten minutes)
@@ -36,7 +42,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/vga_half_*.tcl)
 DRAWN := $(notdir $(LAYOUTS:.tcl=))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr overload
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr overload tgc_law dac tgc_step noise_tgc supply_tgc
 REVIEW := shares paths
 CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
@@ -44,7 +50,7 @@ CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi x_f
 # the commit a generated record names ('+changes' when the sources differ from it)
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches signoff model layout || echo '+changes')
 
-.PHONY: setup venv-check step-check tt test signoff plots crossings layout layout-png review echo datasheet
+.PHONY: setup venv-check step-check tt test signoff plots crossings layout layout-png review echo datasheet table dac-sweep
 setup:
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -108,6 +114,19 @@ crossings: layout venv-check
 	  signoff sim benches/crossings.toml $(BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "   (rows missed or a run failed: see build/crossings/$$c.log)"; done
 	$(PYTHON) docs/crossings_table.py build/crossings "$(COMMIT)" $(CROSSINGS) > docs/crossings.md
+
+# The pre-distortion table is made at tt from the whole VGA (drawn halves extracted);
+# benches/table.toml adds the sweep bench to signoff/vga.toml.
+table: layout venv-check
+	@rm -rf build/table
+	signoff sim benches/table.toml tgc_sweep --corner tt --samples 0 --out build/table | tee build/table.log
+	$(PYTHON) model/tgc_table.py build/table/spec/tgc_sweep/tt/tgc_sweep.txt "make table (benches/tgc_sweep.sp at tt, drawn halves extracted) at commit $(COMMIT)"
+
+# Every code at the five corners (about N minutes a corner); the table quotes each run's figures.
+dac-sweep: layout venv-check
+	@rm -rf build/dac_sweep
+	signoff sim benches/table.toml dac_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/dac_sweep | tee build/dac_sweep.log
+	$(PYTHON) docs/dac_sweep_table.py build/dac_sweep.log "$(COMMIT)" > docs/dac_sweep.md
 
 # The model's parameters at each corner come from the model bench's block runs; the
 # echo train runs through the model (model/echo.py) and its misses are printed.

@@ -49,6 +49,24 @@
 * exempt: x1.xgc.xmdm     v1300  replica diode of the off-going gate: off (VSM held at NR by MUM) at 20 dB
 * exempt: x1.xgc.xmxh     all    high-end fold: off until VSP reaches its on level, then shorted (VDS = 0) by MUM
 * exempt: x1.xgc.xmnp     v1300  V->I input past full steering (VCTRL 1.3 V against VSP ~0.7 V): a closed switch carrying the whole tail, in triode by design; x is then held by MUM
+* exempt: x1.xgc.xmep     all    mode logic (TGC_EN's inverter): on in triode or off
+* exempt: x1.xgc.xmen     all    mode logic: on in triode or off
+* exempt: x1.xgc.xmfp     all    mode logic: on in triode or off
+* exempt: x1.xgc.xmfn     all    mode logic: on in triode or off
+* exempt: x1.xgc.xmbt*    all    mode switches of the V->I tail's gate: a closed transmission gate (triode) and an open pull-down
+* exempt: x1.xgc.xmbc*    all    mode switches of the comparators' tail gate: closed (triode) or open
+* exempt: x1.xgc.xmdlo    all    mode switch: holds the low comparator's mirror off in TGC mode; open here
+* exempt: x1.xgc.xmdho    all    mode switch: holds the high comparator's mirror off in TGC mode; open here
+* exempt: x1.xgc.xmlp*    all    tri-state inverter driving GP in TGC mode: off (high impedance) here
+* exempt: x1.xgc.xmln*    all    tri-state inverter driving GP in TGC mode: off here
+* exempt: x1.xgc.xmhip    all    END_HI's inverter: logic, on in triode or off
+* exempt: x1.xgc.xmhin    all    END_HI's inverter: logic, on in triode or off
+* exempt: x1.xgc.xmkp*    all    tri-state inverter driving HO in TGC mode: off here
+* exempt: x1.xgc.xmkn*    all    tri-state inverter driving HO in TGC mode: off here
+* exempt: x1.xgc.xmsl     all    switch: the low comparator's output switch, closed (triode) in VCTRL mode, open in TGC mode
+* exempt: x1.xgc.xmsh     all    switch: the high comparator's output switch, closed or open
+* exempt: x1.xgc.xmxs     all    switch: the fold's series switch, closed (triode) in VCTRL mode
+* exempt: x1.xdac.*       all    the gain DAC, off in VCTRL mode (TGC_EN low: no current, logic at the rails); supply_tgc judges it in TGC mode
 * GN and the servo's output limit (R7): margin of the servo's output device
 * report: gn_headroom x1.xsrv.xml2 v1300
 .include ../ip/vga_top.spice

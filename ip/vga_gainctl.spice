@@ -126,7 +126,7 @@ XMCNR2 VSS NR VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=15 nf=1 ad=8.7 as=8.7 pd=60
 XMTL CL VBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * inputs W/L 4/0.5: weak inversion, fully steered 0.1 V below VL (VCTRL = 0.3 V)
 XMCL1 DL VCTRL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCL2 GP VL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCL2 GPC VL CL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1:1 mirror: GP low when VCTRL < VL
 XMNL1 DL DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL2 GP DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -137,7 +137,7 @@ XMUP VSP GP NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 p
 * tail: one VBP unit; CH ~ VH + 0.45 V leaves >0.2 V at VDD = 1.71 V
 XMTH CH VBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCH1 DH VCTRL CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCH2 HO VH CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCH2 HOC VH CH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * HO high (~CH) when VCTRL > VH, 0 otherwise
 XMNH1 DH DH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNH2 HO DH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -180,6 +180,12 @@ XMKP1 GK1 TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.24
 XMKP2 HO EHB GK1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMKN2 HO EHB GK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKN1 GK2 TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the comparators' outputs through pfet switches (TE low: on in VCTRL mode, W/L 1/0.15,
+* a few kOhm into GP's and HO's femtofarads): in TGC mode, with GP or HO driven to VDD by
+* the tri-state inverters, the input pairs conducted backwards from the output to the
+* grounded mirror node (38 uA at tt, failure 60); TE high opens them
+XMSL GPC TE GP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSH HOC TE HO VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MXS: the fold's series switch (T1), on in VCTRL mode (gate TE at VSS, VSG = NR ~1.4 V):
 * W/L 10/0.15, ~0.3 kOhm, a few mV at MXH's current; off in TGC mode (gate at VDD)
 XMXS NXH TE NR VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -198,6 +204,8 @@ CWCH CH VSS 3f
 CWDH DH VSS 3f
 CWHO HO VSS 3f
 CWGM GM VSS 3f
+CWGPC GPC VSS 1f
+CWHOC HOC VSS 1f
 CWNXH NXH VSS 3f
 CWVBT VBT VSS 3f
 CWVBC VBC VSS 3f

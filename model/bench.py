@@ -56,7 +56,19 @@ def supply_lines(params, gains_at):
     return lines
 
 
-def report(params, vga_gains, noise, gains_at):
+def tgc_lines(params, codes, tgc_gains):
+    """The TGC check: the model's and the VGA's gain at each law code, and the worst."""
+    lines, worst = [], 0.0
+    for g, code, measured in zip(range(0, 21, 2), codes, tgc_gains):
+        model = float(vga.gain_tgc_db(params, code))
+        lines.append(f"tgc_{g}db_db = {model:.4f}")
+        lines.append(f"vga_tgc_{g}db_db = {20 * np.log10(measured):.4f}")
+        worst = max(worst, abs(model - 20 * np.log10(measured)))
+    lines.append(f"tgc_err_db = {worst:.4f}")
+    return lines
+
+
+def report(params, vga_gains, noise, gains_at, tgc=None):
     """The bench's printed lines ('name = number'), gain_err_db last."""
     lines = []
     for vctrl, measured in zip(vga.CONTROL_POINTS, vga_gains):
@@ -78,6 +90,8 @@ def report(params, vga_gains, noise, gains_at):
     model_mid = float(vga.noise_in(params, 0.8, f_mid[k]))
     lines.append(f"noise_mid_err_pct = {100 * (model_mid / vga_mid - 1):.2f}")
     lines += supply_lines(params, gains_at)
+    if tgc is not None:
+        lines += tgc_lines(params, *tgc)
     lines.append(f"gain_err_db = {max(gain_errors(params, vga_gains)):.4f}")
     return lines
 
@@ -98,10 +112,11 @@ def main():
         params, vga_gains, noise = blocks.characterise(
             folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], vdd)
         gains_at = {end: blocks.top_run(folder, end)[0] for end in SUPPLY_ENDS}
+        tgc = blocks.tgc_run(folder)
     except blocks.RunFailed as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    lines = report(params, vga_gains, noise, gains_at)
+    lines = report(params, vga_gains, noise, gains_at, tgc)
     params.save(os.path.join(folder, "model_params.json"))
     print("\n".join(lines))
     return 0

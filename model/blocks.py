@@ -7,6 +7,7 @@ the corner's header.spice and the cells' netlist cells.spice beside it:
     steer.sp  the steering device's gm/ID against its current
     top.sp    the whole VGA: gain at the five control points, .noise at 0.3, 0.8, 1.3 V;
               the same deck at the specification's supply ends for the row model_gain_vdd
+    top_tgc.sp  the whole VGA in TGC mode: gain at the pre-distortion table's eleven codes
 A run that fails, or prints less than it must, raises RunFailed.
 """
 import os
@@ -44,7 +45,8 @@ def prepare(folder, header, netlist):
             raise RunFailed(f"missing {source}")
         if os.path.abspath(source) != os.path.abspath(os.path.join(folder, name)):
             shutil.copyfile(source, os.path.join(folder, name))
-    for name in ("half_dc.spice", "half_n_fixture.spice", "half_p_fixture.spice"):
+    for name in ("half_dc.spice", "half_n_fixture.spice", "half_p_fixture.spice",
+                 "drive.spice", "tgc_code.spice", "tgc_codes.spice"):
         shutil.copyfile(os.path.join(ROOT, "benches", name), os.path.join(folder, name))
     shutil.copyfile(os.path.join(ROOT, "ip", "vga_top.spice"), os.path.join(folder, "vga_top.spice"))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -209,6 +211,29 @@ def top_run(folder, supply=None):
     for mv in (300, 800, 1300):
         noise[mv] = block_noise(os.path.join(sub, f"noise_v{mv}.raw"))
     return gains, noise
+
+
+def tgc_codes():
+    """The table's eleven law codes (benches/tgc_codes.spice, generated with the table)."""
+    path = os.path.join(ROOT, "benches", "tgc_codes.spice")
+    codes = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\.param tgc_code_(\d+)db = (\d+)$", line.strip())
+            if match:
+                codes[int(match.group(1))] = int(match.group(2))
+    if sorted(codes) != list(range(0, 21, 2)):
+        raise RunFailed(f"{path}: not the eleven law codes (0, 2, ..., 20 dB)")
+    return [codes[g] for g in range(0, 21, 2)]
+
+
+def tgc_run(folder):
+    """The whole VGA in TGC mode: (codes, gains) at the table's eleven law codes."""
+    sub = subfolder(folder, "top_tgc", ["header.spice", "cells.spice", "vga_top.spice",
+                                        "drive.spice", "tgc_code.spice", "tgc_codes.spice"])
+    keys = [f"tgc_gain_{k}" for k in range(11)]
+    v = run(sub, deck("top_tgc.sp"), "top_tgc", keys)
+    return tgc_codes(), [v[k] for k in keys]
 
 
 def characterise(folder, header, netlist, corner, vdd):

@@ -10,8 +10,10 @@ echoes (three-cycle Hann bursts) arrive every 10 us from 10 to 110 us (about 0.8
 linear in dB. Over the same time the control ramps two ways:
   linear    VCTRL from 0.3 V to 1.3 V, straight (as the tgc bench's ramp);
   dB-linear VCTRL shaped so that the typical corner's model gain rises 0 to 20 dB
-            linear in dB: what a dB-linear ramp generator (later work, specification,
-            "Order of work") designed at tt would give, applied at every corner.
+            linear in dB: a VCTRL ramp designed at tt, applied at every corner;
+  TGC       TGC mode: the gain index (1/16 dB) rises 0 to 20 dB linear in time, its code
+            from the pre-distortion table (rtl/vga_tgc_table.hex, made at tt), through
+            the model's TGC law at each corner (the ramp generator's analog half).
 Each echo passes the model's gain at 5 MHz sample by sample (the ramp moves during a
 burst); its output amplitude is the correlation with the carrier over the burst. For
 each echo the records are its output level against the first echo's (the spread; a
@@ -37,6 +39,7 @@ CYCLES = 3
 BAND = (2.5e6, 7.5e6)                                 # Hz
 LIMIT_DB = 1.5
 SOUND = 1540.0                                        # m/s, soft tissue
+TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "vga_tgc_table.hex")
 
 
 def peaks():
@@ -66,8 +69,33 @@ def db_linear_ramp(typical):
     return ramp
 
 
+class VctrlRamp:
+    """A control voltage against time: the gain is the model's VCTRL law."""
+
+    def __init__(self, vctrl_of_t):
+        self.vctrl = vctrl_of_t
+
+    def gain(self, params, t, key="5m"):
+        return vga.gain(params, self.vctrl(t), key)
+
+
+class TgcRamp:
+    """TGC mode: the wanted gain (dB) against time, rounded to the pre-distortion table's
+    index (1/16 dB, as the sequencer steps it), its code, and the model's TGC law."""
+
+    def __init__(self, table):
+        self.table = np.asarray(table)
+
+    def code(self, t):
+        index = np.clip(np.round(wanted_db(t) * vga.TABLE_STEPS_PER_DB), 0, len(self.table) - 1)
+        return self.table[index.astype(int)]
+
+    def gain(self, params, t, key="5m"):
+        return vga.gain_tgc(params, self.code(t), key)
+
+
 def echo_levels(params, ramp):
-    """Output amplitude of each echo (A), through the model's gain at the ramp's VCTRL."""
+    """Output amplitude of each echo (A), through the model's gain under the ramp."""
     w = 2 * np.pi * vga.F0
     length = CYCLES / vga.F0
     out = []
@@ -75,7 +103,7 @@ def echo_levels(params, ramp):
         t = np.linspace(t_k - length / 2, t_k + length / 2, 601)
         envelope = np.sin(np.pi * (t - t[0]) / length) ** 2
         burst = a_k * envelope * np.cos(w * t)
-        y = vga.gain(params, ramp(t), "5m") * burst
+        y = ramp.gain(params, t, "5m") * burst
         carrier = envelope * np.exp(-1j * w * t)
         out.append(a_k * abs(np.trapezoid(y * carrier, t)) / abs(np.trapezoid(burst * carrier, t)))
     return np.array(out)
@@ -86,8 +114,8 @@ def snr_db(params, ramp):
     f = np.linspace(BAND[0], BAND[1], 51)
     result = []
     for t_k, a_k in zip(ECHO_TIMES, peaks()):
-        v = float(ramp(np.array([t_k]))[0])
-        density = np.array([float(vga.noise_in(params, v, fk)) for fk in f])
+        g = float(ramp.gain(params, np.array([t_k]), "1m")[0])
+        density = np.array([float(vga.noise_at_gain(params, g, fk)) for fk in f])
         noise_power = np.trapezoid(density ** 2, f)
         result.append(10 * np.log10((a_k ** 2 / 2) / noise_power))
     return np.array(result)
@@ -113,7 +141,13 @@ def main(argv):
     except (OSError, ValueError, KeyError, TypeError) as error:
         print(f"echo.py: {error}", file=sys.stderr)
         return 1
-    ramps = {"linear": linear_ramp, "dB-linear": db_linear_ramp(params["tt"])}
+    try:
+        table = vga.read_table(TABLE)
+    except (OSError, ValueError) as error:
+        print(f"echo.py: {error}", file=sys.stderr)
+        return 1
+    ramps = {"linear": VctrlRamp(linear_ramp), "dB-linear": VctrlRamp(db_linear_ramp(params["tt"])),
+             "TGC": TgcRamp(table)}
     depth_cm = 100 * SOUND * ECHO_TIMES / 2
     rows, misses, curves = [], [], {}
     for name, ramp in ramps.items():
@@ -138,8 +172,10 @@ def main(argv):
         f"Eleven 5 MHz echoes (three-cycle Hann bursts) from {1e6 * ECHO_TIMES[0]:.0f} to {1e6 * ECHO_TIMES[-1]:.0f} us "
         f"({depth_cm[0]:.1f} to {depth_cm[-1]:.1f} cm at {SOUND:.0f} m/s), 1 uA peak falling {FADE_DB:.0f} dB linear in dB.",
         "Ramps: *linear*, VCTRL 0.3 to 1.3 V straight; *dB-linear*, VCTRL shaped on the typical corner's model",
-        "law for a gain that rises 0 to 20 dB linear in dB (what a dB-linear ramp generator designed at tt gives),",
-        "applied unchanged at every corner. Spread: largest minus smallest output level; worst: the echo furthest",
+        "law for a gain that rises 0 to 20 dB linear in dB, applied unchanged at every corner (VCTRL mode);",
+        "*TGC*, TGC mode: the gain index rises 0 to 20 dB linear in time in 1/16 dB steps, each index's code from",
+        "the pre-distortion table (rtl/vga_tgc_table.hex, made at tt), through the model's TGC law at each corner.",
+        "Spread: largest minus smallest output level; worst: the echo furthest",
         f"from the first echo's level (a miss beyond +-{LIMIT_DB} dB, the main-function row's error). SNR at the input,",
         f"burst power over the model's input-referred noise at that gain, {BAND[0] / 1e6:.1f} to {BAND[1] / 1e6:.1f} MHz.",
         "",
@@ -160,9 +196,9 @@ def plot(curves, depth_cm, path, commit):
     import matplotlib.pyplot as plt
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     for (name, corner), (off, snr) in curves.items():
-        style = "-" if name == "dB-linear" else ":"
+        style = {"dB-linear": "--", "TGC": "-"}.get(name, ":")
         top.plot(depth_cm, off, style, marker="o", markersize=3, label=f"{name}, {corner}")
-        if name == "dB-linear":
+        if name == "TGC":
             bottom.plot(depth_cm, snr, style, marker="o", markersize=3, label=corner)
     top.axhspan(-LIMIT_DB, LIMIT_DB, color="0.9")
     top.set_ylabel("output level vs first echo (dB)")

@@ -21,6 +21,13 @@ so with I9 the nine units' current and g(I) = gm/ID of one steering device at I:
     x = x_dc g(x_dc I9) / (x_dc g(x_dc I9) + (1 - x_dc) g((1 - x_dc) I9))
 (in weak inversion g is constant and x = x_dc; in strong inversion x lies nearer 1/2).
 
+TGC mode (architecture, decision 9). The gain DAC sets x_dc = D/4096 as a ratio of unit
+currents (the top code 4095 is clamped to x = 1 by END_HI), the same at every corner, and
+the steering pair splits the signal as above:
+    G(D) = A1 + A9_N x_N(D/4096) + A9_P x_P(D/4096)
+with each corner's A1, A9 and steering gm/ID; what the DAC and the pair leave beside this
+(the pair's DC split against its replica loads) is what the model bench's TGC check reads.
+
 Supply (design review R21, R27, R28). The converter's V->I pair compares VCTRL with
 VREF = VDD/2, a tap of VDD, and its end comparators' taps VL and VH are fractions of VDD
 too; its tail comes from IREF. So the law in the middle is a function of VCTRL - VDD/2:
@@ -61,6 +68,9 @@ F_GAIN = 1e6                       # gain frequency of the gain rows
 F0 = 5e6                           # the HD2 and noise frequency of the rows
 CONTROL_POINTS = [0.3, 0.55, 0.8, 1.05, 1.3]   # five control points, V (model_gain row)
 HD2_DRIVE = 0.5e-6                 # sine amplitude of each half's HD2 run (model/decks/half.sp)
+CODE_FULL = 4096                   # TGC mode: x_dc = D / 4096 (vga_gaindac)
+CODE_TOP = 4095                    # the top code, END_HI clamped (x = 1)
+TABLE_STEPS_PER_DB = 16            # the pre-distortion table's gain index: 1/16 dB
 
 
 @dataclass
@@ -134,13 +144,19 @@ def vctrl_at_fit(params, vctrl, vdd=None):
     return vctrl - (vdd - params.vdd) / 2
 
 
-def x_small_signal(params, half, vctrl, vdd=None):
-    """Small-signal steered fraction x of the nine units at VCTRL (and supply vdd)."""
-    xd = np.clip(half.x_dc(vctrl_at_fit(params, vctrl, vdd)), 0.0, 1.0)
+def split(params, half, xd):
+    """Small-signal steered fraction of the nine units at a DC fraction xd: the signal
+    divides between the steering pair's sides as their transconductances."""
+    xd = np.clip(xd, 0.0, 1.0)
     i9 = half.i9()
     on = xd * gm_id(params, xd * i9)
     off = (1 - xd) * gm_id(params, (1 - xd) * i9)
     return on / (on + off)
+
+
+def x_small_signal(params, half, vctrl, vdd=None):
+    """Small-signal steered fraction x of the nine units at VCTRL (and supply vdd)."""
+    return split(params, half, half.x_dc(vctrl_at_fit(params, vctrl, vdd)))
 
 
 def shares(params, key, f):
@@ -176,6 +192,38 @@ def gain(params, vctrl, key="1m", vdd=None):
 
 def gain_db(params, vctrl, key="1m", vdd=None):
     return 20 * np.log10(gain(params, vctrl, key, vdd))
+
+
+def x_dc_tgc(code):
+    """TGC mode's DC steered fraction at a DAC code: a ratio of the DAC's unit currents,
+    D/4096, the same at every corner; the top code (4095) has END_HI clamp VSM off, x = 1."""
+    code = np.asarray(code, dtype=float)
+    return np.where(code >= CODE_TOP, 1.0, np.clip(code / CODE_FULL, 0.0, 1.0))
+
+
+def gain_tgc(params, code, key="1m"):
+    """|G| in TGC mode at a DAC code: the law A1 + A9 x with x the steering pair's
+    small-signal split of x_dc = D/4096 at this corner (architecture, decision 9)."""
+    a1, a9n, a9p = a1_a9(params, key)
+    xd = x_dc_tgc(code)
+    return np.abs(a1 + a9n * split(params, params.n, xd) + a9p * split(params, params.p, xd))
+
+
+def gain_tgc_db(params, code, key="1m"):
+    return 20 * np.log10(gain_tgc(params, code, key))
+
+
+def read_table(path):
+    """The pre-distortion table (model/tgc_table.py's hex file): code of each gain index."""
+    codes = []
+    with open(path) as handle:
+        for line in handle:
+            text = line.split("//")[0].strip()
+            if text:
+                codes.append(int(text, 16))
+    if len(codes) != TABLE_STEPS_PER_DB * 20 + 1:
+        raise ValueError(f"{path}: {len(codes)} codes, not {TABLE_STEPS_PER_DB * 20 + 1}")
+    return codes
 
 
 def hd2_dbc(params, i_peak=1e-6, mismatch=1.0):
@@ -216,7 +264,14 @@ def noise_split(s_low, s_high, g_low, g_high):
 
 def noise_in(params, vctrl, f=F0):
     """Input-referred noise density (A/rtHz) at VCTRL and frequency f (Hz)."""
-    g2 = gain(params, vctrl) ** 2
+    return noise_at_gain(params, gain(params, vctrl), f)
+
+
+def noise_at_gain(params, g, f=F0):
+    """Input-referred noise density (A/rtHz) where the gain magnitude (1 MHz) is g: the
+    same split serves TGC mode, whose control path's noise is common to both outputs
+    (architecture, decision 11)."""
+    g2 = np.asarray(g) ** 2
     total = 0.0
     for block in params.noise_front:
         front = np.interp(f, params.noise_f, params.noise_front[block])

@@ -110,3 +110,18 @@ def test_shorted_device_not_judged(tmp_path, triode):
     assert any(l.startswith("* shorted") and l.endswith(": 1: x3") for l in lines)
     # the diode and the triode device are still judged, the triode one still the worst
     assert figures(lines)["sat_margin_min_mv"] < -50
+
+
+def test_deck_names_its_tables(tmp_path, triode):
+    # the TGC-mode supply deck names its tables (g20, g10, g0): same tables, same answer
+    folder, (deck, _) = triode
+    for g, new in zip(sat_margin.GAINS, ("g20", "g10", "g0")):
+        shutil.copy(os.path.join(folder, f"show_{g}.txt"), os.path.join(tmp_path, f"show_{new}.txt"))
+    text = open(deck).read().replace("v800", "g10").replace("v300", "g0").replace("v1300", "g20")
+    renamed = os.path.join(tmp_path, "case.sp")
+    open(renamed, "w").write("* gains: g20 g10 g0\n" + text)
+    assert figures(sat_margin.analyse(renamed, str(tmp_path))) == figures(sat_margin.analyse(deck, folder))
+    # a gains line that names two tables is refused
+    open(renamed, "w").write("* gains: g20 g10\n" + text)
+    with pytest.raises(sat_margin.Garbled):
+        sat_margin.analyse(renamed, str(tmp_path))

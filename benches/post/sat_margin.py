@@ -37,6 +37,13 @@ and printed (`* shorted ...`), not judged. This is what lets the drawn halves'
 extraction (devices X0, X1, ... with dummies beside the arrays) be read by the
 same rules as the schematic; that no real device is shorted is LVS's to show.
 
+The three tables' names are the deck's to give, in a comment line
+
+    * gains: <name> <name> <name>
+
+(the supply deck in VCTRL mode leaves it out: v1300, v800 and v300 by default; the
+supply deck in TGC mode names its codes' gains g20, g10 and g0).
+
 Usage: sat_margin.py DECK [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
 """
 import fnmatch
@@ -128,31 +135,45 @@ def read_show(path):
     return devices
 
 
+def deck_gains(text, path):
+    """The tables' names: the deck's '* gains:' line, else GAINS."""
+    found = [line for line in text.split("\n") if re.match(r"\*\s*gains:", line)]
+    if not found:
+        return GAINS
+    if len(found) > 1:
+        raise Garbled(f"{path}: more than one gains line")
+    names = tuple(found[0].split(":", 1)[1].split())
+    if len(names) != 3 or len(set(names)) != 3 or not all(re.fullmatch(r"\w+", n) for n in names):
+        raise Garbled(f"{path}: the gains line must name three tables")
+    return names
+
+
 def read_deck(path):
-    """(exemptions, reports) from the deck's comment lines."""
+    """(exemptions, reports, gains) from the deck's comment lines."""
     exempt, report = [], []
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise Garbled(f"{path}: cannot read ({error})")
+    names = deck_gains(text, path)
     for number, line in enumerate(text.split("\n"), 1):
         m = re.match(r"\*\s*exempt:\s*(\S+)\s+(\S+)\s*(.*)$", line)
         if m:
             pattern, gains, reason = m.group(1).lower(), m.group(2).lower(), m.group(3).strip()
-            gains = GAINS if gains == "all" else tuple(gains.split(","))
-            if not reason or any(g not in GAINS for g in gains):
-                raise Garbled(f"{path}:{number}: exempt line needs a path, gains (all or {','.join(GAINS)}) and a reason")
+            gains = names if gains == "all" else tuple(gains.split(","))
+            if not reason or any(g not in names for g in gains):
+                raise Garbled(f"{path}:{number}: exempt line needs a path, gains (all or {','.join(names)}) and a reason")
             exempt.append((pattern, gains, reason))
             continue
         m = re.match(r"\*\s*report:\s*(\w+)\s+(\S+)\s+(\S+)\s*$", line)
         if m:
-            if m.group(3) not in GAINS:
-                raise Garbled(f"{path}:{number}: report gain must be one of {GAINS}")
+            if m.group(3) not in names:
+                raise Garbled(f"{path}:{number}: report gain must be one of {names}")
             report.append((m.group(1), m.group(2).lower(), m.group(3)))
         elif re.match(r"\*\s*(exempt|report):", line):
             raise Garbled(f"{path}:{number}: garbled {line.strip()!r}")
-    return exempt, report
+    return exempt, report, names
 
 
 def matches(pattern, key):
@@ -198,8 +219,8 @@ def margins(tables, exempt, skip=frozenset()):
 
 
 def analyse(deck, folder):
-    exempt, report = read_deck(deck)
-    tables = {g: read_show(os.path.join(folder, f"show_{g}.txt")) for g in GAINS}
+    exempt, report, gains = read_deck(deck)
+    tables = {g: read_show(os.path.join(folder, f"show_{g}.txt")) for g in gains}
     keys = [set(t) for t in tables.values()]
     if any(k != keys[0] for k in keys):
         raise Garbled("the three tables do not list the same devices")

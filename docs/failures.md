@@ -306,3 +306,40 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    and 5.8 deg against the review's 6). The case cannot be a row: the locked
    corners fix the passives, and a row's `at` moves supply and temperature only; it
    stands in make crossings.
+56. **The gain at the 8 dB code spread 0.57 dB (sigma, 20 samples at tt)** with the
+   steering pair at W/L 20/0.5 and the replica loads at 6.67/0.5 (schematic, an ideal
+   DAC of current sources; design review T4 estimated 0.4). In TGC mode the gain is set
+   by the DAC's ratio in the replica loads, and the pairs of both halves copy it only as
+   well as their VT matches the replicas' (in moderate inversion at 8 dB a millivolt is
+   ~1.5% of the steered current); a huge replica alone left 0.33 dB, so the pairs and the
+   replicas share the error. *Fix, in part:* pair and replicas at four times the area,
+   the same W/L (40/1 and 13.33/1, six and two 6.67 um fingers): 0.34 dB. At six times
+   (49/1.22) 0.30 dB, but the 0 -> 2 dB code step took 0.35 us against T2's 0.3 (the
+   gates' load and a replica current of ~0.5 uA). The row stays unmet (attempts in
+   docs/attempts/tgc_law_mismatch.md).
+57. **The gain DAC's first latches could not write a 1** through an nfet pass device
+   (the node stopped at ~0.8 V). *Fix:* each latch written from both sides at once from
+   complementary row lines, the lines built apart from the pins (building RB from the
+   loaded R line latched the write the wrong way).
+58. **The gain DAC's pulsed latches left every DC and ac analysis undefined**: a latch
+   written by a short pulse from LE's rising edge is bistable in an operating point, and
+   the solver left some mid-rail (0.2-0.3 mA of crowbar current in simulation only), so
+   an ac bench at a code needed initial conditions on internal nodes. *Fix:* latches
+   transparent while LE is high (LE half a clock after D, so every switch still changes
+   on one edge, T3) and an operating point taken with LE high; the hold when D changes
+   at LE's falling edge comes from two slow inverters on each code input. Slowing the
+   code inputs' own strong inverters instead (L = 1) broke the writes: the latches'
+   feedback then won against the weak drivers (fine bits stuck, the gain flat over
+   codes 1 to 45 in the table's sweep).
+59. **The glitch at a coarse carry is 0.46-0.82 dB** in the DAC's own fixture (tt,
+   ss_cold, ff_hot; T3's row asks 0.2): charge, not timing (the bits' +-2 ns skew is
+   hidden by the latches). Each minimum switch couples ~0.7 fF gate-to-drain onto VSP or
+   VSM over a 1.8 V swing, and a unit leaving the splitter charges its cascode's drain
+   (~13 fF) from VSP. Not mended yet: complementary dummy switches on VSP/VSM, or
+   narrower unit cascodes with the splitter's density rebalanced, are the next tries.
+60. **TGC mode drew 379 uA at tt (idd_tgc asks 350)**: with an end comparator's tail off
+   and its mirror node held at VSS, the tri-state inverter that drives GP (or HO) to VDD
+   in TGC mode pushed current backwards through the comparator's input pair into the
+   grounded node (38 + 7 uA; supply_tgc, found by listing each device's current against
+   VCTRL mode's). *Fix:* each comparator's output leaves through a pfet switch that TGC
+   mode opens.
