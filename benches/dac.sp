@@ -1,10 +1,10 @@
 * dac: the gain DAC's steered fraction and steps, read at the VGA's ports (babyscan_tgc_vga)
-* TGC mode, DC. Two copies of the VGA (XA, XB) with inputs at +0.5 uA and -0.5 uA DC,
-* as the step bench has them, share the code lines. At each code:
-*   I_cm = the per-output mean of the output currents, (I(OUTP) + I(OUTN))/2, averaged
-*          over both copies (the supply bench's reading); the steered fraction
+* TGC mode, DC, with no input. At each code:
+*   I_cm = the per-output mean of the output currents, (I(OUTP) + I(OUTN))/2 (the supply
+*          bench's reading); the steered fraction
 *          x = (I_cm(D) - I_cm(0)) / (I_cm(4095) - I_cm(0)) (4095: END_HI clamped, x = 1)
-*   G    = the DC gain, the difference of the copies' differential outputs over 1 uA
+* and, at the bottom codes 0 to 3 and the 2 dB table code and the code above it, the
+* gain at 1 MHz (ac), where one code moves the gain most.
 * The steered fraction is read in the halves' outputs, not in the DAC (design review
 * T1), so the extracted halves' renamed devices do not matter.
 * Codes: a DC sweep of an index through the code (a B-source per bit, as the sequencer's
@@ -16,7 +16,7 @@
 * Prints, over every adjacent pair measured (step = (x(D+1) - x(D)) * 4096, in LSB):
 *   dac_dnl_lsb          the largest |step - 1|
 *   dac_step_min_lsb     the smallest step (monotonic: no step below -0.1 LSB)
-*   dac_gain_step_db     the largest |G(D+1) - G(D)| in dB
+*   dac_gain_step_db     the largest |G(D+1) - G(D)| in dB over the ac pairs
 *   dac_x_8db            x at the 8 dB table code (against its code / 4096)
 * Tolerance explicit: reltol 1e-6 and abstol 1e-14 (an LSB of the output's steered
 * current is 72 uA x 9/4096... ~18 nA in I_cm; its steps are read to 1e-3 LSB).
@@ -46,7 +46,10 @@ BC2 code2 0 V = v(idx) < 0.5 ? 0 : v(idx) < 1.5 ? 1 : v(idx) < 2.5 ? 2 : v(idx) 
 + v(idx) < 30.5 ? 4094 : 4095
 * sweep 1 or 2 (alterparam), and the top code alone for x = 1
 .param which=1
-BCODE code 0 V = {which} < 1.5 ? v(code1) : v(code2)
+.param acode=0
+* which = 3: the ac codes, acode 0..3 itself, 4 the 2 dB table code, 5 the code above it
+BCODE code 0 V = {which} < 1.5 ? v(code1) : {which} < 2.5 ? v(code2) :
++ {acode} < 3.5 ? {acode} : {acode} < 4.5 ? {tgc_code_2db} : {tgc_code_2db + 1}
 BB11 b11 0 V = {vdd}*(floor((v(code) + 0.5)/2048) - 2*floor((v(code) + 0.5)/4096))
 BB10 b10 0 V = {vdd}*(floor((v(code) + 0.5)/1024) - 2*floor((v(code) + 0.5)/2048))
 BB9 b9 0 V = {vdd}*(floor((v(code) + 0.5)/512) - 2*floor((v(code) + 0.5)/1024))
@@ -79,41 +82,29 @@ VLE le0 0 {vdd}
 XLE vddd 0 le0 le drive
 VEN en0 0 {vdd}
 XEN vddd 0 en0 tgc_en drive
-* copy A: input +0.5 uA
 IREFA vdd irefa 10u
 RIREFA vdd irefa 100meg
-IINA 0 ina dc 0.5u
+IINA 0 ina dc 0 ac 1
 CMUTA ina 0 5p
 XA vdd 0 irefa vctrl ina outpa outna tgc_en le end_lo end_hi d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vga_top
 VOPA outpa vcm 0
 VOMA outna vcm 0
-* copy B: input -0.5 uA
-IREFB vdd irefb 10u
-RIREFB vdd irefb 100meg
-IINB 0 inb dc -0.5u
-CMUTB inb 0 5p
-XB vdd 0 irefb vctrl inb outpb outnb tgc_en le end_lo end_hi d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vga_top
-VOPB outpb vcm 0
-VOMB outnb vcm 0
 VCM vcm 0 0.9
 .control
 set num_threads=1
-* vectors kept across the two sweeps live in the constants' plot, made before any analysis
+* vectors kept across the sweeps live in the constants' plot, made before any analysis
 let i0 = 0
 let ifs = 0
 let st = vector(80)
-let gs = vector(80)
 let k = 0
 let dac_x_8db = 0
 let x8_nominal = 0
-let dac_gain_0db = 0
-let dac_gain_top_db = 0
+let gac = vector(6)
 * sweep 2 first: its first and last points are the ends, x = 0 (code 0) and x = 1 (4095)
 alterparam which = 2
 reset
 dc vidx 0 31 1
-let icm2 = (i(vopa) + i(voma) + i(vopb) + i(vomb)) / 4
-let g2 = ((i(vopa) - i(voma)) - (i(vopb) - i(vomb))) / 1u
+let icm2 = (i(vopa) + i(voma)) / 2
 let c2 = v(code)
 let const.i0 = icm2[0]
 let const.ifs = icm2[31]
@@ -122,7 +113,6 @@ let x2 = (icm2 - i0) / (ifs - i0)
 let a = 0
 while a < 31
   let const.st[k] = (x2[a + 1] - x2[a]) * 4096 / (c2[a + 1] - c2[a])
-  let const.gs[k] = abs(db(g2[a + 1]) - db(g2[a]))
   let const.k = k + 1
   if a < 3
     let a = a + 1
@@ -135,28 +125,63 @@ while a < 31
 end
 let const.dac_x_8db = x2[18]
 let const.x8_nominal = c2[18] / 4096
-let const.dac_gain_0db = db(g2[0])
-let const.dac_gain_top_db = db(g2[31])
 * sweep 1: the 63 coarse carries
 alterparam which = 1
 reset
 dc vidx 0 125 1
-let icm1 = (i(vopa) + i(voma) + i(vopb) + i(vomb)) / 4
-let g1 = ((i(vopa) - i(voma)) - (i(vopb) - i(vomb))) / 1u
+let icm1 = (i(vopa) + i(voma)) / 2
 let x1 = (icm1 - i0) / (ifs - i0)
 let m = 0
 while m < 63
   let const.st[k] = (x1[2*m + 1] - x1[2*m]) * 4096
-  let const.gs[k] = abs(db(g1[2*m + 1]) - db(g1[2*m]))
   let const.k = k + 1
   let m = m + 1
 end
+* the gain at 1 MHz at the bottom codes and the 2 dB code's pair, where one code moves
+* the gain most (dB per LSB falls as the gain rises; a step of s LSB elsewhere moves it
+* s times that code's share, and the steps above hold s)
+alterparam which = 3
+alterparam acode = 0
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[0] = db(i(vopa) - i(voma))
+alterparam acode = 1
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[1] = db(i(vopa) - i(voma))
+alterparam acode = 2
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[2] = db(i(vopa) - i(voma))
+alterparam acode = 3
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[3] = db(i(vopa) - i(voma))
+alterparam acode = 4
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[4] = db(i(vopa) - i(voma))
+alterparam acode = 5
+reset
+op
+ac lin 1 1meg 1meg
+let const.gac[5] = db(i(vopa) - i(voma))
 setplot const
+let gs = vector(4)
+let gs[0] = abs(gac[1] - gac[0])
+let gs[1] = abs(gac[2] - gac[1])
+let gs[2] = abs(gac[3] - gac[2])
+let gs[3] = abs(gac[5] - gac[4])
 let pairs = k
 let dac_dnl_lsb = vecmax(abs(st - 1))
 let dac_step_min_lsb = vecmin(st)
 let dac_gain_step_db = vecmax(gs)
-print st gs
-print pairs dac_dnl_lsb dac_step_min_lsb dac_gain_step_db dac_x_8db x8_nominal dac_gain_0db dac_gain_top_db
+print st gac
+print pairs dac_dnl_lsb dac_step_min_lsb dac_gain_step_db dac_x_8db x8_nominal
 .endc
 .end

@@ -24,6 +24,7 @@
 * exempt: x1.xtrm.xmcl    all    anti-windup clamp of the balance integrator: off (cut off) at the working point by design
 * exempt: x1.xgc.xmcv*    all    MOS capacitor, divider tap decoupling
 * exempt: x1.xgc.xmcnr*   all    MOS capacitor, NR reservoir
+* exempt: xc.x*.*         all    the bench's logic drivers (benches/drive.spice), not the IP
 * exempt: x1.xgc.xmnp     all    V->I pair, off in TGC mode (its tail's gate at VSS)
 * exempt: x1.xgc.xmnm     all    V->I pair, off in TGC mode
 * exempt: x1.xgc.xmt*     all    V->I tail, off in TGC mode

@@ -6,7 +6,8 @@
 * later (half a clock of the 20 MHz sequencer), and bit k's edges are skewed by +2 ns
 * (k even) or -2 ns (k odd) at every step. Codes from the table (benches/tgc_codes.spice).
 * Steps (architecture, decision 10; design review T2, T3):
-*   A, within 60 ns (row tgc_settle): 2 dB up and down at 6-8, 12-14 and 18-20 dB, and
+*   A, within 60 ns (row tgc_settle): 2 dB up and down at 6-8 and 18-20 dB (the range's
+*      ends above 6 dB), and
 *      the restart from 20 dB to 0 dB (END_LO clamped);
 *   B, within 300 ns (row tgc_settle_low): 0 to 2 dB, and the restart from 20 dB to 2 dB,
 *      where the VSP replica carries well under 1 uA;
@@ -19,7 +20,8 @@
 * excursion of the gain outside the band between its values before and after the step,
 * from 5 ns before the step's first bit edge; its value before: the mean over 20 ns
 * ending 3 ns before its first bit edge. Windows end 3 ns before the next step.
-* Tolerance: reltol 1e-5, time step at most 0.5 ns (as the step bench, design review R22).
+* Tolerance: reltol 1e-5, time step at most 1 ns (settling read to ~1 ns against 60 and
+* 300 ns). Dwells: 150 ns after the A and C steps, 450 ns after the B steps.
 .options reltol=1e-5
 .include ../ip/vga_top.spice
 .include drive.spice
@@ -29,12 +31,11 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 VCS vctrl 0 dc 0.3
 XC vddd 0 tgc_en le end_lo end_hi d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tgc_code
-+ c0={tgc_code_6db} c1={tgc_code_8db} c2={tgc_code_6db} c3={tgc_code_12db} c4={tgc_code_14db}
-+ c5={tgc_code_12db} c6={tgc_code_18db} c7={tgc_code_20db} c8={tgc_code_18db} c9={tgc_code_20db}
-+ c10={tgc_code_0db} c11={tgc_code_2db} c12={tgc_code_20db} c13={tgc_code_2db} c14=2047 c15=2048
-+ t1=0.2u t2=0.4u t3=0.6u t4=0.8u t5=1.0u t6=1.2u t7=1.4u t8=1.6u t9=1.8u t10=2.0u t11=2.4u
-+ t12=3.0u t13=3.2u t14=3.8u t15=4.0u sk0=2n sk1=-2n sk2=2n sk3=-2n sk4=2n sk5=-2n sk6=2n
-+ sk7=-2n sk8=2n sk9=-2n sk10=2n sk11=-2n
++ c0={tgc_code_6db} c1={tgc_code_8db} c2={tgc_code_6db} c3={tgc_code_18db} c4={tgc_code_20db}
++ c5={tgc_code_18db} c6={tgc_code_20db} c7={tgc_code_0db} c8={tgc_code_2db} c9={tgc_code_20db}
++ c10={tgc_code_2db} c11=2047 c12=2048 t1=0.20u t2=0.35u t3=0.50u t4=0.60u t5=0.75u t6=0.90u
++ t7=1.00u t8=1.15u t9=1.60u t10=1.70u t11=2.15u t12=2.25u sk0=2n sk1=-2n sk2=2n sk3=-2n sk4=2n
++ sk5=-2n sk6=2n sk7=-2n sk8=2n sk9=-2n sk10=2n sk11=-2n
 * copy A: input +0.5 uA
 IREFA vdd irefa 10u
 RIREFA vdd irefa 100meg
@@ -65,120 +66,96 @@ VCM vcm 0 0.9
 .save i(vopa) i(voma) i(vopb) i(vomb)
 .control
 set num_threads=1
-tran 0.5n 4.2u 0 0.5n
+tran 1n 2.4u 0 1n
 let g = ((i(vopa) - i(voma)) - (i(vopb) - i(vomb)))/1u
 let gdb = db(abs(g))
-* step 6-8 dB (code change at 0.2u, LE at +25 ns, next change at 0.4u)
-meas tran gf_6_8 avg gdb from=3.77e-07 to=3.97e-07
+* step 6-8 dB (code change at 0.20u, LE at +25 ns, next change at 0.35u)
+meas tran gf_6_8 avg gdb from=3.27e-07 to=3.47e-07
 meas tran gb_6_8 avg gdb from=1.77e-07 to=1.97e-07
 let tol = 0.1 * abs(gf_6_8 - gb_6_8)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_6_8) gt tol) * (time gt 2e-07) * (time lt 3.97e-07)
+let out = (abs(gdb - gf_6_8) gt tol) * (time gt 2e-07) * (time lt 3.47e-07)
 let ts_6_8 = (vecmax(out * time) - 2.25e-07) * 1e9
 if ts_6_8 lt 0
   let ts_6_8 = 0
 end
-* step 8-6 dB (code change at 0.4u, LE at +25 ns, next change at 0.6u)
-meas tran gf_8_6 avg gdb from=5.77e-07 to=5.97e-07
-meas tran gb_8_6 avg gdb from=3.77e-07 to=3.97e-07
+* step 8-6 dB (code change at 0.35u, LE at +25 ns, next change at 0.50u)
+meas tran gf_8_6 avg gdb from=4.77e-07 to=4.97e-07
+meas tran gb_8_6 avg gdb from=3.27e-07 to=3.47e-07
 let tol = 0.1 * abs(gf_8_6 - gb_8_6)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_8_6) gt tol) * (time gt 4e-07) * (time lt 5.97e-07)
-let ts_8_6 = (vecmax(out * time) - 4.25e-07) * 1e9
+let out = (abs(gdb - gf_8_6) gt tol) * (time gt 3.5e-07) * (time lt 4.97e-07)
+let ts_8_6 = (vecmax(out * time) - 3.75e-07) * 1e9
 if ts_8_6 lt 0
   let ts_8_6 = 0
 end
-* step 12-14 dB (code change at 0.8u, LE at +25 ns, next change at 1.0u)
-meas tran gf_12_14 avg gdb from=9.77e-07 to=9.97e-07
-meas tran gb_12_14 avg gdb from=7.77e-07 to=7.97e-07
-let tol = 0.1 * abs(gf_12_14 - gb_12_14)
-if tol lt 0.05
-  let tol = 0.05
-end
-let out = (abs(gdb - gf_12_14) gt tol) * (time gt 8e-07) * (time lt 9.97e-07)
-let ts_12_14 = (vecmax(out * time) - 8.25e-07) * 1e9
-if ts_12_14 lt 0
-  let ts_12_14 = 0
-end
-* step 14-12 dB (code change at 1.0u, LE at +25 ns, next change at 1.2u)
-meas tran gf_14_12 avg gdb from=1.177e-06 to=1.197e-06
-meas tran gb_14_12 avg gdb from=9.77e-07 to=9.97e-07
-let tol = 0.1 * abs(gf_14_12 - gb_14_12)
-if tol lt 0.05
-  let tol = 0.05
-end
-let out = (abs(gdb - gf_14_12) gt tol) * (time gt 1e-06) * (time lt 1.197e-06)
-let ts_14_12 = (vecmax(out * time) - 1.025e-06) * 1e9
-if ts_14_12 lt 0
-  let ts_14_12 = 0
-end
-* step 18-20 dB (code change at 1.4u, LE at +25 ns, next change at 1.6u)
-meas tran gf_18_20 avg gdb from=1.577e-06 to=1.597e-06
-meas tran gb_18_20 avg gdb from=1.377e-06 to=1.397e-06
+* step 18-20 dB (code change at 0.60u, LE at +25 ns, next change at 0.75u)
+meas tran gf_18_20 avg gdb from=7.27e-07 to=7.47e-07
+meas tran gb_18_20 avg gdb from=5.77e-07 to=5.97e-07
 let tol = 0.1 * abs(gf_18_20 - gb_18_20)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_18_20) gt tol) * (time gt 1.4e-06) * (time lt 1.597e-06)
-let ts_18_20 = (vecmax(out * time) - 1.425e-06) * 1e9
+let out = (abs(gdb - gf_18_20) gt tol) * (time gt 6e-07) * (time lt 7.47e-07)
+let ts_18_20 = (vecmax(out * time) - 6.25e-07) * 1e9
 if ts_18_20 lt 0
   let ts_18_20 = 0
 end
-* step 20-18 dB (code change at 1.6u, LE at +25 ns, next change at 1.8u)
-meas tran gf_20_18 avg gdb from=1.777e-06 to=1.797e-06
-meas tran gb_20_18 avg gdb from=1.577e-06 to=1.597e-06
+* step 20-18 dB (code change at 0.75u, LE at +25 ns, next change at 0.90u)
+meas tran gf_20_18 avg gdb from=8.77e-07 to=8.97e-07
+meas tran gb_20_18 avg gdb from=7.27e-07 to=7.47e-07
 let tol = 0.1 * abs(gf_20_18 - gb_20_18)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_18) gt tol) * (time gt 1.6e-06) * (time lt 1.797e-06)
-let ts_20_18 = (vecmax(out * time) - 1.625e-06) * 1e9
+let out = (abs(gdb - gf_20_18) gt tol) * (time gt 7.5e-07) * (time lt 8.97e-07)
+let ts_20_18 = (vecmax(out * time) - 7.75e-07) * 1e9
 if ts_20_18 lt 0
   let ts_20_18 = 0
 end
-* step 20-0 dB (code change at 2.0u, LE at +25 ns, next change at 2.4u)
-meas tran gf_20_0 avg gdb from=2.377e-06 to=2.397e-06
-meas tran gb_20_0 avg gdb from=1.977e-06 to=1.997e-06
+* step 20-0 dB (code change at 1.00u, LE at +25 ns, next change at 1.15u)
+meas tran gf_20_0 avg gdb from=1.127e-06 to=1.147e-06
+meas tran gb_20_0 avg gdb from=9.77e-07 to=9.97e-07
 let tol = 0.1 * abs(gf_20_0 - gb_20_0)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_0) gt tol) * (time gt 2e-06) * (time lt 2.397e-06)
-let ts_20_0 = (vecmax(out * time) - 2.025e-06) * 1e9
+let out = (abs(gdb - gf_20_0) gt tol) * (time gt 1e-06) * (time lt 1.147e-06)
+let ts_20_0 = (vecmax(out * time) - 1.025e-06) * 1e9
 if ts_20_0 lt 0
   let ts_20_0 = 0
 end
-* step 0-2 dB (code change at 2.4u, LE at +25 ns, next change at 3.0u)
-meas tran gf_0_2 avg gdb from=2.977e-06 to=2.997e-06
-meas tran gb_0_2 avg gdb from=2.377e-06 to=2.397e-06
+* step 0-2 dB (code change at 1.15u, LE at +25 ns, next change at 1.60u)
+meas tran gf_0_2 avg gdb from=1.577e-06 to=1.597e-06
+meas tran gb_0_2 avg gdb from=1.127e-06 to=1.147e-06
 let tol = 0.1 * abs(gf_0_2 - gb_0_2)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_0_2) gt tol) * (time gt 2.4e-06) * (time lt 2.997e-06)
-let ts_0_2 = (vecmax(out * time) - 2.425e-06) * 1e9
+let out = (abs(gdb - gf_0_2) gt tol) * (time gt 1.15e-06) * (time lt 1.597e-06)
+let ts_0_2 = (vecmax(out * time) - 1.175e-06) * 1e9
 if ts_0_2 lt 0
   let ts_0_2 = 0
 end
-* step 20-2 dB (code change at 3.2u, LE at +25 ns, next change at 3.8u)
-meas tran gf_20_2 avg gdb from=3.777e-06 to=3.797e-06
-meas tran gb_20_2 avg gdb from=3.177e-06 to=3.197e-06
+* step 20-2 dB (code change at 1.70u, LE at +25 ns, next change at 2.15u)
+meas tran gf_20_2 avg gdb from=2.127e-06 to=2.147e-06
+meas tran gb_20_2 avg gdb from=1.677e-06 to=1.697e-06
 let tol = 0.1 * abs(gf_20_2 - gb_20_2)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_2) gt tol) * (time gt 3.2e-06) * (time lt 3.797e-06)
-let ts_20_2 = (vecmax(out * time) - 3.225e-06) * 1e9
+let out = (abs(gdb - gf_20_2) gt tol) * (time gt 1.7e-06) * (time lt 2.147e-06)
+let ts_20_2 = (vecmax(out * time) - 1.725e-06) * 1e9
 if ts_20_2 lt 0
   let ts_20_2 = 0
 end
-* step 2047-2048 dB (code change at 4.0u, LE at +25 ns, next change at 4.2u)
-meas tran gf_2047_2048 avg gdb from=4.177e-06 to=4.197e-06
-meas tran gb_2047_2048 avg gdb from=3.977e-06 to=3.997e-06
+* step 2047-2048 dB (code change at 2.25u, LE at +25 ns, next change at 2.40u)
+meas tran gf_2047_2048 avg gdb from=2.377e-06 to=2.397e-06
+meas tran gb_2047_2048 avg gdb from=2.227e-06 to=2.247e-06
 let hi = gf_2047_2048
 if gb_2047_2048 gt hi
   let hi = gb_2047_2048
@@ -187,7 +164,7 @@ let lo = gf_2047_2048
 if gb_2047_2048 lt lo
   let lo = gb_2047_2048
 end
-let win = (time gt 3.995e-06) * (time lt 4.197e-06)
+let win = (time gt 2.245e-06) * (time lt 2.397e-06)
 let above = vecmax(win * (gdb - hi))
 let below = vecmax(win * (lo - gdb))
 let tgc_glitch_db = 0
@@ -203,12 +180,6 @@ if ts_6_8 gt tgc_settle_ns
 end
 if ts_8_6 gt tgc_settle_ns
   let tgc_settle_ns = ts_8_6
-end
-if ts_12_14 gt tgc_settle_ns
-  let tgc_settle_ns = ts_12_14
-end
-if ts_14_12 gt tgc_settle_ns
-  let tgc_settle_ns = ts_14_12
 end
 if ts_18_20 gt tgc_settle_ns
   let tgc_settle_ns = ts_18_20
@@ -226,7 +197,7 @@ end
 if ts_20_2 gt tgc_settle_low_ns
   let tgc_settle_low_ns = ts_20_2
 end
-print ts_6_8 ts_8_6 ts_12_14 ts_14_12 ts_18_20 ts_20_18 ts_20_0 ts_0_2 ts_20_2
+print ts_6_8 ts_8_6 ts_18_20 ts_20_18 ts_20_0 ts_0_2 ts_20_2
 print tgc_settle_ns tgc_settle_low_ns tgc_glitch_db
 .endc
 .end

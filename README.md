@@ -11,20 +11,17 @@ output to reference devices (1 fixed + 9 steered units per side), untrimmed.
 
 State: the whole VGA works on transistors, and its core, the two sensor halves
 `vga_half_n` and `vga_half_p`, is drawn in Magic Tcl from the kit's generators,
-DRC-clean, LVS-matched and extracted (C only). Every locked row is met with both
-halves extracted inside the VGA at the five corners of the specification and in
-the 20-sample mismatch run at tt, and so is every project row but one: the
-repairs of the review of the built specification (design review R22 to R30: a
-settle figure on an explicit tolerance, every device in saturation at the skew
-crossings, recovery from a 50 uA burst, the reference pair's diffusion edges, the
-law stated ratiometric to VDD, the model held at supplies outside its fit, set-up
-in a virtual environment) are built and their rows met (sign-off run of 41a2591,
-`make datasheet`). The project row `output_offset_mismatch` is unmet (5.77 uA on
-the extracted core against 3 over the row's 20 seeds, 4.18 uA over 80 samples at
-6646269;
-seven attempts recorded), and the echo train's level misses stand listed.
-Everything open is in `signoff/pending`. TGC mode (a gain DAC) and the ramp
-generator's sequencer are the next work.
+DRC-clean, LVS-matched and extracted (C only). VCTRL mode meets every locked row
+with both halves extracted inside the VGA at the five corners and in the 20-sample
+mismatch run at tt, and every project row but `output_offset_mismatch` (seven
+attempts recorded). TGC mode, the analog half of the specification's later work (a
+dB-linear ramp generator), is built on transistors: a 12-bit gain DAC that sets the
+steered fraction as a ratio of unit currents, the mode in the converter, and a
+pre-distortion table made at tt; its law, range, noise, supply and saturation rows
+run in CI, its mismatch row is unmet, and the benches of its code steps (settling,
+glitch) and of the DAC's steps at every carry are built but too slow for CI yet, so
+their rows wait in `signoff/pending` (see "TGC mode" below). Everything open is in
+`signoff/pending`. The sequencer (SystemVerilog) is the next work.
 
 ## Block diagram
 
@@ -39,7 +36,9 @@ generator's sequencer are the next work.
             │       ║                                  │                          IQP ──┘
             │       ▼ GP                               ▼ NB (P source copies the N sink)  ┌─ IQ_P/4 finger
             └─► vga_half_p: NMOS-LVT follower (gate GP) + PMOS-LVT MP2 (cascoded) ─► ratio 1 + 9 ─► OUTN
- VCTRL ─► vga_gainctl ── VSP, VSM (replica-loaded, degenerated pair; ends clamped)
+ VCTRL ─► vga_gainctl ── VSP, VSM (replica-loaded, degenerated pair; ends clamped) ──► both steering pairs
+ TGC_EN ─┘    ▲ in TGC mode: V->I and comparators off, fold cut, clamps from END_LO / END_HI
+ D11..D0, LE ─► vga_gaindac: thermometer decode ─ latches (LE) ─ 64 units + fine splitter ─► VSP, VSM
 ```
 
 Gain = (I(OUTP) - I(OUTN)) / I(IN), output currents leaving the IP into the
@@ -53,8 +52,9 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 | `ip/vga_biasamp_p.spice` | current balance: GP one replica stack (P follower over N follower) above GN, C_GG across; each reference's sense finger (IQN, IQP) clipped at twice its working current, then summed (QA, R24); a PI integrator on the sum (QB) trims the stack's current |
 | `ip/vga_half_n.spice` | N sensor, cascoded MN2/MN3, turnaround with gate helper, PMOS-LVT ratio mirror, steering pair into OUTP, IQ_N sense finger; exports its sink's bias NB |
 | `ip/vga_half_p.spice` | P sensor (source current copied from NB), cascoded MP2, ratio devices in MP2's array, steering pair into OUTN, IQ_P sense finger |
-| `ip/vga_gainctl.spice` | VCTRL to VSP/VSM |
-| `ip/vga_top.spice` | wiring only (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, QA-QB; carries IQN, IQP, NB and VBH) |
+| `ip/vga_gainctl.spice` | VCTRL to VSP/VSM (VCTRL mode); in TGC mode (TGC_EN) the V->I pair and the end comparators off, the fold MXH cut by MXS, the clamps MUP and MUM driven from END_LO and END_HI; the replica loads (13.33/1, two fingers) serve both modes |
+| `ip/vga_gaindac.spice` | the gain DAC of TGC mode: x = D/4096 as a ratio of unit currents (64 coarse units of 375 nA, the current unit into a 64-way splitter), thermometer decode before 69 latches transparent while LE is high, 24 uA total from three VBP units; off with TGC_EN low |
+| `ip/vga_top.spice` | wiring only; pins VDD VSS IREF VCTRL IN OUTP OUTN TGC_EN LE END_LO END_HI D11..D0 (VCTRL mode: tie TGC_EN, LE, END_LO, END_HI and D low) (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, QA-QB; carries IQN, IQP, NB and VBH) |
 
 ## Results
 
@@ -171,6 +171,59 @@ The table also shows what no row holds at the crossings: the supply current over
 50 mV (held at the five corners; the rows at the crossings ask 0 mV and are met),
 and the project row output_offset at -2.41 and -2.45 uA at fs and 85 C (listed in
 `signoff/pending`).
+
+## TGC mode
+
+TGC mode (architecture, "TGC mode: the ramp generator", decisions 9 to 12) sets the
+gain from a 12-bit code. The gain DAC sinks the replica loads' 24 uA split as
+x_dc = D/4096, a ratio of unit currents; the steering pairs of both halves copy the
+split from the replica loads, and the signal divides between each pair's sides as
+their transconductances, so the code for each gain comes from a pre-distortion table.
+
+Pins (vga_top): TGC_EN high selects the mode; D11..D0 the code; LE the strobe: the
+DAC's latches are transparent while LE is high, so every switch changes on LE's
+rising edge, half a clock (25 ns at 20 MHz) after D; D may change at LE's falling
+edge (two slow inverters on each code input hold the decode ~1 ns). END_LO (the 0 dB
+code, D = 0) and END_HI (the top code, D = 4095) clamp the off-going gate, as
+VCTRL mode's comparators do, decoded from the code by the sequencer. Logic levels
+come from the logic's own supply.
+
+Table: `make table` runs `benches/tgc_sweep.sp` (the whole VGA at tt, drawn halves
+extracted, ac at 1 MHz at 33 codes) and `model/tgc_table.py` inverts its gain into
+`rtl/vga_tgc_table.hex` (321 codes, one per 1/16 dB from 0 to 20 dB, for the
+sequencer and the model) and `benches/tgc_codes.spice` (the eleven law codes, for the
+benches); both are generated, with the run they came from in their first line. The
+line runs from the 0 dB code to the top code, so the range is what the top end gives.
+Law codes (table of this step): 0, 59, 146, 270, 453, 731, 1166, 1833, 2722, 3582, 4095
+for 0, 2, ..., 20 dB.
+
+Changes to VCTRL mode: the steering pairs are W/L 40/1 in six fingers and the replica
+loads 13.33/1 in two (the same W/L as before, four times the area, for T4's matching;
+both halves redrawn, `layout/steer_pair.tcl`); the fold MXH has a series switch and the
+end comparators' outputs leave through switches that TGC mode opens (failure 60). One
+pair of replica loads serves both modes: the V->I pair and the DAC each sink 24 uA from
+them, so both run them at the pairs' density, and a second set would load VSP/VSM with
+its gates in both modes or put a switch's drop into the replica's VSG. Every VCTRL-mode
+row is rerun by the sign-off run below.
+
+| row (project) | limit | tt (extraction) | five corners (extraction) | met |
+|---|---|---|---|---|
+| tgc_law_err | conformance <= 0.25 dB | 0.0067 | @TGC_LAW_ERR@ | @M1@ |
+| tgc_range | 19.5 to 20.5 dB | 19.95 | @TGC_RANGE@ | @M2@ |
+| tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | | @TGC_MM@ | @M3@ |
+| tgc_noise_10db | <= 5 pA/rtHz | 3.98 | @TGC_NOISE@ | @M4@ |
+| idd_tgc | <= 350 uA (tt, 20 dB code) | 333.8 | | yes |
+| sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 51.0 (the DAC's splitter) | @TGC_SAT@ | @M5@ |
+| model_tgc | model against the VGA at the eleven codes <= 0.5 dB | @MODEL_TGC_TT@ | @MODEL_TGC@ | @M6@ |
+| dac_step, dac_monotonic | <= 0.1 dB; no step below -0.1 LSB | not in CI (pending `dac_rows`) | | not run |
+| tgc_settle, tgc_settle_low, tgc_glitch | <= 60 ns; <= 300 ns; <= 0.2 dB | not in CI (pending `tgc_step_rows`) | | not run; glitch unmet in the DAC's fixture |
+
+Runs: tt columns from `signoff sim signoff/vga.toml tgc_law noise_tgc supply_tgc
+--corner tt --samples 0` at commit 0fcdd7f (tgc_law, noise_tgc: before the comparator
+switches of failure 60, which touch neither) and at the commit after it (supply_tgc,
+idd and saturation); five-corner columns from the sign-off run of @CI_COMMIT@ (`.ci/run`
+on a clean clone). The gain DAC is a schematic (not drawn yet); the halves are
+extracted.
 
 ## Model
 
@@ -329,6 +382,9 @@ make layout               # the drawn halves from layout/vga_half_*.tcl (Magic, 
 make layout-png           # docs/layout_CELL.png of each drawn half (KLayout, the kit's colours)
 make echo                 # the model bench at the five corners, then the echo train: docs/echo.md, docs/echo.png
 make datasheet            # signoff run of signoff/vga.toml, the psrr bench, the echo train: docs/datasheet.md
+make table                # TGC mode's pre-distortion table from the VGA at tt (rtl/vga_tgc_table.hex, benches/tgc_codes.spice)
+make tgc-slow             # outside CI: the benches dac and tgc_step at the five corners (their rows are pending)
+make dac-sweep            # outside CI: every code of the gain DAC at the five corners, docs/dac_sweep.md
 ```
 
 `make signoff` runs `make layout`, then every row at every corner
@@ -339,6 +395,10 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 | path | what |
 |---|---|
 | `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step (two copies of the VGA in one run, R22), startup, supply, tgc, sweep, psrr, overload (R24); half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
+| `benches/tgc_law.sp`, `noise_tgc.sp`, `supply_tgc.sp` | TGC mode in CI: the law at the table's eleven codes (ac, 1 MHz; also 20 samples), the noise at the 10 dB code, the supply bench at the 20 dB code (idd, saturation at 20/10/0 dB codes) |
+| `benches/dac.sp`, `tgc_step.sp`, `dac_sweep.sp`, `tgc_sweep.sp`, `benches/table.toml` | TGC mode outside CI: the DAC's steps at every carry, the code steps' settling and a carry's glitch (make tgc-slow), every code (make dac-sweep), the table's sweep (make table) |
+| `benches/tgc_code.spice`, `benches/drive.spice` | the sequencer's lines as the benches drive them (code sequence, LE half a clock after D, END_LO/END_HI, skewed bits) through a logic driver of buf_2's sizes |
+| `model/tgc_table.py` | the pre-distortion table from the tt sweep: `rtl/vga_tgc_table.hex` and `benches/tgc_codes.spice` (both generated) |
 | `benches/half_n_fixture.spice`, `benches/half_p_fixture.spice` | the circuit around each half alone, shared by the half benches and the model's block runs |
 | `model/vga.py` | the model: gain law, HD2 of the halves and their mismatch, noise density |
 | `model/blocks.py`, `model/decks/` | the model's block runs at one corner (each half alone, the steering device, the whole VGA) |
@@ -349,7 +409,7 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 | `benches/post/sat_margin.py` | the smallest VDS - VDSAT over every device of every block, from the supply deck's tables |
 | `benches/crossings.toml` | the crossing corners (outside `signoff/`, so CI does not run them); `make crossings` writes `docs/crossings.md` |
 | `benches/review.toml` | the review benches that read inside the halves (shares, paths), run on the schematic by `make review`, outside CI |
-| `layout/vga_half_n.tcl`, `layout/vga_half_p.tcl`, `layout/ratio_array.tcl` | the halves drawn from the kit's generators (Magic Tcl); the shared PMOS-LVT ratio array as one procedure |
+| `layout/vga_half_n.tcl`, `layout/vga_half_p.tcl`, `layout/ratio_array.tcl`, `layout/steer_pair.tcl` | the halves drawn from the kit's generators (Magic Tcl); the shared PMOS-LVT ratio array and the steering pair each as one procedure |
 | `signoff/vga.toml` | the configuration (kind models): cells (both halves from their layouts), benches (the model's command bench too), project rows, the planted faults; includes the locked `signoff/vga.limits.toml` |
 | `signoff/vga_half_n.toml`, `signoff/vga_half_p.toml` | the drawn halves (kind analog): DRC, LVS, C extraction and the bench `half` on the extracted half; include the locked `signoff/vga_half_n.limits.toml`, `signoff/vga_half_p.limits.toml` |
 | `layout/batch.tcl`, `layout/png.py` | run one layout script in Magic with a failing exit status on error; render a drawn cell's GDS to a picture |
@@ -363,7 +423,7 @@ runs `make test`, `make layout`, `signoff run` on each configuration in `signoff
 | `docs/layout_vga_half_n.png`, `docs/layout_vga_half_p.png` | pictures of the drawn halves (generated by `make layout-png` with `layout/png.py`) |
 | `docs/design_review.rst` | the second review of the plan, case by case |
 
-## Design review (R1 to R30)
+## Design review (R1 to R30, T1 to T4)
 
 The findings of the plan's design review (R1 to R11), of the review of the first
 landing (R12 to R21) and of the review of the built specification (R22 to R30),
@@ -407,6 +467,10 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | R28 | model_gain was close to a self-check | model (row model_gain_vdd) | the model fitted at tt's 1.8 V against the VGA run at 1.71 and 1.89 V, five points each: 0.121 dB (limit 0.5) | met |
 | R29 | make setup failed on a fresh machine (PEP 668) | the README's two commands in a fresh clone with the distribution's Python alone (see below the table); .ci/run | make setup makes .venv with /usr/bin/python3; every target and signoff's scripts run in it | met |
 | R30 | the review table must name R22 to R29 | this table | | met |
+| T1 | the fold MXH and floating clamp gates in TGC mode | tgc_law, tgc_sweep (make table), supply_tgc | MXH cut by MXS; MUP and MUM driven from END_LO and END_HI by tri-state inverters (gates at the rails); the gain rises at every code of the table's sweep (33 codes, tt), range 19.95 dB at tt; the DAC's steps at every carry (bench dac) not yet run on the whole VGA | law met at tt (five corners: TGC table); dac bench pending |
+| T2 | 1/t tails after code steps near the bottom | tgc_step (make tgc-slow) | clamps kept from END_LO/END_HI, no filter on VSP/VSM, one DAC a channel; with an ideal DAC the 0 -> 2 dB step settled in 235 ns (tt, schematic); the bench with the DAC on transistors has not completed a corner | pending (tgc_step_rows) |
+| T3 | bits that change without a strobe glitch at carries | tgc_step (make tgc-slow); the DAC's own fixture | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; the glitch is charge: 0.46 to 0.82 dB in the DAC's fixture (failure 59) | unmet (pending) |
+| T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), tgc_sweep, docs/attempts/tgc_law_mismatch.md | 12 bits (64 units and a 64-way splitter): 0.059 dB at the bottom code step (tt); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at 8 dB: TGC table | mismatch unmet (pending, three attempts) |
 
 R22, the figure against the bench's own numerics: `make step-check` (commit
 26b2bb6, the circuit of 6646269; extraction, tt) ran the step bench as it is and
