@@ -59,6 +59,7 @@
 * exempt: x1.xgc.xmdp     g0     replica diode of the off-going gate: off (VSP held at NR by MUP) at the 0 dB code
 * exempt: x1.xgc.xmdm     g20    replica diode of the off-going gate: off (VSM held at NR by MUM) at the 20 dB code
 * exempt: x1.xdac.xl*     all    the gain DAC's latches (XL*, XLF*): logic, on in triode or off
+* exempt: x1.xdac.xr*     all    the latches' reset switches: open in TGC mode
 * exempt: x1.xdac.xmh*    all    code inputs' hold-delay inverters: logic
 * exempt: x1.xdac.xmi*    all    code input inverters: logic
 * exempt: x1.xdac.xmj*    all    code input inverters: logic

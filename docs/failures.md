@@ -343,3 +343,9 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    grounded node (38 + 7 uA; supply_tgc, found by listing each device's current against
    VCTRL mode's). *Fix:* each comparator's output leaves through a pfet switch that TGC
    mode opens.
+61. **VCTRL mode's gain at 20 dB read 18.29 dB at tt, 1.71 V (ac bench; 18.57 at 1.89 V,
+   model bench's supply ends)**, where a transient (supply bench) showed the usual 80 uA
+   of output DC: the operating point had landed the converter in a wrong state. The
+   gain DAC's latches, bistable with LE low, made the solver step its gmin and settle
+   elsewhere. *Fix:* TGC_EN low resets every latch (X low), so the DAC has one DC state
+   in VCTRL mode: 19.81 and 19.85 dB.
