@@ -208,22 +208,24 @@ row is rerun by the sign-off run below.
 
 | row (project) | limit | tt (extraction) | five corners (extraction) | met |
 |---|---|---|---|---|
-| tgc_law_err | conformance <= 0.25 dB | 0.0067 | @TGC_LAW_ERR@ | @M1@ |
-| tgc_range | 19.5 to 20.5 dB | 19.95 | @TGC_RANGE@ | @M2@ |
-| tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | | @TGC_MM@ | @M3@ |
-| tgc_noise_10db | <= 5 pA/rtHz | 3.98 | @TGC_NOISE@ | @M4@ |
+| tgc_law_err | conformance <= 0.25 dB | 0.0067 | not read yet | see pending |
+| tgc_range | 19.5 to 20.5 dB | 19.95 | not read yet | see pending |
+| tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | | not read yet | see pending |
+| tgc_noise_10db | <= 5 pA/rtHz | 3.98 | not read yet | see pending |
 | idd_tgc | <= 350 uA (tt, 20 dB code) | 333.8 | | yes |
-| sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 51.0 (the DAC's splitter) | @TGC_SAT@ | @M5@ |
-| model_tgc | model against the VGA at the eleven codes <= 0.5 dB | @MODEL_TGC_TT@ | @MODEL_TGC@ | @M6@ |
+| sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 51.0 (the DAC's splitter) | not read yet | see pending |
+| model_tgc | model against the VGA at the eleven codes <= 0.5 dB | 0.411 | not read yet | see pending |
 | dac_step, dac_monotonic | <= 0.1 dB; no step below -0.1 LSB | not in CI (pending `dac_rows`) | | not run |
 | tgc_settle, tgc_settle_low, tgc_glitch | <= 60 ns; <= 300 ns; <= 0.2 dB | not in CI (pending `tgc_step_rows`) | | not run; glitch unmet in the DAC's fixture |
 
-Runs: tt columns from `signoff sim signoff/vga.toml tgc_law noise_tgc supply_tgc
---corner tt --samples 0` at commit 0fcdd7f (tgc_law, noise_tgc: before the comparator
-switches of failure 60, which touch neither) and at the commit after it (supply_tgc,
-idd and saturation); five-corner columns from the sign-off run of @CI_COMMIT@ (`.ci/run`
-on a clean clone). The gain DAC is a schematic (not drawn yet); the halves are
-extracted.
+Runs: tt columns from `signoff sim signoff/vga.toml ... --corner tt --samples 0` on the
+working tree that became commit 0fcdd7f (tgc_law, noise_tgc: before the comparator
+switches of failure 60 and the latch reset of failure 61, which touch neither at these
+codes), supply_tgc on the tree after failure 60's mend (idd and saturation, the bench's
+drivers exempted on rereading its tables), model_tgc from `signoff sim signoff/vga.toml
+model --corner tt` before failure 61's mend. Five-corner columns: not read yet: the
+clean-clone `.ci/run` of b35f71d had not finished when this was written. The gain DAC and
+the converter are schematics (not drawn); the halves are extracted in every run.
 
 ## Model
 
