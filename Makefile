@@ -23,8 +23,8 @@
 #                 halves extracted, benches/tgc_sweep.sp), inverted by model/tgc_table.py
 #                 into rtl/vga_tgc_table.hex and benches/tgc_codes.spice (both generated;
 #                 rerun after any change that moves the law)
-#   make tgc-slow  the benches dac and tgc_step at the five corners (benches/table.toml),
-#                 outside CI: their rows wait in signoff/pending (20 minutes and more a corner)
+#   make dac-netlist  writes ip/vga_gaindac.spice from its generator ip/vga_gaindac.py
+#                 (the netlist is generated; make test fails when the two differ)
 #   make dac-sweep  every code of the gain DAC at the five corners (benches/dac_sweep.sp),
 #                 outside CI; writes docs/dac_sweep.md
 #   make datasheet  signoff run signoff/vga.toml and the psrr bench at the five corners,
@@ -44,9 +44,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/vga_half_*.tcl)
 DRAWN := $(notdir $(LAYOUTS:.tcl=))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr overload tgc_law noise_tgc supply_tgc
-# TGC-mode benches too slow for CI yet (benches/table.toml)
-TGC_SLOW := dac tgc_step
+BENCHES := ac noise hd2 loops step startup supply tgc sweep psrr overload tgc_law dac tgc_step noise_tgc supply_tgc
 REVIEW := shares paths
 CORNERS := tt,ss_cold,ff_hot,sf,fs
 JOBS ?= 2
@@ -54,7 +52,7 @@ CROSSINGS := x_ss_hot_lv x_ff_cold_hv x_ff_hot_lv x_ss_cold_rlo x_ff_hot_rhi x_f
 # the commit a generated record names ('+changes' when the sources differ from it)
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches signoff model layout || echo '+changes')
 
-.PHONY: setup venv-check step-check tt test signoff plots crossings layout layout-png review echo datasheet table dac-sweep tgc-slow
+.PHONY: setup venv-check step-check tt test signoff plots crossings layout layout-png review echo datasheet table dac-sweep dac-netlist
 setup:
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -126,9 +124,8 @@ table: layout venv-check
 	signoff sim benches/table.toml tgc_sweep --corner tt --samples 0 --out build/table | tee build/table.log
 	$(PYTHON) model/tgc_table.py build/table/spec/tgc_sweep/tt/tgc_sweep.txt "make table (benches/tgc_sweep.sp at tt, drawn halves extracted) at commit $(COMMIT)"
 
-tgc-slow: layout venv-check
-	@rm -rf build/tgc_slow
-	signoff sim benches/table.toml $(TGC_SLOW) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/tgc_slow | tee build/tgc_slow.log
+dac-netlist: venv-check
+	$(PYTHON) ip/vga_gaindac.py
 
 # Every code at the five corners (about N minutes a corner); the table quotes each run's figures.
 dac-sweep: layout venv-check

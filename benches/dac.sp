@@ -9,10 +9,10 @@
 * T1), so the extracted halves' renamed devices do not matter.
 * Codes: a DC sweep of an index through the code (a B-source per bit, as the sequencer's
 * static levels, each read half a unit off the integer against rounding, through the logic driver; LE high, the DAC's latches transparent):
-*   sweep 1: both sides of every coarse carry, 64m - 1 and 64m (m = 1 .. 63)
+*   sweep 1: both sides of every coarse carry, 256m - 1 and 256m (m = 1 .. 15)
 *   sweep 2: the pre-distortion table's eleven codes and the code above each (the top
-*            code with the one below), the bottom codes 0 .. 3, and the fine segment's
-*            carries 31/32, 15/16, 7/8 at the bottom and 2079/2080 in the middle
+*            code with the one below), the bottom codes 0 .. 3, and the fine divider's
+*            carries 31/32, 63/64, 127/128 at the bottom and 2175/2176 in the middle
 * Prints, over every adjacent pair measured (step = (x(D+1) - x(D)) * 4096, in LSB):
 *   dac_dnl_lsb          the largest |step - 1|
 *   dac_step_min_lsb     the smallest step (monotonic: no step below -0.1 LSB)
@@ -30,10 +30,10 @@ VDDD vddd 0 {vdd}
 VCS vctrl 0 dc 0.3
 * the index and the code it selects (CODE in volts = the code)
 VIDX idx 0 dc 0
-BC1 code1 0 V = 64*(floor((v(idx) + 0.5)/2) + 1) - 1 + (floor(v(idx) + 0.5) - 2*floor((v(idx) + 0.5)/2))
+BC1 code1 0 V = 256*(floor((v(idx) + 0.5)/2) + 1) - 1 + (floor(v(idx) + 0.5) - 2*floor((v(idx) + 0.5)/2))
 BC2 code2 0 V = v(idx) < 0.5 ? 0 : v(idx) < 1.5 ? 1 : v(idx) < 2.5 ? 2 : v(idx) < 3.5 ? 3 :
-+ v(idx) < 4.5 ? 7 : v(idx) < 5.5 ? 8 : v(idx) < 6.5 ? 15 : v(idx) < 7.5 ? 16 :
-+ v(idx) < 8.5 ? 31 : v(idx) < 9.5 ? 32 : v(idx) < 10.5 ? 2079 : v(idx) < 11.5 ? 2080 :
++ v(idx) < 4.5 ? 31 : v(idx) < 5.5 ? 32 : v(idx) < 6.5 ? 63 : v(idx) < 7.5 ? 64 :
++ v(idx) < 8.5 ? 127 : v(idx) < 9.5 ? 128 : v(idx) < 10.5 ? 2175 : v(idx) < 11.5 ? 2176 :
 + v(idx) < 12.5 ? {tgc_code_2db} : v(idx) < 13.5 ? {tgc_code_2db + 1} :
 + v(idx) < 14.5 ? {tgc_code_4db} : v(idx) < 15.5 ? {tgc_code_4db + 1} :
 + v(idx) < 16.5 ? {tgc_code_6db} : v(idx) < 17.5 ? {tgc_code_6db + 1} :
@@ -95,7 +95,7 @@ set num_threads=1
 * vectors kept across the sweeps live in the constants' plot, made before any analysis
 let i0 = 0
 let ifs = 0
-let st = vector(80)
+let st = vector(32)
 let k = 0
 let dac_x_8db = 0
 let x8_nominal = 0
@@ -125,14 +125,14 @@ while a < 31
 end
 let const.dac_x_8db = x2[18]
 let const.x8_nominal = c2[18] / 4096
-* sweep 1: the 63 coarse carries
+* sweep 1: the 15 coarse carries
 alterparam which = 1
 reset
-dc vidx 0 125 1
+dc vidx 0 29 1
 let icm1 = (i(vopa) + i(voma)) / 2
 let x1 = (icm1 - i0) / (ifs - i0)
 let m = 0
-while m < 63
+while m < 15
   let const.st[k] = (x1[2*m + 1] - x1[2*m]) * 4096
   let const.k = k + 1
   let m = m + 1

@@ -66,6 +66,10 @@
 * exempt: x1.xgc.xmsl     all    switch: the low comparator's output switch, closed (triode) in VCTRL mode, open in TGC mode
 * exempt: x1.xgc.xmsh     all    switch: the high comparator's output switch, closed or open
 * exempt: x1.xgc.xmxs     all    switch: the fold's series switch, closed (triode) in VCTRL mode
+* exempt: x1.xgc.xmus     all    mode switch shorting MUP's source NU to NR: closed (triode) in VCTRL mode
+* exempt: x1.xgc.xmvl     all    NU's diodes (TGC mode's low clamp level): shorted by MUS in VCTRL mode, no current
+* exempt: x1.xgc.xmvs*    all    NU's sink: off in VCTRL mode (its enable XMVE open)
+* exempt: x1.xgc.xmve     all    mode switch enabling NU's sink: open in VCTRL mode
 * exempt: x1.xdac.*       all    the gain DAC, off in VCTRL mode (TGC_EN low: no current, logic at the rails); supply_tgc judges it in TGC mode
 * GN and the servo's output limit (R7): margin of the servo's output device
 * report: gn_headroom x1.xsrv.xml2 v1300

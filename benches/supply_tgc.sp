@@ -54,10 +54,13 @@
 * exempt: x1.xgc.xmsh     all    switch: the high comparator's output switch, closed or open
 * exempt: x1.xgc.xmxs     all    the fold's series switch: open in TGC mode
 * exempt: x1.xgc.xmxh     all    the fold: its source cut in TGC mode (design review T1)
-* exempt: x1.xgc.xmup     all    switch: END_LO's clamp of VSP (closed, triode, at the 0 dB code; open otherwise)
-* exempt: x1.xgc.xmum     all    switch: END_HI's clamp of VSM (closed, triode, at the 20 dB code; open otherwise)
-* exempt: x1.xgc.xmdp     g0     replica diode of the off-going gate: off (VSP held at NR by MUP) at the 0 dB code
-* exempt: x1.xgc.xmdm     g20    replica diode of the off-going gate: off (VSM held at NR by MUM) at the 20 dB code
+* exempt: x1.xgc.xmup     all    switch: END_LO's clamp of VSP to NU (closed, triode, at the 0 dB code; open otherwise)
+* exempt: x1.xgc.xmum     all    switch: END_HI's clamp of VSM to NU (closed, triode, at the 20 dB code; open otherwise)
+* exempt: x1.xgc.xmus     all    mode switch shorting MUP's source NU to NR: open in TGC mode
+* exempt: x1.xgc.xmve     all    mode switch enabling NU's sink: closed (triode) in TGC mode
+* exempt: x1.xgc.xmvs2    all    lower half of NU's sink (one 0.42/30 device drawn as two in series): triode by design
+* exempt: x1.xgc.xmdp     g0     replica diode of the off-going gate at the 0 dB code: VSP held at NU by MUP (failure 64), a few nA
+* exempt: x1.xgc.xmdm     g20    replica diode of the off-going gate at the 20 dB code: VSM held at NU by MUM (failure 65), a few nA
 * exempt: x1.xdac.xl*     all    the gain DAC's latches (XL*, XLF*): logic, on in triode or off
 * exempt: x1.xdac.xr*     all    the latches' reset switches: open in TGC mode
 * exempt: x1.xdac.xmh*    all    code inputs' hold-delay inverters: logic

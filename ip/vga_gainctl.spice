@@ -19,7 +19,9 @@
 *   comparators are off (their bias gates switched to the off rail), MXS cuts the fold
 *   MXH (design review T1), and the end clamps MUP and MUM are driven from END_LO and
 *   END_HI through tri-state inverters on their gate nodes, whose comparator drivers are
-*   then held off, so that no clamp gate floats (T1, T2).
+*   then held off, so that no clamp gate floats (T1, T2); the clamps then hold the
+*   off-going gate at NU, eight replica diodes' VSG at tens of nA, not at NR, so that a
+*   step off an end starts near the off device's threshold (failures 64, 65).
 * Supply ~28 uA at tt in VCTRL mode (24 tail, 2 + 2 comparators, 1 divider); 1 uA
 * (the divider) in TGC mode.
 * Biases: VBN sets 2 uA in nfet_01v8 W=2 L=2; VBP sets 2 uA in pfet_01v8 W=4 L=2.
@@ -132,7 +134,23 @@ XMNL1 DL DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XMNL2 GP DL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VSP pull-up: regular Vt so GP ~0.9 V (comparator high level) keeps it off;
 * strong with GP at 0 (VSG = NR); short L keeps GP light (fast release at the up-step)
-XMUP VSP GP NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMUP VSP GP NU VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* MUP's source NU (design review T2; failure 64): NR through MUS in VCTRL mode, so the
+* low end is x = 0 as before; in TGC mode MUS opens and NU is the VSG of eight replica
+* diodes (XMVL, W/L 13.33/1 x8, the replica's L and finger) at NU's sink current, a
+* level at which the VSP replica carries ~1/8 of that sink. Clamped to NR, VSP had to
+* slew ~0.48 V on ~0.25 pF of steering gates with the 2 dB code's 0.35 uA (the 0 -> 2 dB
+* step took 383 ns at tt); from NU it moves ~0.15 V. Eight diodes (not one at the
+* eighth) pull VSP up eight times harder after the restart to 0 dB, and their gates sit
+* on NU, not on VSP, once the clamp opens
+XMUS NU TE NR VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMVL NU NU NR VDD sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8 m=8 mult=8
+* NU's sink from VBN (2 uA in W/L 2/2): two W/L 0.42/15 in series, tens of nA; enabled
+* by TE (TGC mode). L = 20, the kit's longest, left the operating point unsolvable at
+* ss, 0 C (gmin and source stepping failed; failure 64)
+XMVS1 NU VBN NV1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMVS2 NV1 VBN NVS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMVE NVS TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * --- high end: VCTRL > VH turns MUM on and holds VSM at NR (x = 1)
 * tail: one VBP unit; CH ~ VH + 0.45 V leaves >0.2 V at VDD = 1.71 V
 XMTH CH VBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -146,7 +164,10 @@ XMNH2 HO DH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XMIP GM HO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN GM HO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VSM pull-up, as MUP
-XMUM VSM GM NR VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMUM VSM GM NU VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* its source is NU too (NR in VCTRL mode, the diodes' level in TGC mode; the two clamps
+* are never on together): the 20 -> 18 dB code step released VSM from NR and took
+* 61.4 ns at sf (tgc_settle asks 60; failure 65)
 * --- mode: TGC_EN high selects TGC mode. TE/TB: TGC_EN buffered and inverted on VDD
 * (the logic's level comes in from its own supply; minimum inverters, static)
 XMEP TB TGC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -349,3 +349,50 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    gain DAC's latches, bistable with LE low, made the solver step its gmin and settle
    elsewhere. *Fix:* TGC_EN low resets every latch (X low), so the DAC has one DC state
    in VCTRL mode: 19.81 and 19.85 dB.
+62. **CI ran 104 minutes and the step bench timed out (30 minutes at tt, five of five
+   runs)** once the gain DAC sat in vga_top: its 1238 MOS instances (64 coarse units,
+   69 latches and their decode) made every top-level run slow, in VCTRL mode too, where
+   the DAC idles in reset. Timed with `rusage all` on the step deck (two VGAs, 0.3 us,
+   tt): ngspice's subcircuit and parameter expansion took 180 s against 4 s without the
+   DAC (it grows faster than the square of the instance count: 1,000 and 2,000 plain
+   kit devices in a synthetic deck took 10 and 38 s, flat or in a hierarchy alike), and
+   the transient 16 s against 2 s. *Fix:* the DAC resegmented to 16 coarse units of
+   1.5 uA and an 8-bit divider on the current unit (the same currents, densities and
+   12 bits), parallel devices of one size written as one instance with m and the
+   kit's mismatch divisor mult: 478 MOS instances, 42 s of expansion and 6 s of
+   transient on the same deck; the dac bench takes 2.3 minutes and tgc_step 6.5 at tt,
+   so both run in CI. The netlist is now generated (ip/vga_gaindac.py). Its price: a
+   coarse carry moves a four-times larger cascode drain (the glitch, failure 59), and
+   the divider's MSB step spreads 0.45 LSB (sigma) instead of 0.22.
+63. **The gain DAC's divider cascodes were 23 mV into triode at ss_cold (sat_margin_tgc,
+   -23.2 mV at the 0 and 20 dB codes)**: VSP or VSM, carrying the full 24 uA, falls to
+   ~0.35 V there, and the group cascodes' drains G follow it while their sources H sat
+   at VG2 - VGS, 0.12 V above the divider's source. *Fix:* VC's diode widened from W/L
+   0.42/1.2 to 0.84/1.2 (U, S and H ~45 mV lower; the units' sinks XMU keep 63.5 to 68 mV of
+   saturation margin at ss_cold and 52.8 to 56 mV at ff_hot) and VG2's resistor from 75 to 70 um (H 10 mV closer to S): +28.8 mV at
+   ss_cold and +27.3 mV at ff_hot (supply_tgc, schematic DAC, halves extracted).
+64. **The 0 -> 2 dB code step took 383 ns at tt (row tgc_settle_low asks 300)**, and the
+   gain 450 ns after it still read 1.62 dB against 1.85 after the 20 -> 2 dB step
+   (tgc_step, tt, gain DAC schematic, halves extracted): at the 0 dB code END_LO's clamp
+   MUP held VSP at NR, so the steering gates (~0.25 pF with the replica and MXH's gate)
+   had to slew ~0.48 V down to the replica's VSG at the 2 dB code's 0.35 uA with that
+   current alone (1.4 mV/ns in a scratch run that saved VSP). *Fix:* in TGC mode MUP's
+   source NU is the VSG of replica diodes (W/L 13.33/1, the replica's finger and L) at
+   tens of nA, instead of NR; MUS, a mode switch, shorts NU to NR in VCTRL mode, so that
+   mode's low end is unchanged. Four diodes on one 0.42/20 sink gave 161.5 ns but raised
+   the 0 dB code's gain by 0.10 dB (tgc_law at tt: range 19.85 dB, conformance 0.068 dB,
+   against 19.95 and 0.008); eight diodes on two 0.42/20 in series gave 174.5 ns at tt
+   and 0.028 dB (19.925 dB, 0.019 dB), 181 ns at ff_hot, 159 at sf, 187 at fs, but no
+   operating point at ss_cold (gmin and source stepping failed; each sink device at the
+   kit's longest L, 20 um; at L = 15 it solves at once). Kept: eight diodes, two 0.42/15
+   in series. After the restart to 0 dB VSP comes back up to NU through the diodes, not
+   through MUP from NR: that step reads 21 ns against 1.1 (its band is 2 dB), and the gain
+   150 ns after it 0.13 dB against -0.08 (tt).
+65. **The 20 -> 18 dB code step took 61.4 ns at sf (row tgc_settle asks 60; 50.5 ns at
+   tt)**: the mirror of failure 64 at the top, where END_HI's clamp MUM held VSM at NR and
+   the 18 dB code's ~5 uA had to pull it down ~0.45 V. *Fix:* MUM's source on NU too (the
+   two clamps are never on together): the 20 -> 18 dB step takes 22.8 ns at tt and 21.8
+   at sf; the 18 -> 20 dB step, 0 before, now waits for VSM to rise to NU through the
+   diodes, 14.3 ns at tt, 34.6 at sf, 39.7 at ss_cold; tgc_settle's worst 39.7 ns over
+   tt, ss_cold and sf, tgc_settle_low 120.7 to 165.5 ns (tgc_step, gain DAC schematic,
+   halves extracted). The 20 dB code's gain moves 0.05 dB down (19.85 dB at tt).

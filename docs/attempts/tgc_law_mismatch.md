@@ -14,7 +14,7 @@ build/scratch/tgcmm, not kept): the gain at x = 0.15, the 8 dB point there.
 | 0a | as 0, replicas made huge (66.7/5) to see the pairs' share | 0.330 | not a design: the replicas' L is not the pairs' |
 | 1 | 40/1 / 13.33/1 (four times the area, same W/L) | 0.343 | 0 -> 2 dB step 235 ns: taken |
 | 2 | 49/1.22 / 16.3/1.22 (six times) | 0.302 | 0 -> 2 dB step 350 ns against 300 (row tgc_settle_low): rejected |
-| 3 | as 1, with the gain DAC on transistors | see the README's results table (sign-off run) | |
+| 3 | as 1, with the gain DAC on transistors | 0.403 (the CI run on record for de6a2b5, first DAC cut); 0.409 (`signoff sim signoff/vga.toml tgc_law --corner tt`, 20 samples, the DAC of 16 units and a 256-way divider, before failure 64's clamp level) | |
 
 Analysis. In TGC mode the steered current in each half is the replica's current times
 the exponential (moderate inversion) of the VT difference between the half's steering
@@ -27,3 +27,9 @@ ways. Four times the area meets the settling with margin and misses the spread b
 six times misses both. What is left to try: a lower W/L at the same area (less gm/I for
 the same millivolts, at the cost of the law's shape at the bottom and the DAC's bits
 there), or a replica current above 24 uA (the supply budget has ~20 uA).
+
+Since failure 64 (TGC mode's low clamp holds VSP at a replica diode's level, not at NR)
+the 0 -> 2 dB step takes 174.5 ns at tt with the pairs of attempt 1 (tgc_step, schematic
+DAC, halves extracted), so the settling row no longer bars larger pairs as it barred
+attempt 2; but attempt 2's six times the area still left 0.302 dB against 0.25, so area
+alone does not close the row, and the replica current (above) is what is left.
