@@ -43,13 +43,18 @@ def fmt(x):
 
 
 def mos(kind, name, d, g, s, b, w, l, nf=1, m=1):
-    dev = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    dev = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
+           "nl": "sky130_fd_pr__nfet_01v8_lvt"}[kind]
     mult = f" m={m} mult={m}" if m > 1 else ""
     return f"{name} {d} {g} {s} {b} {dev} w={fmt(w)} l={fmt(l)} nf={nf} {geo(w, nf)}{mult}"
 
 
 def n(name, d, g, s, w=0.42, l=0.15, nf=1, m=1):
     return mos("n", name, d, g, s, "VSS", w, l, nf, m)
+
+
+def nl(name, d, g, s, w, l, nf=1, m=1):
+    return mos("nl", name, d, g, s, "VSS", w, l, nf, m)
 
 
 def p(name, d, g, s, w=0.84, l=0.15, nf=1, m=1):
@@ -103,17 +108,23 @@ Parallel devices of one size are one instance with m (the multiplier) and mult
 (the kit's mismatch divisor, sigma / sqrt(mult)): a unit of four W/L 2/8 devices is
 one line, and its threshold draws as four devices would on average.
 Supply ~32 uA at tt in TGC mode: 24 units, 6 unit reference, 2 cascode bias.
-Area estimate ~0.013 mm2: the analog arrays (units 1,024 um2 of gate, cascodes 512,
-divider 4,096, ~6,000 um2 of footprint) x1.6 for dummies, rings and wiring, and the
-logic (~440 small devices, ~600 um2) x2.5 as standard cells; the divider is the
-larger part (its devices are long for matching, below).
+Area estimate ~0.012 mm2: the analog arrays (units 1,024 um2 of gate, cascodes 48,
+divider 4,096, ~5,500 um2 of footprint) x1.6 for dummies, rings and wiring, and the
+logic and switches (~456 small devices, ~620 um2) x2.5 as standard cells; the divider
+is the larger part (its devices are long for matching, below).
 DC operating point: with LE high the latches follow the code; with LE low and TGC_EN
 high they are bistable and a solver may leave them anywhere, so an operating point
 is taken with LE high (benches/tgc_code.spice holds it high at the start).
-Not met: the glitch at a carry (design review T3's row, <= 0.2 dB; failure 59): its
-causes are charge, not timing: the switches' gate-drain coupling onto VSP or VSM,
-and the cascode drain K of a unit that leaves the divider, charged from VSP (at a
-coarse carry now ~50 fF, four cascodes' drains).
+Glitch at a coarse carry (design review T3's row, <= 0.2 dB; failure 59): its causes
+are charge, not timing: the cascode drain K of the unit that leaves the divider,
+charged from U up to VSP, and the fine switches' gate charge. K is now one narrow LVT
+cascode's drain (~5 fF, was ~31 fF) and the fine switch pairs have mirror pairs
+(below): tgc_step gives 0.072 dB at tt, 0.120 at ss_cold, 0.077 at ff_hot, 0.092 at
+sf and 0.094 at fs (was 0.768, 0.590, 0.858, 0.781 and 0.800; docs/attempts/
+tgc_glitch.md). The price is in the 20 -> 18 dB step (row tgc_settle), which VSM
+slews down from NR with the two off units' 3 uA: the old K nodes' charge, drawn from
+VSM as they switched over, pulled VSM down at once; without it the step settles
+~6-7 ns later (57.5 ns at tt, was 50.3).
 """
 
 
@@ -140,24 +151,24 @@ corner threshold shift with the instance's width)""")
     L += c("feed switch (on with TGC_EN high; drops ~5 mV at 6 uA, inside the feeds' VSD)")
     L.append(p("XMFS", "A", "ENB", "FA", 1, 0.15))
     L += c("""\
-low-voltage cascoded diode: the replica cascode MCR (four units' cascodes, so at
-their density) holds the diode's drain B at the units' drain voltage U (VC - VGS
-of a cascode), so each unit copies the diode at its own VDS; A is the units'
-common gate (0.60-0.67 V over the corners)""")
-    L.append(n("XMCR", "A", "VC", "B", 128, 1, nf=32))
+low-voltage cascoded diode: the replica cascode MCR (four units' cascodes, LVT W/L
+3/1 in two fingers, m=4, so at their density and width) holds the diode's drain B at
+the units' drain voltage U (VC - VGS of a cascode), so each unit copies the diode at
+its own VDS; A is the units' common gate (0.60-0.67 V over the corners)""")
+    L.append(nl("XMCR", "A", "VC", "B", 3, 1, nf=2, m=4))
     L.append(n("XMD", "B", "A", "VSS", 2, 8, m=16))
     L += c("""\
 cascode and divider gate VC: one VBP unit (2 uA) into a diode of W/L 0.84/1.2,
-so VC - VGS(cascode at 1.5 uA, four of W/L 8/1) puts the units' drains U about
+so VC - VGS(cascode at 1.5 uA) puts the units' drains U about
 45 mV below the 0.21-0.25 V that the first cut's 0.42/1.2 diode gave over the five
 corners (failure 63): low, because VSP and VSM fall to ~0.35 V at
 full current at ss, 0 C (the replica's VSG at 24 uA is 0.92 V there), and the
 cascodes and the divider must stay saturated above U. The divider's 256 devices
-(W/L 1/16 each) share VC and carry the current unit's 1.5 uA at twice a
-cascode's density (W/L 16 in all against 32): that puts their common source S
-within ~5 mV of U at every corner (the long divider devices sit ~25 mV lower in
-threshold than the L=1 cascodes), so the current unit works at the others' VDS.
-~25 pF of gates sit on VC, most of it the divider's""")
+(W/L 1/16 each) share VC and carry the current unit's 1.5 uA: their VGS at 1.5 uA
+is within 1 mV of the LVT W/L 3/1 cascode's at tt and ss, 0 C, and 8 mV at ff, 85 C
+(device sweep, source at 0.175 V), so their common source S sits within ~8 mV of
+U and the current unit works at the others' VDS. ~25 pF of gates sit on VC, most
+of it the divider's""")
     L.append(p("XMFC", "FC", "VBP", "VDD", 4, 2))
     L.append(p("XMFCS", "VG2", "ENB", "FC", 1, 0.15))
     L += c("""\
@@ -174,10 +185,14 @@ VG2, the group cascodes' gate: VC plus the 2 uA of this branch in a poly resisto
     L += c(f"""\
 {NU} units of 1.5 uA: sink MU (four nfet_01v8 W/L 2/8, m=4: 64 um2, sigma(VT)
 ~0.45 mV, ~0.9 % of its current; L=8 for matching and flicker noise) under a
-cascode MK (four W/L 8/1 in two fingers, m=4, weak inversion, VDSAT ~0.1 V): the
-cascode holds the unit's VDS at U whichever way it is switched (uncascoded, the
-unit moves with its drain, and VSP and VSM differ by up to 0.9 V: a carry would
-put several LSB into the step). Switches are minimum nfets (W/L 0.42/0.15, ~10 mV
+cascode MK (nfet_01v8_lvt W/L 3/1 in two fingers): the cascode holds the unit's VDS
+at U whichever way it is switched (uncascoded, the unit moves with its drain, and
+VSP and VSM differ by up to 0.9 V: a carry would put several LSB into the step).
+MK is LVT so that it is narrow at the VGS of the first cut's four nfet_01v8 W/L 8/1
+(within -4 mV at tt, -2 at ss, 0 C, +4 at ff, 85 C, -7 at sf, device sweep at
+1.5 uA): its drain K, which a unit leaving the divider charges from U up to VSP,
+carries ~5 fF against ~31 fF (charge from 0.175 to 0.68 V, device sweep), so the
+coarse carry draws ~2.5 fC instead of ~16 fC from VSP. Switches are minimum nfets (W/L 0.42/0.15, ~10 mV
 at 1.5 uA), drains on VSP/VSM (0.35-1.5 V), sources on the unit's nodes, so an
 off switch has VGS < 0.
 Unit i: K(i) to VSP when th(i) (gate X(i)), K(i) to VSM when not th(i-1) (gate
@@ -190,11 +205,11 @@ keeps flowing out of the capacitance of K or U, and no drain collapses. A unit
 that becomes the current unit leaves its K floating at its old VSM level; K then
 discharges into U through the cascode's subthreshold current (a slow tail on the
 divider's share after a carry), and a unit that leaves the divider charges K from
-U up to VSP (the larger part of the glitch at a coarse carry).
+U up to VSP (the larger part of the glitch at a coarse carry; hence the narrow MK).
 Unit 0 is never off (th(-1) = 1) and unit {NU - 1} never on (th({NU - 1}) = 0)""")
     for i in range(NU):
         L.append(n(f"XMU{i}", f"U{i}", "A", "VSS", 2, 8, m=4))
-        L.append(n(f"XMK{i}", f"K{i}", "VC", f"U{i}", 8, 1, nf=2, m=4))
+        L.append(nl(f"XMK{i}", f"K{i}", "VC", f"U{i}", 3, 1, nf=2))
         if i < NU - 1:
             L.append(n(f"XSP{i}", "VSP", f"X{i}", f"K{i}"))
         if i > 0:
@@ -240,6 +255,17 @@ at one level: 32 devices have W/L 3.36/2); the always-VSM device has its own""")
     for k in range(NF):
         L.append(n(f"XFP{k}", "VSP", f"XF{k}", f"G{k}"))
         L.append(n(f"XFM{k}", "VSM", f"QF{k}", f"G{k}"))
+    L += c("""\
+dummy pairs: a bit's switch pair turning over puts its gates' charge on VSP and VSM
+with opposite signs (XFP turning off pulls VSP down, XFM turning on pushes VSM up:
+~0.3 fC each, ~0.57 fC of VSP - VSM per bit, device sweep with the diag deck's latch
+edges), eight bits at a coarse carry. A mirror pair on a node Z(k) that carries no
+current (to VSM with f(k), to VSP otherwise: the same devices on the other gates)
+puts the same charges on the other node, so the difference cancels and the rest is
+common to VSP and VSM""")
+    for k in range(NF):
+        L.append(n(f"XFDP{k}", "VSP", f"QF{k}", f"Z{k}"))
+        L.append(n(f"XFDM{k}", "VSM", f"XF{k}", f"Z{k}"))
 
     L.append("*")
     L.append("* ---------------------------------------------------------------- inputs")

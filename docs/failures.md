@@ -335,8 +335,7 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    ss_cold, ff_hot; T3's row asks 0.2): charge, not timing (the bits' +-2 ns skew is
    hidden by the latches). Each minimum switch couples ~0.7 fF gate-to-drain onto VSP or
    VSM over a 1.8 V swing, and a unit leaving the splitter charges its cascode's drain
-   (~13 fF) from VSP. Not mended yet: complementary dummy switches on VSP/VSM, or
-   narrower unit cascodes with the splitter's density rebalanced, are the next tries.
+   (~13 fF) from VSP. Mended with the resegmented DAC: failure 66.
 60. **TGC mode drew 379 uA at tt (idd_tgc asks 350)**: with an end comparator's tail off
    and its mirror node held at VSS, the tri-state inverter that drives GP (or HO) to VDD
    in TGC mode pushed current backwards through the comparator's input pair into the
@@ -396,3 +395,18 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    diodes, 14.3 ns at tt, 34.6 at sf, 39.7 at ss_cold; tgc_settle's worst 39.7 ns over
    tt, ss_cold and sf, tgc_settle_low 120.7 to 165.5 ns (tgc_step, gain DAC schematic,
    halves extracted). The 20 dB code's gain moves 0.05 dB down (19.85 dB at tt).
+66. **The glitch at the coarse carry 2047 -> 2048 read 0.757 dB at tt in the whole VGA
+   (row tgc_glitch asks 0.2; 0.59 to 0.85 dB over the five corners)** with the DAC of
+   failure 62 (tgc_step, schematic DAC, halves extracted). A scratch run that saved the
+   DAC's nodes showed the cause failure 59 named: the unit that leaves the divider for
+   VSP charges its cascode's drain K from its sink node (~0.17 V, where the cascode had
+   pulled it while the unit fed the divider) up to VSP (~0.68 V), ~9 fC with the four
+   W/L 8/1 cascodes of the resegmented unit, and VSP dipped 31 mV for ~7 ns; and each
+   fine bit's switch pair put its gates' charge on VSP and VSM with opposite signs.
+   *Fix (a helper's attempt 1, taken):* the unit cascode is one nfet_01v8_lvt W/L 3/1 in
+   two fingers (at the VGS of the four W/L 8/1 within a few mV over the corners, so U
+   stays where failure 63 put it), with the replica cascode MCR alike, so K holds ~5 fF
+   instead of ~31; and a dummy pair per fine bit on a node that carries no current,
+   driven from the other gates, cancels the switch pairs' charge in VSP - VSM (494 MOS
+   instances). With failure 65's clamps: 0.073 dB at tt, 0.077 to 0.122 dB at the other
+   four corners, tgc_settle at most 41.5 ns (tgc_step; docs/attempts/tgc_glitch.md).
