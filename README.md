@@ -17,11 +17,12 @@ mismatch run at tt, and every project row but `output_offset_mismatch` (seven
 attempts recorded). TGC mode, the analog half of the specification's later work (a
 dB-linear ramp generator), is built on transistors: a 12-bit gain DAC that sets the
 steered fraction as a ratio of unit currents, the mode in the converter, and a
-pre-distortion table made at tt; its law, range, noise, supply and saturation rows
-run in CI, its mismatch row is unmet, and the benches of its code steps (settling,
-glitch) and of the DAC's steps at every carry are built but too slow for CI yet, so
-their rows wait in `signoff/pending` (see "TGC mode" below). Everything open is in
-`signoff/pending`. The sequencer (SystemVerilog) is the next work.
+pre-distortion table made at tt. Its law, range, DAC steps, code-step settling, carry
+glitch, noise, supply and saturation rows run in CI at the five corners and are met;
+its mismatch row, `tgc_law_mismatch`, is not (three attempts recorded; see "TGC mode"
+below). Everything open is in `signoff/pending`. The sequencer (SystemVerilog) that
+makes the code from the transmit event is the next work; the blocks other than the
+halves are not drawn yet.
 
 ## Block diagram
 
@@ -57,6 +58,68 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 | `ip/vga_top.spice` | wiring only; pins VDD VSS IREF VCTRL IN OUTP OUTN TGC_EN LE END_LO END_HI D11..D0 (VCTRL mode: tie TGC_EN, LE, END_LO, END_HI and D low) (joins the break pairs XA-XB, YA-YB, ZA-ZB, HA-HB, QA-QB; carries IQN, IQP, NB and VBH) |
 
 ## Results
+
+This step's run: the clean-clone `.ci/run` of commit 77912d1 (`signoff run` on each
+configuration in `signoff/`; 70 minutes). `signoff/vga.toml`: SIGNOFF OPEN, 43 of 45
+rows met at their corners (both halves extracted inside vga_top, the other blocks
+schematic, as the run's notes say; its table marks each figure "on the schematic"), the two unmet rows
+pending, the three planted faults caught; each half alone: SIGNOFF PASS. The worst
+figure of each row over its corners, from that run's table (build/signoff/vga/spec/table.md):
+
+| row | limit | worst | unit | where | state |
+|---|---|---|---|---|---|
+| gain_0db | at least -1.5, at most 1.5 | -0.23915 | dB | ff_hot | met |
+| gain_20db | at least 18.5, at most 21.5 | 19.359 | dB | ff_hot | met |
+| bw_20db | at least 10 | 31.609 | MHz | fs | met |
+| noise | at most 5 | 4.1348 | pA/rtHz | ff_hot | met |
+| hd2 | at most -38 | -47.492 | dBc | fs | met |
+| hd2_mismatch | at most -38 | -46.53 | dBc | tt sample 17 | met |
+| rin | at most 1000 | 719.07 | Ohm | fs | met |
+| pm_bias | at least 45 | 89.382 | deg | ff_hot | met |
+| settle | at most 60 | 16.292 | ns | ss_cold | met |
+| idd | at most 350 | 328.81 | uA | tt | met |
+| tgc_tt | at most 1.5 | 0.28475 | dB | tt | met |
+| tgc | at most 1.5 | 0.66978 | dB | ff_hot | met |
+| pm_local | at least 45 | 53.122 | deg | sf | met |
+| startup | at most 30 | 20.573 | us | ss_cold | met |
+| model_gain | at most 0.5 | 0.0465 | dB | ff_hot | met |
+| hd2_stretch | at most -46 | -49.223 | dBc | tt | met (stretch) |
+| noise_stretch | at most 3 | 3.5091 | pA/rtHz | tt | missed (stretch) |
+| gain_slope | at most 100 | 81.012 | dB/V | ff_hot | met |
+| gain_monotonic | at least -0.01 | -4.8797e-09 | dB | sf | met |
+| output_offset | at least -2, at most 2 | -1.1701 | uA | ss_cold | met |
+| output_offset_mismatch | at most 3 | 3.8868 | uA | tt, sigma of 20 samples | missed |
+| model_gain_vdd | at most 0.5 | 0.06 | dB | tt | met |
+| rin_ff_lv | at most 1000 | 763.01 | Ohm | ff_hot vdd=1.71 | met |
+| rin_ss_hot | at most 1000 | 864.92 | Ohm | ss_cold temp=85 | met |
+| pm_local_ff_cold | at least 45 | 52.394 | deg | ff_hot temp=0 vdd=1.89 | met |
+| startup_ss_hot | at most 30 | 14.646 | us | ss_cold temp=85 | met |
+| startup_ff_lv | at most 30 | 11.927 | us | ff_hot vdd=1.71 | met |
+| rin_fs_hot_lv | at most 1000 | 991.46 | Ohm | fs temp=85 vdd=1.71 | met |
+| sat_margin | at least 0 | 25.607 | mV | ss_cold | met |
+| sat_margin_fs_hot_hv | at least 0 | 15.81 | mV | fs temp=85 vdd=1.89 | met |
+| sat_margin_sf_cold_lv | at least 0 | 5.764 | mV | sf temp=0 vdd=1.71 | met |
+| sat_half_n | at least 50 | 65.16 | mV | ss_cold | met |
+| sat_half_p | at least 50 | 61.162 | mV | ss_cold | met |
+| overload_gain | at most 0.5 | 0.0077684 | dB | ff_hot | met |
+| overload_iq | at most 10 | 1.9396 | % | ff_hot | met |
+| tgc_law_err | at most 0.25 | 0.11326 | dB | fs | met |
+| tgc_range | at least 19.5, at most 20.5 | 19.578 | dB | ff_hot | met |
+| tgc_law_mismatch | at most 0.25 | 0.40089 | dB | tt, sigma of 20 samples | missed |
+| tgc_noise_10db | at most 5 | 4.6494 | pA/rtHz | ff_hot | met |
+| idd_tgc | at most 350 | 333.86 | uA | tt | met |
+| model_tgc | at most 0.5 | 0.4161 | dB | ff_hot | met |
+| sat_margin_tgc | at least 0 | 20.366 | mV | ff_hot | met |
+| dac_step | at most 0.1 | 0.05458 | dB | fs | met |
+| dac_monotonic | at least -0.1 | 0.26722 | LSB | sf | met |
+| tgc_settle | at most 60 | 41.477 | ns | ss_cold | met |
+| tgc_settle_low | at most 300 | 159.67 | ns | ff_hot | met |
+| tgc_glitch | at most 0.2 | 0.12245 | dB | ss_cold | met |
+
+The older table below, with schematic and extraction side by side, is from the
+sign-off runs of 41a2591 and 6646269, before TGC mode; VCTRL mode's figures have moved
+since by the steering pairs' redraw (T4), the gain DAC on VSP/VSM and the converter's
+mode switches, and hold as above.
 
 Two columns per row: **schematic** (the halves' netlists, no wiring) and
 **extraction** (both halves from their layouts, capacitance only, inside
@@ -212,29 +275,35 @@ both halves redrawn, `layout/steer_pair.tcl`); the fold MXH has a series switch 
 end comparators' outputs leave through switches that TGC mode opens (failure 60). One
 pair of replica loads serves both modes: the V->I pair and the DAC each sink 24 uA from
 them, so both run them at the pairs' density, and a second set would load VSP/VSM with
-its gates in both modes or put a switch's drop into the replica's VSG. Every VCTRL-mode
-row is rerun by the sign-off run below.
+its gates in both modes or put a switch's drop into the replica's VSG. The end clamps'
+source NU is shorted to NR by the mode switch MUS in VCTRL mode (failure 64). Every
+VCTRL-mode row was rerun by the run below and holds (all met but output_offset_mismatch,
+as before).
 
-| row (project) | limit | tt (extraction) | five corners (extraction) | met |
-|---|---|---|---|---|
-| tgc_law_err | conformance <= 0.25 dB | 0.0067 | not read yet | see pending |
-| tgc_range | 19.5 to 20.5 dB | 19.95 | not read yet | see pending |
-| tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | | not read yet | see pending |
-| tgc_noise_10db | <= 5 pA/rtHz | 3.98 | not read yet | see pending |
-| idd_tgc | <= 350 uA (tt, 20 dB code) | 333.8 | | yes |
-| sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 51.0 (the DAC's splitter) | not read yet | see pending |
-| model_tgc | model against the VGA at the eleven codes <= 0.5 dB | 0.411 | not read yet | see pending |
-| dac_step, dac_monotonic | <= 0.1 dB; no step below -0.1 LSB | not in CI (pending `dac_rows`) | | not run |
-| tgc_settle, tgc_settle_low, tgc_glitch | <= 60 ns; <= 300 ns; <= 0.2 dB | not in CI (pending `tgc_step_rows`) | | not run; glitch unmet in the DAC's fixture |
+| row (project) | limit | tt | ss_cold | ff_hot | sf | fs | met |
+|---|---|---|---|---|---|---|---|
+| tgc_law_err | conformance <= 0.25 dB | 0.024 | 0.084 | 0.062 | 0.102 | 0.113 | yes |
+| tgc_range | 19.5 to 20.5 dB | 19.91 | 20.12 | 19.58 | 19.98 | 19.80 | yes |
+| tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | 0.401 | | | | | **no** (pending, three attempts) |
+| dac_step | <= 0.1 dB between adjacent codes | 0.052 | 0.053 | 0.050 | 0.051 | 0.055 | yes |
+| dac_monotonic | no step below -0.1 LSB | 0.342 | 0.406 | 0.337 | 0.267 | 0.423 | yes |
+| tgc_settle | <= 60 ns (2 dB steps at and above 6 dB; restart to 0 dB) | 29.5 | 41.5 | 33.7 | 36.4 | 31.2 | yes |
+| tgc_settle_low | <= 300 ns (0 -> 2 dB; restart to 2 dB) | 148.8 | 101.7 | 159.7 | 131.6 | 159.5 | yes |
+| tgc_glitch | <= 0.2 dB (carry 2047 -> 2048, bits skewed +-2 ns) | 0.073 | 0.122 | 0.077 | 0.094 | 0.095 | yes |
+| tgc_noise_10db | <= 5 pA/rtHz | 3.98 | 3.64 | 4.65 | 3.99 | 3.96 | yes |
+| idd_tgc | <= 350 uA (tt, 20 dB code) | 333.9 | (310.6) | (373.3) | (313.8) | (357.0) | yes (row at tt) |
+| sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 43.3 | 28.3 | 20.4 | 39.6 | 41.7 | yes |
+| model_tgc | model against the VGA at the eleven codes <= 0.5 dB | 0.413 | 0.352 | 0.416 | 0.397 | 0.371 | yes |
 
-Runs: tt columns from `signoff sim signoff/vga.toml ... --corner tt --samples 0` on the
-working tree that became commit 0fcdd7f (tgc_law, noise_tgc: before the comparator
-switches of failure 60 and the latch reset of failure 61, which touch neither at these
-codes), supply_tgc on the tree after failure 60's mend (idd and saturation, the bench's
-drivers exempted on rereading its tables), model_tgc from `signoff sim signoff/vga.toml
-model --corner tt` before failure 61's mend. Five-corner columns: not read yet: the
-clean-clone `.ci/run` of b35f71d had not finished when this was written. The gain DAC and
-the converter are schematics (not drawn); the halves are extracted in every run.
+Also printed by the DAC bench: the DNL over the steps it reads, 1.02 to 1.48 LSB. Run: the clean-clone `.ci/run` of
+commit 77912d1 (`signoff run signoff/vga.toml`, every row at its corners, the
+20-sample mismatch run at tt, the planted faults), the gain DAC and the converter
+schematic, both halves extracted; supply currents in brackets are printed by the
+bench outside the row's corner. The table of codes was made at cd6ed0e+changes (first
+line of `rtl/vga_tgc_table.hex`), before the DAC was resegmented and the clamps moved
+to NU, and was not remade: the conformance above is that table's against this design.
+The model's TGC law (`model/vga.py`) takes an exact ratio and the steering pair's split
+at each corner; against the VGA it reads 0.35 to 0.42 dB of the 0.5 allowed.
 
 ## Model
 
@@ -295,16 +364,20 @@ to 17.96 dB at tt (own run of the model bench on a patched copy at the model ste
 check runs it at every corner).
 
 `make echo` passes an echo train that fades 20 dB (eleven 5 MHz bursts, 1 uA to
-0.1 uA peak over 0.8 to 8.5 cm) through the model at the five corners under two
-gain ramps; the record is `docs/echo.md` with `docs/echo.png`. With VCTRL ramped
-straight from 0.3 to 1.3 V the output level moves 9.1 to 9.9 dB along the train:
-the law is linear in magnitude (1 + 9x), not in dB. With a ramp shaped on the
-typical corner's law (what a dB-linear ramp generator designed at tt gives) the
-echoes stay within 0.11 dB at tt, 0.14 dB at sf and 0.55 dB at fs, but leave
-+-1.5 dB at ss_cold (+2.65 dB) and ff_hot (-3.13 dB), where the middle of the
-converter's law moves. Both misses stand in `signoff/pending`. The SNR at the
-input, in 2.5 to 7.5 MHz, falls from about 33 dB at the first echo to 17.4 to
-19.7 dB at the last (model, five corners).
+0.1 uA peak over 0.8 to 8.5 cm) through the model at the five corners under three
+gain ramps; the record is `docs/echo.md` with `docs/echo.png` (made by `model/echo.py`
+from the model parameters of the clean-clone CI run of 77912d1). With VCTRL ramped
+straight from 0.3 to 1.3 V the output level moves 9.34 to 9.62 dB along the train: the
+law is linear in magnitude (1 + 9x), not in dB. With a VCTRL ramp shaped on the typical
+corner's law the echoes stay within 0.18 dB at tt, sf and fs, but leave +-1.5 dB at
+ss_cold (+2.88 dB) and ff_hot (-3.97 dB), where the middle of the converter's law
+moves. Through TGC mode (the gain index rising 0 to 20 dB in 1/16 dB steps, each
+index's code from the pre-distortion table, the model's TGC law at each corner) the
+echoes stay within 0.51 dB of the first at every corner (spread 0.38 to 0.71 dB): the
+dB-linear ramp the VCTRL mode cannot hold over corners, TGC mode does. The VCTRL
+misses stand in `signoff/pending` as properties of that mode. The SNR at the input,
+in 2.5 to 7.5 MHz, falls from about 33 dB at the first echo to 17.6 to 19.8 dB at
+the last (model, five corners).
 
 The datasheet, `docs/datasheet.md`, is written by `make datasheet` from the
 sign-off run of `signoff/vga.toml` (with a run of the psrr bench, which has no
@@ -403,6 +476,13 @@ with the mismatch run and the planted faults; `.ci/run` installs what it uses,
 runs `make test`, `make layout`, `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
+CI time: the clean-clone `.ci/run` of commit 77912d1 took 4207 s (70 minutes) on this
+machine's 8 cores with an empty HOME: signoff's spec check 3564 s, its faults 589 s,
+the halves' configurations and the set-up the rest. That is over the specification's
+aim of 30 minutes (pending row `ci_time`). The largest single run is the step bench,
+two VGAs with their gain DACs over 30.5 us at a 0.5 ns step: 20.5 minutes at tt on an
+idle machine; the TGC benches dac and tgc_step take about 3 and 7 minutes a corner.
+
 | path | what |
 |---|---|
 | `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step (two copies of the VGA in one run, R22), startup, supply, tgc, sweep, psrr, overload (R24); half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
@@ -478,10 +558,10 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | R28 | model_gain was close to a self-check | model (row model_gain_vdd) | the model fitted at tt's 1.8 V against the VGA run at 1.71 and 1.89 V, five points each: 0.121 dB (limit 0.5) | met |
 | R29 | make setup failed on a fresh machine (PEP 668) | the README's two commands in a fresh clone with the distribution's Python alone (see below the table); .ci/run | make setup makes .venv with /usr/bin/python3; every target and signoff's scripts run in it | met |
 | R30 | the review table must name R22 to R29 | this table | | met |
-| T1 | the fold MXH and floating clamp gates in TGC mode | tgc_law, tgc_sweep (make table), supply_tgc | MXH cut by MXS; MUP and MUM driven from END_LO and END_HI by tri-state inverters (gates at the rails); the gain rises at every code of the table's sweep (33 codes, tt), range 19.95 dB at tt; the DAC's steps at every carry (bench dac) not yet run on the whole VGA | law met at tt (five corners: TGC table); dac bench pending |
-| T2 | 1/t tails after code steps near the bottom | tgc_step (make tgc-slow) | clamps kept from END_LO/END_HI, no filter on VSP/VSM, one DAC a channel; with an ideal DAC the 0 -> 2 dB step settled in 235 ns (tt, schematic); the bench with the DAC on transistors has not completed a corner | pending (tgc_step_rows) |
-| T3 | bits that change without a strobe glitch at carries | tgc_step (make tgc-slow); the DAC's own fixture | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; the glitch is charge: 0.46 to 0.82 dB in the DAC's fixture (failure 59) | unmet (pending) |
-| T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), tgc_sweep, docs/attempts/tgc_law_mismatch.md | 12 bits (64 units and a 64-way splitter): 0.059 dB at the bottom code step (tt); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at 8 dB: TGC table | mismatch unmet (pending, three attempts) |
+| T1 | the fold MXH and floating clamp gates in TGC mode | tgc_law, dac, supply_tgc (the clean-clone CI of 77912d1) | MXH cut by MXS; MUP and MUM driven from END_LO and END_HI by tri-state inverters (gates at the rails), holding the off gate at NU; the DAC's steps read at the halves' outputs around every carry: smallest 0.27 LSB (sf), none negative; range 19.58 to 20.12 dB over the five corners | met |
+| T2 | 1/t tails after code steps near the bottom | tgc_step (the same run) | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 101.7 to 159.7 ns, the steps at and above 6 dB and the restart to 0 dB within 29.5 to 41.5 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | met (rows tgc_settle, tgc_settle_low) |
+| T3 | bits that change without a strobe glitch at carries | tgc_step (the same run) | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; what was left was charge (failures 59, 66): narrow LVT unit cascodes and dummy switch pairs: 0.073 to 0.122 dB at the carry 2047 -> 2048 over the five corners | met (row tgc_glitch) |
+| T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), dac, docs/attempts/tgc_law_mismatch.md (the same run) | 12 bits (16 units and a 256-way divider): at most 0.055 dB between adjacent codes at the bottom (fs); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at the 8 dB code 0.401 dB (sigma, 20 samples, tt) | mismatch unmet (pending, three attempts) |
 
 R22, the figure against the bench's own numerics: `make step-check` (commit
 26b2bb6, the circuit of 6646269; extraction, tt) ran the step bench as it is and
@@ -573,12 +653,17 @@ exit 0. The plots in this README are that run's.
 
 ## Not done yet
 
-The unmet project row `output_offset_mismatch` (docs/attempts), the echo train's
-level misses (docs/echo.md), review items R1 and R15's pole and the noise stretch
-target are listed in `signoff/pending`. The dB-linear ramp generator (TGC mode: a
-gain DAC, then its sequencer) is the specification's later work and the next
-step. Noted without a row: a burst of several microseconds still winds the
-balance's integrator through what the clip passes (R24); IN's level splits the
-followers' headroom and is held at VDD/2, not at a level that tracks both
-references (docs/failures.md 53); the supply current at 20 dB is 366.8 uA at
-ff_hot and 352.1 uA at fs (the row holds it at tt only).
+The unmet project rows `output_offset_mismatch` and `tgc_law_mismatch`
+(docs/attempts), the echo train's level misses in VCTRL mode (docs/echo.md), review
+items R1 and R15's pole, the noise stretch target, the crossings not yet rerun with
+TGC mode's benches, the datasheet's TGC pages, the sequencer and the blocks not yet
+drawn are listed in `signoff/pending`. The ramp generator's logic (a TX-started
+sequencer in SystemVerilog, its OpenROAD flow, and the echo train from the transmit
+event on transistors) is the next step. Noted without a row: a burst of several
+microseconds still winds the balance's integrator through what the clip passes
+(R24); IN's level splits the followers' headroom and is held at VDD/2, not at a level
+that tracks both references (docs/failures.md 53); the supply current at 20 dB is
+over 350 uA at ff_hot in both modes (the rows hold it at tt only); 150 ns after the
+restart to the 0 dB code the gain still reads 0.07 dB (ff_hot) to 0.60 dB (ss_cold),
+0.14 dB at tt, while VSP rises back to the clamp level NU through the replica diodes
+(tgc_step's gf_20_0, schematic DAC; the restart's band is 2 dB).
