@@ -481,7 +481,9 @@ machine's 8 cores with an empty HOME: signoff's spec check 3564 s, its faults 58
 the halves' configurations and the set-up the rest. That is over the specification's
 aim of 30 minutes (pending row `ci_time`). The largest single run is the step bench,
 two VGAs with their gain DACs over 30.5 us at a 0.5 ns step: 20.5 minutes at tt on an
-idle machine; the TGC benches dac and tgc_step take about 3 and 7 minutes a corner. A second clean-clone run, on
+idle machine (`signoff sim signoff/vga.toml step --corner tt`, on the tree with the
+resegmented DAC before failures 64 to 66); the TGC benches dac and tgc_step took about 3
+and 7 minutes a corner in this step's `signoff sim` runs at single corners. A second clean-clone run, on
 commit a2140a3 (README and pending text only on top of 77912d1), took 3694 s (62
 minutes), exit 0, with the same verdicts.
 
