@@ -4,8 +4,11 @@
 * Gain = (I(OUTP) - I(OUTN)) / I(IN), output currents leaving the IP (through
 * VOP, VOM into the loads), input current from the CMUT source.
 * Rin = |V(IN) / I(VRIN)|, VRIN a 0 V probe between the CMUT node and IN, so the
-* CMUT's 5 pF stays outside the measured current. The three gain curves are
-* written to ac_v300.txt, ac_v800.txt and ac_v1300.txt for the datasheet.
+* CMUT's 5 pF stays outside the measured current. Rin is read from a sweep of its own,
+* 10 kHz to 10 MHz, whose last point is 10 MHz itself: the gain sweep's grid has no point
+* there (9.29 and 10.43 MHz), and |Zin| still rises at 10 MHz (the input is inductive).
+* The three gain curves are written to ac_v300.txt, ac_v800.txt and ac_v1300.txt for
+* the datasheet.
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
@@ -28,37 +31,41 @@ VCM vcm 0 0.9
 op
 ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
-let zin = mag(v(in) / i(vrin))
 meas ac gain_lo_db find gdb at=1meg
 wrdata ac_v300.txt gdb
-meas ac rin_lo_ohm max zin from=10k to=10meg
+ac dec 20 10k 10meg
+let zin = mag(v(in) / i(vrin))
+meas ac rin_lo_ohm max zin
 set rlo = "$&rin_lo_ohm"
 alter vcs dc=0.8
 op
 ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
-let zin = mag(v(in) / i(vrin))
 meas ac gain_mid_db find gdb at=1meg
 wrdata ac_v800.txt gdb
-meas ac rin_mid_ohm max zin from=10k to=10meg
+ac dec 20 10k 10meg
+let zin = mag(v(in) / i(vrin))
+meas ac rin_mid_ohm max zin
 set rmid = "$&rin_mid_ohm"
 alter vcs dc=1.3
 op
+ac dec 20 10k 10meg
+let zin = mag(v(in) / i(vrin))
+meas ac rin_hi_ohm max zin
+set rhi = "$&rin_hi_ohm"
 ac dec 20 10k 300meg
 let gdb = db(i(vop) - i(vom))
-let zin = mag(v(in) / i(vrin))
 meas ac gain_hi_db find gdb at=1meg
 wrdata ac_v1300.txt gdb
 meas ac peak_hi_db max gdb from=1meg to=300meg
 let gref = gain_hi_db - 3
 meas ac bw_hi when gdb=gref fall=last
-meas ac rin_hi_ohm max zin from=10k to=10meg
 let bw_hi_mhz = bw_hi / 1e6
 let peaking_hi_db = peak_hi_db - gain_hi_db
 let rin = vector(3)
 let rin[0] = $rlo
 let rin[1] = $rmid
-let rin[2] = rin_hi_ohm
+let rin[2] = $rhi
 let rin_max_ohm = vecmax(rin)
 print bw_hi_mhz peaking_hi_db rin_max_ohm
 .endc

@@ -21,7 +21,10 @@
 * from 5 ns before the step's first bit edge; its value before: the mean over 20 ns
 * ending 3 ns before its first bit edge. Windows end 3 ns before the next step.
 * Tolerance: reltol 1e-5, time step at most 1 ns (settling read to ~1 ns against 60 and
-* 300 ns). Dwells: 150 ns after the A and C steps, 450 ns after the B steps.
+* 300 ns). Dwells: 650 ns after every A, B and C step, so each final value is read 602 to
+* 622 ns after LE (at ss_cold the gain is still creeping 150 ns after the 18 -> 20 dB
+* step's LE: a final read there is not the settled gain, docs/failures.md 67); 100 ns
+* after the unmarked moves, whose values only set the next step's start.
 .options reltol=1e-5
 .include ../ip/vga_top.spice
 .include drive.spice
@@ -33,8 +36,8 @@ VCS vctrl 0 dc 0.3
 XC vddd 0 tgc_en le end_lo end_hi d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tgc_code
 + c0={tgc_code_6db} c1={tgc_code_8db} c2={tgc_code_6db} c3={tgc_code_18db} c4={tgc_code_20db}
 + c5={tgc_code_18db} c6={tgc_code_20db} c7={tgc_code_0db} c8={tgc_code_2db} c9={tgc_code_20db}
-+ c10={tgc_code_2db} c11=2047 c12=2048 t1=0.20u t2=0.35u t3=0.50u t4=0.60u t5=0.75u t6=0.90u
-+ t7=1.00u t8=1.15u t9=1.60u t10=1.70u t11=2.15u t12=2.25u sk0=2n sk1=-2n sk2=2n sk3=-2n sk4=2n
++ c10={tgc_code_2db} c11=2047 c12=2048 t1=0.20u t2=0.85u t3=1.50u t4=1.60u t5=2.25u t6=2.90u
++ t7=3.00u t8=3.65u t9=4.30u t10=4.40u t11=5.05u t12=5.15u sk0=2n sk1=-2n sk2=2n sk3=-2n sk4=2n
 + sk5=-2n sk6=2n sk7=-2n sk8=2n sk9=-2n sk10=2n sk11=-2n
 * copy A: input +0.5 uA
 IREFA vdd irefa 10u
@@ -66,96 +69,96 @@ VCM vcm 0 0.9
 .save i(vopa) i(voma) i(vopb) i(vomb)
 .control
 set num_threads=1
-tran 1n 2.4u 0 1n
+tran 1n 5.8u 0 1n
 let g = ((i(vopa) - i(voma)) - (i(vopb) - i(vomb)))/1u
 let gdb = db(abs(g))
-* step 6-8 dB (code change at 0.20u, LE at +25 ns, next change at 0.35u)
-meas tran gf_6_8 avg gdb from=3.27e-07 to=3.47e-07
+* step 6-8 dB (code change at 0.20u, LE at +25 ns, next change at 0.85u)
+meas tran gf_6_8 avg gdb from=8.27e-07 to=8.47e-07
 meas tran gb_6_8 avg gdb from=1.77e-07 to=1.97e-07
 let tol = 0.1 * abs(gf_6_8 - gb_6_8)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_6_8) gt tol) * (time gt 2e-07) * (time lt 3.47e-07)
+let out = (abs(gdb - gf_6_8) gt tol) * (time gt 2e-07) * (time lt 8.47e-07)
 let ts_6_8 = (vecmax(out * time) - 2.25e-07) * 1e9
 if ts_6_8 lt 0
   let ts_6_8 = 0
 end
-* step 8-6 dB (code change at 0.35u, LE at +25 ns, next change at 0.50u)
-meas tran gf_8_6 avg gdb from=4.77e-07 to=4.97e-07
-meas tran gb_8_6 avg gdb from=3.27e-07 to=3.47e-07
+* step 8-6 dB (code change at 0.85u, LE at +25 ns, next change at 1.50u)
+meas tran gf_8_6 avg gdb from=1.477e-06 to=1.497e-06
+meas tran gb_8_6 avg gdb from=8.27e-07 to=8.47e-07
 let tol = 0.1 * abs(gf_8_6 - gb_8_6)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_8_6) gt tol) * (time gt 3.5e-07) * (time lt 4.97e-07)
-let ts_8_6 = (vecmax(out * time) - 3.75e-07) * 1e9
+let out = (abs(gdb - gf_8_6) gt tol) * (time gt 8.5e-07) * (time lt 1.497e-06)
+let ts_8_6 = (vecmax(out * time) - 8.75e-07) * 1e9
 if ts_8_6 lt 0
   let ts_8_6 = 0
 end
-* step 18-20 dB (code change at 0.60u, LE at +25 ns, next change at 0.75u)
-meas tran gf_18_20 avg gdb from=7.27e-07 to=7.47e-07
-meas tran gb_18_20 avg gdb from=5.77e-07 to=5.97e-07
+* step 18-20 dB (code change at 1.60u, LE at +25 ns, next change at 2.25u)
+meas tran gf_18_20 avg gdb from=2.227e-06 to=2.247e-06
+meas tran gb_18_20 avg gdb from=1.577e-06 to=1.597e-06
 let tol = 0.1 * abs(gf_18_20 - gb_18_20)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_18_20) gt tol) * (time gt 6e-07) * (time lt 7.47e-07)
-let ts_18_20 = (vecmax(out * time) - 6.25e-07) * 1e9
+let out = (abs(gdb - gf_18_20) gt tol) * (time gt 1.6e-06) * (time lt 2.247e-06)
+let ts_18_20 = (vecmax(out * time) - 1.625e-06) * 1e9
 if ts_18_20 lt 0
   let ts_18_20 = 0
 end
-* step 20-18 dB (code change at 0.75u, LE at +25 ns, next change at 0.90u)
-meas tran gf_20_18 avg gdb from=8.77e-07 to=8.97e-07
-meas tran gb_20_18 avg gdb from=7.27e-07 to=7.47e-07
+* step 20-18 dB (code change at 2.25u, LE at +25 ns, next change at 2.90u)
+meas tran gf_20_18 avg gdb from=2.877e-06 to=2.897e-06
+meas tran gb_20_18 avg gdb from=2.227e-06 to=2.247e-06
 let tol = 0.1 * abs(gf_20_18 - gb_20_18)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_18) gt tol) * (time gt 7.5e-07) * (time lt 8.97e-07)
-let ts_20_18 = (vecmax(out * time) - 7.75e-07) * 1e9
+let out = (abs(gdb - gf_20_18) gt tol) * (time gt 2.25e-06) * (time lt 2.897e-06)
+let ts_20_18 = (vecmax(out * time) - 2.275e-06) * 1e9
 if ts_20_18 lt 0
   let ts_20_18 = 0
 end
-* step 20-0 dB (code change at 1.00u, LE at +25 ns, next change at 1.15u)
-meas tran gf_20_0 avg gdb from=1.127e-06 to=1.147e-06
-meas tran gb_20_0 avg gdb from=9.77e-07 to=9.97e-07
+* step 20-0 dB (code change at 3.00u, LE at +25 ns, next change at 3.65u)
+meas tran gf_20_0 avg gdb from=3.627e-06 to=3.647e-06
+meas tran gb_20_0 avg gdb from=2.977e-06 to=2.997e-06
 let tol = 0.1 * abs(gf_20_0 - gb_20_0)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_0) gt tol) * (time gt 1e-06) * (time lt 1.147e-06)
-let ts_20_0 = (vecmax(out * time) - 1.025e-06) * 1e9
+let out = (abs(gdb - gf_20_0) gt tol) * (time gt 3e-06) * (time lt 3.647e-06)
+let ts_20_0 = (vecmax(out * time) - 3.025e-06) * 1e9
 if ts_20_0 lt 0
   let ts_20_0 = 0
 end
-* step 0-2 dB (code change at 1.15u, LE at +25 ns, next change at 1.60u)
-meas tran gf_0_2 avg gdb from=1.577e-06 to=1.597e-06
-meas tran gb_0_2 avg gdb from=1.127e-06 to=1.147e-06
+* step 0-2 dB (code change at 3.65u, LE at +25 ns, next change at 4.30u)
+meas tran gf_0_2 avg gdb from=4.277e-06 to=4.297e-06
+meas tran gb_0_2 avg gdb from=3.627e-06 to=3.647e-06
 let tol = 0.1 * abs(gf_0_2 - gb_0_2)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_0_2) gt tol) * (time gt 1.15e-06) * (time lt 1.597e-06)
-let ts_0_2 = (vecmax(out * time) - 1.175e-06) * 1e9
+let out = (abs(gdb - gf_0_2) gt tol) * (time gt 3.65e-06) * (time lt 4.297e-06)
+let ts_0_2 = (vecmax(out * time) - 3.675e-06) * 1e9
 if ts_0_2 lt 0
   let ts_0_2 = 0
 end
-* step 20-2 dB (code change at 1.70u, LE at +25 ns, next change at 2.15u)
-meas tran gf_20_2 avg gdb from=2.127e-06 to=2.147e-06
-meas tran gb_20_2 avg gdb from=1.677e-06 to=1.697e-06
+* step 20-2 dB (code change at 4.40u, LE at +25 ns, next change at 5.05u)
+meas tran gf_20_2 avg gdb from=5.027e-06 to=5.047e-06
+meas tran gb_20_2 avg gdb from=4.377e-06 to=4.397e-06
 let tol = 0.1 * abs(gf_20_2 - gb_20_2)
 if tol lt 0.05
   let tol = 0.05
 end
-let out = (abs(gdb - gf_20_2) gt tol) * (time gt 1.7e-06) * (time lt 2.147e-06)
-let ts_20_2 = (vecmax(out * time) - 1.725e-06) * 1e9
+let out = (abs(gdb - gf_20_2) gt tol) * (time gt 4.4e-06) * (time lt 5.047e-06)
+let ts_20_2 = (vecmax(out * time) - 4.425e-06) * 1e9
 if ts_20_2 lt 0
   let ts_20_2 = 0
 end
-* step 2047-2048 dB (code change at 2.25u, LE at +25 ns, next change at 2.40u)
-meas tran gf_2047_2048 avg gdb from=2.377e-06 to=2.397e-06
-meas tran gb_2047_2048 avg gdb from=2.227e-06 to=2.247e-06
+* step 2047-2048, codes (code change at 5.15u, LE at +25 ns, next change at 5.80u)
+meas tran gf_2047_2048 avg gdb from=5.777e-06 to=5.797e-06
+meas tran gb_2047_2048 avg gdb from=5.127e-06 to=5.147e-06
 let hi = gf_2047_2048
 if gb_2047_2048 gt hi
   let hi = gb_2047_2048
@@ -164,7 +167,7 @@ let lo = gf_2047_2048
 if gb_2047_2048 lt lo
   let lo = gb_2047_2048
 end
-let win = (time gt 2.245e-06) * (time lt 2.397e-06)
+let win = (time gt 5.145e-06) * (time lt 5.797e-06)
 let above = vecmax(win * (gdb - hi))
 let below = vecmax(win * (lo - gdb))
 let tgc_glitch_db = 0
