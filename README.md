@@ -14,13 +14,15 @@ State: the whole VGA works on transistors, and its core, the two sensor halves
 DRC-clean, LVS-matched and extracted (C only). VCTRL mode meets every locked row
 with both halves extracted inside the VGA at the five corners and in the 20-sample
 mismatch run at tt, and every project row but `output_offset_mismatch` (seven
-attempts recorded). TGC mode, the analog half of the specification's later work (a
+attempts recorded) and `rin_fs_hot_lv` (1021.65 Ohm against 1000 at fs, 1.71 V, 85 C, a
+case outside the specification's corners; no attempt yet). TGC mode, the analog half of the specification's later work (a
 dB-linear ramp generator), is built on transistors: a 12-bit gain DAC that sets the
 steered fraction as a ratio of unit currents, the mode in the converter, and a
-pre-distortion table made at tt. Its law, range, DAC steps, code-step settling, carry
-glitch, noise, supply and saturation rows run in CI at the five corners and are met;
-its mismatch row, `tgc_law_mismatch`, is not (three attempts recorded; see "TGC mode"
-below). Everything open is in `signoff/pending`. The sequencer (SystemVerilog) that
+pre-distortion table made at tt. Its law, range, DAC steps, carry glitch, noise,
+supply and saturation rows and the settling near the bottom run in CI at the five
+corners and are met; the code-step settling row `tgc_settle` is not at ss_cold (61.78 ns
+against 60; no attempt yet), nor is the mismatch row `tgc_law_mismatch` (three attempts
+recorded; see "TGC mode" below). Everything open is in `signoff/pending`. The sequencer (SystemVerilog) that
 makes the code from the transmit event is the next work; the blocks other than the
 halves are not drawn yet.
 
@@ -64,7 +66,14 @@ configuration in `signoff/`; 70 minutes). `signoff/vga.toml`: SIGNOFF OPEN, 43 o
 rows met at their corners (both halves extracted inside vga_top, the other blocks
 schematic, as the run's notes say; its table marks each figure "on the schematic"), the two unmet rows
 pending, the three planted faults caught; each half alone: SIGNOFF PASS. The worst
-figure of each row over its corners, from that run's table (build/signoff/vga/spec/table.md):
+figure of each row over its corners, from that run's table (build/signoff/vga/spec/table.md),
+except the rows marked c13bb86: the ac and tgc_step benches were rerun at that commit,
+which makes them read what their rows define (Rin up to 10 MHz, failure 68; each code
+step's final value after the gain has settled, failure 67), with `signoff sim
+signoff/vga.toml ac --samples 0` and `signoff sim signoff/vga.toml tgc_step --samples 0`
+(every corner and crossing of those rows; same circuit, halves extracted). With them, 41
+of the 45 rows are met: `rin_fs_hot_lv` and `tgc_settle` (at ss_cold) are not, and are
+pending beside the two unmet before.
 
 | row | limit | worst | unit | where | state |
 |---|---|---|---|---|---|
@@ -74,7 +83,7 @@ figure of each row over its corners, from that run's table (build/signoff/vga/sp
 | noise | at most 5 | 4.1348 | pA/rtHz | ff_hot | met |
 | hd2 | at most -38 | -47.492 | dBc | fs | met |
 | hd2_mismatch | at most -38 | -46.53 | dBc | tt sample 17 | met |
-| rin | at most 1000 | 719.07 | Ohm | fs | met |
+| rin | at most 1000 | 740.27 | Ohm | fs | met (c13bb86) |
 | pm_bias | at least 45 | 89.382 | deg | ff_hot | met |
 | settle | at most 60 | 16.292 | ns | ss_cold | met |
 | idd | at most 350 | 328.81 | uA | tt | met |
@@ -90,12 +99,12 @@ figure of each row over its corners, from that run's table (build/signoff/vga/sp
 | output_offset | at least -2, at most 2 | -1.1701 | uA | ss_cold | met |
 | output_offset_mismatch | at most 3 | 3.8868 | uA | tt, sigma of 20 samples | missed |
 | model_gain_vdd | at most 0.5 | 0.06 | dB | tt | met |
-| rin_ff_lv | at most 1000 | 763.01 | Ohm | ff_hot vdd=1.71 | met |
-| rin_ss_hot | at most 1000 | 864.92 | Ohm | ss_cold temp=85 | met |
+| rin_ff_lv | at most 1000 | 784.43 | Ohm | ff_hot vdd=1.71 | met (c13bb86) |
+| rin_ss_hot | at most 1000 | 891.42 | Ohm | ss_cold temp=85 | met (c13bb86) |
 | pm_local_ff_cold | at least 45 | 52.394 | deg | ff_hot temp=0 vdd=1.89 | met |
 | startup_ss_hot | at most 30 | 14.646 | us | ss_cold temp=85 | met |
 | startup_ff_lv | at most 30 | 11.927 | us | ff_hot vdd=1.71 | met |
-| rin_fs_hot_lv | at most 1000 | 991.46 | Ohm | fs temp=85 vdd=1.71 | met |
+| rin_fs_hot_lv | at most 1000 | 1021.65 | Ohm | fs temp=85 vdd=1.71 | missed (c13bb86) |
 | sat_margin | at least 0 | 25.607 | mV | ss_cold | met |
 | sat_margin_fs_hot_hv | at least 0 | 15.81 | mV | fs temp=85 vdd=1.89 | met |
 | sat_margin_sf_cold_lv | at least 0 | 5.764 | mV | sf temp=0 vdd=1.71 | met |
@@ -112,14 +121,16 @@ figure of each row over its corners, from that run's table (build/signoff/vga/sp
 | sat_margin_tgc | at least 0 | 20.366 | mV | ff_hot | met |
 | dac_step | at most 0.1 | 0.05458 | dB | fs | met |
 | dac_monotonic | at least -0.1 | 0.26722 | LSB | sf | met |
-| tgc_settle | at most 60 | 41.477 | ns | ss_cold | met |
-| tgc_settle_low | at most 300 | 159.67 | ns | ff_hot | met |
-| tgc_glitch | at most 0.2 | 0.12245 | dB | ss_cold | met |
+| tgc_settle | at most 60 | 61.78 | ns | ss_cold | missed (c13bb86) |
+| tgc_settle_low | at most 300 | 198.21 | ns | ff_hot | met (c13bb86) |
+| tgc_glitch | at most 0.2 | 0.12273 | dB | ss_cold | met (c13bb86) |
 
 The older table below, with schematic and extraction side by side, is from the
 sign-off runs of 41a2591 and 6646269, before TGC mode; VCTRL mode's figures have moved
 since by the steering pairs' redraw (T4), the gain DAC on VSP/VSM and the converter's
-mode switches, and hold as above.
+mode switches, and hold as above. Its Rin cells (rin and the three crossing rows) were
+read by the ac bench of that time only up to 9.29 MHz, about 3% low (failure 68): read
+to 10 MHz, rin_fs_hot_lv is not met (1021.65 Ohm at c13bb86, the table above).
 
 Two columns per row: **schematic** (the halves' netlists, no wiring) and
 **extraction** (both halves from their layouts, capacitance only, inside
@@ -169,7 +180,7 @@ Each crossing row is read at its own corner and conditions (shown in brackets).
 | pm_local_ff_cold (project, R18) | at least 45 deg |  |  | 51.98 (ff_hot temp=0 vdd=1.89) | 52.37 (ff_hot temp=0 vdd=1.89) | yes |
 | startup_ss_hot (project, R18) | at most 30 us |  |  | 17.18 (ss_cold temp=85) | 17.08 (ss_cold temp=85) | yes |
 | startup_ff_lv (project, R18) | at most 30 us |  |  | 13.26 (ff_hot vdd=1.71) | 13.22 (ff_hot vdd=1.71) | yes |
-| rin_fs_hot_lv (project) | at most 1000 Ohm |  |  | 910.4 (fs temp=85 vdd=1.71) | 982.5 (fs temp=85 vdd=1.71) | yes |
+| rin_fs_hot_lv (project) | at most 1000 Ohm |  |  | 910.4 (fs temp=85 vdd=1.71) | 982.5 (fs temp=85 vdd=1.71) | **no** (read to 9.29 MHz; see above the table) |
 | sat_margin (project, R16, R23) | at least 0 mV | 74.81 | 74.81 | 26.81 (ss_cold) | 26.81 (ss_cold) | yes |
 | sat_margin_fs_hot_hv (project, R23) | at least 0 mV |  |  | 10.34 (fs temp=85 vdd=1.89) | 10.36 (fs temp=85 vdd=1.89) | yes |
 | sat_margin_sf_cold_lv (project, R23) | at least 0 mV |  |  | 5.77 (sf temp=0 vdd=1.71) | 5.76 (sf temp=0 vdd=1.71) | yes |
@@ -233,7 +244,10 @@ The table also shows what no row holds at the crossings: the supply current over
 350 uA where fast and hot (the row is at tt only), the halves' devices under R6's
 50 mV (held at the five corners; the rows at the crossings ask 0 mV and are met),
 and the project row output_offset at -2.41 and -2.45 uA at fs and 85 C (listed in
-`signoff/pending`).
+`signoff/pending`). Its Rin cells were read by the ac bench of that commit only up to
+9.29 MHz, about 3% low (failure 68): read to 10 MHz, fs at 1.71 V and 85 C gives 1021.65
+Ohm (ac at c13bb86), so the Rin rows are not met at x_fs_hot_lv, nor at x_fs_hot_hv
+for the rows that set 1.71 V; the record marks those cells.
 
 ## TGC mode
 
@@ -287,9 +301,9 @@ as before).
 | tgc_law_mismatch | sigma at the 8 dB code <= 0.25 dB (20 samples, tt) | 0.401 | | | | | **no** (pending, three attempts) |
 | dac_step | <= 0.1 dB between adjacent codes | 0.052 | 0.053 | 0.050 | 0.051 | 0.055 | yes |
 | dac_monotonic | no step below -0.1 LSB | 0.342 | 0.406 | 0.337 | 0.267 | 0.423 | yes |
-| tgc_settle | <= 60 ns (2 dB steps at and above 6 dB; restart to 0 dB) | 29.5 | 41.5 | 33.7 | 36.4 | 31.2 | yes |
-| tgc_settle_low | <= 300 ns (0 -> 2 dB; restart to 2 dB) | 148.8 | 101.7 | 159.7 | 131.6 | 159.5 | yes |
-| tgc_glitch | <= 0.2 dB (carry 2047 -> 2048, bits skewed +-2 ns) | 0.073 | 0.122 | 0.077 | 0.094 | 0.095 | yes |
+| tgc_settle | <= 60 ns (2 dB steps at and above 6 dB; restart to 0 dB) | 32.5 | 61.8 | 37.4 | 42.4 | 35.3 | **no** (ss_cold; pending) |
+| tgc_settle_low | <= 300 ns (0 -> 2 dB; restart to 2 dB) | 185.5 | 166.5 | 198.2 | 177.4 | 196.5 | yes |
+| tgc_glitch | <= 0.2 dB (carry 2047 -> 2048, bits skewed +-2 ns) | 0.072 | 0.123 | 0.076 | 0.094 | 0.095 | yes |
 | tgc_noise_10db | <= 5 pA/rtHz | 3.98 | 3.64 | 4.65 | 3.99 | 3.96 | yes |
 | idd_tgc | <= 350 uA (tt, 20 dB code) | 333.9 | (310.6) | (373.3) | (313.8) | (357.0) | yes (row at tt) |
 | sat_margin_tgc | >= 0 mV, every device that counts, 20/10/0 dB codes | 43.3 | 28.3 | 20.4 | 39.6 | 41.7 | yes |
@@ -298,7 +312,9 @@ as before).
 Also printed by the DAC bench: the DNL over the steps it reads, 1.02 to 1.48 LSB. Run: the clean-clone `.ci/run` of
 commit 77912d1 (`signoff run signoff/vga.toml`, every row at its corners, the
 20-sample mismatch run at tt, the planted faults), the gain DAC and the converter
-schematic, both halves extracted; supply currents in brackets are printed by the
+schematic, both halves extracted, except tgc_settle, tgc_settle_low and tgc_glitch: from
+`signoff sim signoff/vga.toml tgc_step --samples 0` at commit c13bb86, whose bench reads
+each final value 602 to 622 ns after LE (failure 67); supply currents in brackets are printed by the
 bench outside the row's corner. The table of codes was made at cd6ed0e+changes (first
 line of `rtl/vga_tgc_table.hex`), before the DAC was resegmented and the clamps moved
 to NU, and was not remade: the conformance above is that table's against this design.
@@ -490,7 +506,7 @@ minutes), exit 0, with the same verdicts.
 | path | what |
 |---|---|
 | `benches/*.sp` | plain ngspice decks: ac, noise, hd2, loops (Tian's double injection), step (two copies of the VGA in one run, R22), startup, supply, tgc, sweep, psrr, overload (R24); half_n, half_p (each half alone at 20 dB: its bandwidth row; `benches/half_dc.spice` is their shared fixture, the DC current one half takes from IN); shares, paths (design review R1, R15: they probe the reference devices by name, so they run on the schematic from `benches/review.toml`) |
-| `benches/tgc_law.sp`, `dac.sp`, `tgc_step.sp`, `noise_tgc.sp`, `supply_tgc.sp` | TGC mode in CI: the law at the table's eleven codes (ac, 1 MHz; also 20 samples), the DAC's steps around every carry and at the table's codes (DC, read at the VGA's outputs), the code steps' settling and a carry's glitch (two VGAs, 2.4 us), the noise at the 10 dB code, the supply bench at the 20 dB code (idd, saturation at 20/10/0 dB codes) |
+| `benches/tgc_law.sp`, `dac.sp`, `tgc_step.sp`, `noise_tgc.sp`, `supply_tgc.sp` | TGC mode in CI: the law at the table's eleven codes (ac, 1 MHz; also 20 samples), the DAC's steps around every carry and at the table's codes (DC, read at the VGA's outputs), the code steps' settling and a carry's glitch (two VGAs, 5.8 us, a 650 ns dwell after each measured step), the noise at the 10 dB code, the supply bench at the 20 dB code (idd, saturation at 20/10/0 dB codes) |
 | `benches/dac_sweep.sp`, `tgc_sweep.sp`, `benches/table.toml` | TGC mode outside CI: every code (make dac-sweep), the table's sweep (make table) |
 | `benches/tgc_code.spice`, `benches/drive.spice` | the sequencer's lines as the benches drive them (code sequence, LE half a clock after D, END_LO/END_HI, skewed bits) through a logic driver of buf_2's sizes |
 | `model/tgc_table.py` | the pre-distortion table from the tt sweep: `rtl/vga_tgc_table.hex` and `benches/tgc_codes.spice` (both generated) |
@@ -533,7 +549,7 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | ID | finding | run | figure seen | state |
 |---|---|---|---|---|
 | R1 | input current must split equally between the halves | shares (make review, schematic) | N/P 0.60 at 5 MHz, 55 deg apart, 1.09 at 10 MHz (tt); 0.49 (ss_cold), 0.88 (ff_hot), 0.73 (sf), 0.53 (fs) at 5 MHz | unmet, pending; HD2 -49.2 dBc (tt), -47.5 dBc (fs), extraction |
-| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac | FVF loops together 55.4 deg (tt), >= 52 at every corner (pm_local, with the gate helper: >= 53.1); peaking 0.52 dB (1.07 at ff_hot); Rin 604 Ohm (719 at fs, 865 at ss/1.71 V/85 C, 982 at fs/1.71 V/85 C); BW >= 31.9 MHz | rows met; the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
+| R2 | CMUT 5 pF against the sensors' inductive input | loops, ac (Rin: ac at c13bb86) | FVF loops together 55.4 deg (tt), >= 52 at every corner (pm_local, with the gate helper: >= 53.1); peaking 0.52 dB (1.07 at ff_hot); Rin 622 Ohm (740 at fs, 891 at ss/1.71 V/85 C, 1022 at fs/1.71 V/85 C); BW >= 31.9 MHz | rows met but rin_fs_hot_lv (pending); the plan's 400 Ohm for Rin and 1 dB of peaking (ff_hot) are not |
 | R3 | a slow servo on IN, not a fast bias amplifier | loops, noise | servo 90.4 deg (>= 89.4), ~100 kHz; its noise 0.43 pA/rtHz (0.52 at ff_hot) | met |
 | R4 | the current-balance loop needs a PI-like controller | loops, startup | balance PI (zero ~0.14 MHz), broken at QA/QB: 96.6 to 102.1 deg; start-up <= 20.5 us | met |
 | R5 | the trim's noise must not circulate through MP2, IN, MN2 | noise | the balance's part 0.20 pA/rtHz (0.18 to 0.28 over the corners) | met |
@@ -543,13 +559,13 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | R9 | noise budget 3.9 pA/rtHz; long devices; filtered biases | noise | 3.52 pA/rtHz (tt), 4.15 (ff_hot); top five printed | row met; over the plan's 3.9 at ff_hot |
 | R10 | gain settles fast after a downward step | step | down 5.6 ns, up 6.5 ns (tt); worst 7.7 ns (up, ff_hot) | met |
 | R11 | each FVF loop can be broken | loops | break pairs YA/YB, ZA/ZB, XA/XB (vga_bias), HA/HB (the gate helper) and QA/QB (the balance); each loop printed by name | met |
-| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), crossings in docs/crossings.md; Rin <= 719 Ohm (fs), 865 Ohm at ss/1.71 V/85 C (rin_ss_hot) | met |
+| R12 | the balance's sense must carry no signal; start-up | startup, ac, make crossings | sense = sum of both references' fingers; start-up <= 20.5 us (ss_cold), crossings in docs/crossings.md; Rin <= 740 Ohm (fs), 891 Ohm at ss/1.71 V/85 C (rin_ss_hot; ac at c13bb86) | met |
 | R13 | IQ_N not held; output DC unbounded | supply (out_offset_ua), startup | both followers' currents from one replica: IQ_N - IQ_P within 0.11 uA at every corner; output DC -1.17 to +0.62 uA; spread 5.77 uA on the extraction, 3.88 uA on the schematic (sigma, 20 samples), 4.18 uA over 80 extracted samples (6646269) | offset met; spread unmet (pending, seven attempts recorded) |
 | R14 | references and ratio devices at different VDS | paths (r14_*, make review, schematic) | MN3 - MN2 within 4.4 mV; each reference against its fixed unit within 20.1 mV; against the steered units (drain NS, under the steering pair) up to 65.6 mV (N) and 73.7 mV (P) at ff_hot, 4.8 and -1.8 mV at tt; gain ends -0.10 and 19.81 dB (extraction, tt), within their rows at every corner | met (the ac rows the review names) |
 | R15 | N path pole near 27 MHz | paths (make review, schematic) | N - P phase at 10 MHz 5.1 deg (tt), at most 5.5 (ss_cold) over the corners | 6 deg met; decision 5's 150 MHz pole is not (the N path lags as a pole near 120 MHz would) |
 | R16 | bias devices outside saturation | supply (row sat_margin) | every device of every block at three gains: >= 26.8 mV at the five corners (the converter's tail at ss_cold) | met |
 | R17 | IQ set by copies of other sizes | startup, supply | the sense is one 3 um finger of the four-finger units of each array; IQ 7.68 to 8.20 uA over the corners | met |
-| R18 | crossings not run | make crossings | docs/crossings.md (see its command and commit); cases kept as rows: rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv, and since R23 sat_margin_fs_hot_hv, sat_margin_sf_cold_lv and rin_fs_hot_lv | met (rows) |
+| R18 | crossings not run | make crossings | docs/crossings.md (see its command and commit); cases kept as rows: rin_ff_lv, rin_ss_hot, pm_local_ff_cold, startup_ss_hot, startup_ff_lv, and since R23 sat_margin_fs_hot_hv, sat_margin_sf_cold_lv and rin_fs_hot_lv | rows met but rin_fs_hot_lv (1021.65 Ohm at c13bb86; pending) |
 | R19 | supply rejection unmeasured | psrr | 2.04 uA/V input-referred, 158 uA/V output common mode at 1 MHz (tt); 2.38 uA/V worst (ff_hot) | figure recorded (no row; datasheet) |
 | R20 | loop nodes sensitive to layout | loops, hd2, ac on the extracted core against the schematic (same commit); signoff extract | drawn: Y 20.7 fF (YA 12.8 + YB 7.9), Z 81.4 fF (ZA 33.2 + ZB 48.2), NT 71.9 fF, HA 12.7 fF, IN 24.0 / 25.1 fF (N / P half). schematic (6646269) -> extraction (41a2591, the compensation MIM 6.8 um square in place of 6.4): pm_local 55.0 -> 55.4 deg (tt), 52.6 -> 53.1 (sf, the row's worst); HD2 -50.1 -> -49.2 dBc (tt), -48.0 -> -47.5 (fs); BW 38.8 -> 35.9 MHz (tt), 34.2 -> 31.7 (fs) | rows met on the extraction |
 | R21 | the gain law is ratiometric to VDD | model (R28), datasheet (R27) | the converter compares VCTRL with VDD/2; the model's law takes VDD | met (R27, R28) |
@@ -562,8 +578,9 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | R28 | model_gain was close to a self-check | model (row model_gain_vdd) | the model fitted at tt's 1.8 V against the VGA run at 1.71 and 1.89 V, five points each: 0.121 dB (limit 0.5) | met |
 | R29 | make setup failed on a fresh machine (PEP 668) | the README's two commands in a fresh clone with the distribution's Python alone (see below the table); .ci/run | make setup makes .venv with /usr/bin/python3; every target and signoff's scripts run in it | met |
 | R30 | the review table must name R22 to R29 | this table | | met |
+| R31 | two rows read short of their definitions | ac, tgc_step at c13bb86 | Rin swept only to 9.29 MHz; code-step finals taken 150 ns after LE, before the gain settled (failures 67, 68) | readings mended; rin_fs_hot_lv, tgc_settle unmet (pending) |
 | T1 | the fold MXH and floating clamp gates in TGC mode | tgc_law, dac, supply_tgc (the clean-clone CI of 77912d1) | MXH cut by MXS; MUP and MUM driven from END_LO and END_HI by tri-state inverters (gates at the rails), holding the off gate at NU; the DAC's steps read at the halves' outputs around every carry: smallest 0.27 LSB (sf), none negative; range 19.58 to 20.12 dB over the five corners | met |
-| T2 | 1/t tails after code steps near the bottom | tgc_step (the same run) | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 101.7 to 159.7 ns, the steps at and above 6 dB and the restart to 0 dB within 29.5 to 41.5 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | met (rows tgc_settle, tgc_settle_low) |
+| T2 | 1/t tails after code steps near the bottom | tgc_step at c13bb86 | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 166.5 to 198.2 ns, the steps at and above 6 dB and the restart to 0 dB within 32.5 to 61.8 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | tgc_settle_low met; tgc_settle unmet at ss_cold (61.8 ns; pending) |
 | T3 | bits that change without a strobe glitch at carries | tgc_step (the same run) | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; what was left was charge (failures 59, 66): narrow LVT unit cascodes and dummy switch pairs: 0.073 to 0.122 dB at the carry 2047 -> 2048 over the five corners | met (row tgc_glitch) |
 | T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), dac, docs/attempts/tgc_law_mismatch.md (the same run) | 12 bits (16 units and a 256-way divider): at most 0.055 dB between adjacent codes at the bottom (fs); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at the 8 dB code 0.401 dB (sigma, 20 samples, tt) | mismatch unmet (pending, three attempts) |
 
@@ -658,7 +675,7 @@ exit 0. The plots in this README are that run's.
 ## Not done yet
 
 The unmet project rows `output_offset_mismatch` and `tgc_law_mismatch`
-(docs/attempts), the echo train's level misses in VCTRL mode (docs/echo.md), review
+(docs/attempts), `rin_fs_hot_lv` and `tgc_settle` at ss_cold (no attempt yet), the echo train's level misses in VCTRL mode (docs/echo.md), review
 items R1 and R15's pole, the noise stretch target, the crossings not yet rerun with
 TGC mode's benches, the datasheet's TGC pages, the sequencer and the blocks not yet
 drawn are listed in `signoff/pending`. The ramp generator's logic (a TX-started

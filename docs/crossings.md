@@ -17,6 +17,15 @@ against the locked limit; the mismatch row is left out (--samples 0). Rows that 
 specification states at typical only (idd, tgc_tt) are judged here as well,
 for information.
 
+Note, edited by hand after generation (the rest is as `docs/crossings_table.py` wrote
+it): the Rin cells were read by benches/ac.sp of commit ab823b2, whose maximum stopped
+at 9.29 MHz (its sweep had no point between 9.29 and 10.43 MHz), about 3% low
+(docs/failures.md 68). Read to 10 MHz (`signoff sim signoff/vga.toml ac --samples 0` at
+commit c13bb86), fs at 1.71 V and 85 C gives 1021.65 Ohm against 1000: the cells that
+read 982.38 Ohm, all at those conditions, are marked not met. The other Rin cells are at
+most 867.65 Ohm as read here; the crossings were not rerun (ss at 1.71 V and 85 C, the
+next largest, reads 891.42 Ohm to 10 MHz in that run).
+
 | row | limit | unit | x_ss_hot_lv | x_ff_cold_hv | x_ff_hot_lv | x_ss_cold_rlo | x_ff_hot_rhi | x_fs_hot_hv | x_sf_cold_lv | x_fs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Gain at the low control end (VCTRL = 0.3 V), 1 MHz, differential output current over input current; target 0 dB | at least -1.5, at most 1.5 | dB | -0.1153 | -0.093848 | -0.27732 | -0.1113 | -0.33457 | -0.53943 | -0.17506 | -0.5794 |
@@ -24,7 +33,7 @@ for information.
 | -3 dB bandwidth at 20 dB gain | at least 10 | MHz | 28.125 | 39.478 | 31.539 | 33.104 | 33.588 | 32.147 | 35.986 | 25.038 |
 | Input-referred noise current at 5 MHz and 20 dB gain, from .noise | at most 5 | pA/rtHz | 3.6697 | 3.5012 | 3.873 | 3.3352 | 3.9512 | 4.0528 | 3.3657 | 3.8068 |
 | HD2 at 5 MHz, 1 uA peak differential output, 0 dB gain | at most -38 | dBc | -45.68 | -50.98 | -47.624 | -51.488 | -48.668 | -47.415 | -53.08 | -43.536 |
-| Input resistance, largest \|Zin\| from 10 kHz to 10 MHz over low, middle and high gain | at most 1000 | Ohm | 866.07 | 503.07 | 759.45 | 687.14 | 640.26 | 729.91 | 717.81 | 982.38 |
+| Input resistance, largest \|Zin\| from 10 kHz to 10 MHz over low, middle and high gain | at most 1000 | Ohm | 866.07 | 503.07 | 759.45 | 687.14 | 640.26 | 729.91 | 717.81 | 982.38 **not met read to 10 MHz (note)** |
 | Phase margin, smallest over the active-bias loops (the IN servo through vga_biasamp_n, the current-balance trim through vga_biasamp_p) at low, middle and high gain | at least 45 | deg | 91.523 | 90.084 | 90.232 | 91.603 | 89.822 | 89.845 | 89.17 | 91.831 |
 | Gain and output DC within 5% after a full-range control step, up and down | at most 60 | ns | 7.3632 | 6.348 | 6.7566 | 6.7751 | 7.2306 | 7.6893 | 7.3779 | 7.72 |
 | Supply current at 20 dB gain, from a transient | at most 350 | uA | 315.86 | 351.58 **missed on the schematic** | 346.02 | 297.58 | 369.45 **missed on the schematic** | 374.21 **missed on the schematic** | 292.68 | 351.42 **missed on the schematic** |
@@ -37,12 +46,12 @@ for information.
 | Continuous control: largest slope of the gain over VCTRL 0.3-1.3 V, 25 mV steps | at most 100 | dB/V | 54.96 | 63.704 | 55.176 | 75.75 | 54.816 | 77.167 | 72.31 | 60.433 |
 | Monotonic control: smallest gain step over VCTRL 0.3-1.3 V in 25 mV steps (0.01 dB of numerical tolerance) | at least -0.01 | dB | 1.566e-07 | -6.5641e-09 | 1.1705e-05 | -8.525e-10 | 1.3417e-06 | 3.4493e-06 | 1.455e-09 | 9.7007e-05 |
 | Differential output DC, I(OUTP) - I(OUTN), at 20 dB with no input, from the supply bench's transient | at least -2, at most 2 | uA | -0.14925 | 0.60987 | -0.42869 | -0.77069 | -0.76923 | -2.4131 **missed on the schematic** | -1.1804 | -2.4536 **missed on the schematic** |
-| Input resistance at ff, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 598.01 | 759.45 | 687.14 | 758.19 | 982.38 | 717.81 | 982.38 |
-| Input resistance at ss, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 640.21 | 759.45 | 867.65 | 640.26 | 729.91 | 689.15 | 982.38 |
+| Input resistance at ff, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 598.01 | 759.45 | 687.14 | 758.19 | 982.38 **not met read to 10 MHz (note)** | 717.81 | 982.38 **not met read to 10 MHz (note)** |
+| Input resistance at ss, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 640.21 | 759.45 | 867.65 | 640.26 | 729.91 | 689.15 | 982.38 **not met read to 10 MHz (note)** |
 | Phase margin of the FVF loops and bias buffer at ff, 1.89 V, 0 C | at least 45 | deg | 53.244 | 52.236 | 52.236 | 49.542 | 52.142 | 56.1 | 51.173 | 56.1 |
 | Start-up at ss, 1.71 V, 85 C | at most 30 | us | 15.356 | 14.729 | 15.438 | 13.525 | 16.706 | 14.546 | 15.803 | 17.047 |
 | Start-up at ff, 1.71 V, 85 C | at most 30 | us | 15.356 | 15.698 | 15.438 | 16.653 | 17.497 | 17.047 | 20.782 | 17.047 |
-| Input resistance at fs, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 759.45 | 759.45 | 867.65 | 758.19 | 982.38 | 689.15 | 982.38 |
+| Input resistance at fs, 1.71 V, 85 C | at most 1000 | Ohm | 866.07 | 759.45 | 759.45 | 867.65 | 758.19 | 982.38 **not met read to 10 MHz (note)** | 689.15 | 982.38 **not met read to 10 MHz (note)** |
 | Smallest VDS - VDSAT over every device of every block at 0, 12 and 20 dB | at least 0 | mV | 49.928 | 66.745 | 27.54 | 31.008 | 48.79 | 10.355 | 5.763 | 16.016 |
 | Smallest VDS - VDSAT over every device at fs, 1.89 V, 85 C | at least 0 | mV | 99.174 | 70.417 | 70.417 | 89.794 | 48.79 | 10.355 | 91.71 | 10.355 |
 | Smallest VDS - VDSAT over every device at sf, 1.71 V, 0 C | at least 0 | mV | 40.187 | 60.756 | 60.756 | 31.008 | 60.785 | 33.329 | 5.763 | 33.329 |

@@ -94,6 +94,12 @@ simulated from their layouts (source E).
 | overload_gain | five corners | 0.00060362 | 0.00108 | 0.013501 | 0.013501 (ff_hot) | dB | at most 0.5 | met on the schematic | E | overload |
 | overload_iq | five corners | 0.12309 | 0.123 | 2.0417 | 2.0417 (ff_hot) | % | at most 10 | met on the schematic | E | overload |
 
+**rin_fs_hot_lv fails** (a line added by hand after generation, until the datasheet is made
+again): the Rin figures above were read only up to 9.29 MHz, about 3% low; read to 10 MHz
+(`signoff sim signoff/vga.toml ac --samples 0` at commit c13bb86), Rin at fs, 1.71 V,
+85 C is 1021.65 Ohm against 1000 (rin 740.27 Ohm worst over the five corners, rin_ss_hot
+891.42, rin_ff_lv 784.43, met). The row is listed in signoff/pending.
+
 ## Other figures (no row)
 
 | figure | tt | ss_cold | ff_hot | sf | fs |

@@ -410,3 +410,24 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    driven from the other gates, cancels the switch pairs' charge in VSP - VSM (494 MOS
    instances). With failure 65's clamps: 0.073 dB at tt, 0.077 to 0.122 dB at the other
    four corners, tgc_settle at most 41.5 ns (tgc_step; docs/attempts/tgc_glitch.md).
+67. **tgc_settle was read against a gain that had not settled: 41.5 ns reported at
+   ss_cold, 61.8 ns against 60 when read against the settled gain.** benches/tgc_step.sp
+   took each step's final value from the 20 ns ending 3 ns before the next code change,
+   150 ns after LE for the 2 dB steps (450 ns for the steps near the bottom), and at
+   ss_cold the gain after the 18 -> 20 dB step was still moving then, so the band was
+   drawn around a gain not yet reached. *Fix (of the reading):* a 650 ns dwell after every
+   measured step, the final read 602 to 622 ns after LE (commit c13bb86; 5.8 us a run).
+   That run (`signoff sim signoff/vga.toml tgc_step --samples 0`, gain DAC schematic,
+   halves extracted): tgc_settle 61.78 ns at ss_cold (the 18 -> 20 dB step, final 20.03
+   dB), 32.5 to 42.4 ns at the other corners; tgc_settle_low 166.5 to 198.2 ns (101.7 to
+   159.7 read the old way); tgc_glitch unchanged, 0.072 to 0.123 dB. tgc_settle stays
+   unmet in signoff/pending; no circuit change tried.
+68. **Rin was read only up to 9.29 MHz: rin_fs_hot_lv reported met at 991.46 Ohm, 1021.65
+   Ohm against 1000 when read to 10 MHz.** benches/ac.sp took `max zin from=10k to=10meg`
+   on the gain sweep `ac dec 20 10k 300meg`, whose 90 points fall at 9.29 and 10.43 MHz
+   around 10 MHz, and |Zin| still rises there (the input is inductive), so every Rin
+   figure read ~3% low. *Fix (of the reading):* Rin from a sweep of its own, `ac dec 20
+   10k 10meg`, whose last point is 10 MHz (commit c13bb86). That run (`signoff sim
+   signoff/vga.toml ac --samples 0`, halves extracted): rin 560.9 to 740.3 Ohm over the
+   five corners (622.2 at tt), rin_ff_lv 784.4, rin_ss_hot 891.4, met; rin_fs_hot_lv
+   1021.65, unmet in signoff/pending; no circuit change tried.
