@@ -431,3 +431,10 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    signoff/vga.toml ac --samples 0`, halves extracted): rin 560.9 to 740.3 Ohm over the
    five corners (622.2 at tt), rin_ff_lv 784.4, rin_ss_hot 891.4, met; rin_fs_hot_lv
    1021.65, unmet in signoff/pending; no circuit change tried.
+69. **The clean-clone CI of e7d495b failed on time-outs, not on a row (exit 1 after
+   9145 s)**: with eight runs side by side, the step bench at all five corners did not
+   finish in its 45 minutes, nor startup at ss, 1.71 V, 85 C or supply_tgc at tt in 30;
+   every other row read as before, the faults were caught and both halves passed. Alone
+   on this machine, that startup run takes 29.7 minutes (14.646 us, as in the CI of
+   77912d1), so the default time-out had no margin here. *Fix:* `patience = 3` in
+   signoff/vga.toml (every run's time-out tripled); no bench, row or limit changed.
