@@ -438,3 +438,27 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    on this machine, that startup run takes 29.7 minutes (14.646 us, as in the CI of
    77912d1), so the default time-out had no margin here. *Fix:* `patience = 3` in
    signoff/vga.toml (every run's time-out tripled); no bench, row or limit changed.
+70. **The project's CI did not finish within its 7200 s on commit 0049a4f; a clean-clone
+   run here spent 7978 s in signoff's spec check alone.** With eight runs side by side,
+   the slowest were those in which Newton iterated 10 to 20 times a time step: startup at
+   ff_hot and the hot crossings (1141 to 1904 s, 200 s at tt), supply_tgc at tt and sf
+   (2550 and 1948 s, 91 s at ss_cold), and they started late, in row order. Timed with
+   `rusage all` on startup at ff_hot (its first 20 us): 53434 iterations for 2783 time
+   points; 2380 with the gain DAC's VSP and VSM held by ideal sources. *Cause:* in VCTRL
+   mode the DAC's nodes behind its off units, cascodes and divider (S, U1-U15, K0, B,
+   H0-H8) were held by leakage alone, a few to tens of mV that moved with VSM through
+   the off cascodes; in supply_tgc the same nodes floated during the DAC's own start-up.
+   Pulling all of them to VSS made hd2 at tt take ~22 iterations a step (every divider
+   device then at VDS = 0 between H and S); abstol 10 pA and vntol 10 uV in the decks
+   halved startup's iterations but moved tgc_settle at ss_cold by 0.6 ns and did little
+   for tgc_step, so neither was taken. *Fix:* in VCTRL mode S, U1-U15, K0 and B are pulled
+   to VSS and H0-H8 to VDD (W/L 0.42/1, off in TGC mode at ~2-3 pA each; an inverter
+   for the pull-ups' gate; 523 MOS). startup at ff_hot (20 us) then takes 2629
+   iterations, supply_tgc at tt reaches 3.45 us in 25 s (635 s before). Runs at one
+   corner each (`signoff sim`, halves extracted, DAC schematic): supply_tgc at tt in
+   2 minutes, idd_tgc 333.8553 uA and sat_margin_tgc 43.279 mV (333.8553 and 43.2784
+   before); startup at ff_hot 11.320 us, startup_ff_lv 11.926 us (11.320, 11.927); hd2 at
+   tt -49.223 dBc (unchanged); tgc_law_err 0.0237 dB, tgc_range 19.907 dB, dac_step
+   0.0518 dB, dac_monotonic 0.342 LSB at tt (the same to three digits). The project rows
+   of the longest runs (startup's crossings, tgc_step, supply_tgc) now stand first in
+   signoff/vga.toml, since signoff starts a configuration's runs in row order.
