@@ -451,14 +451,14 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    Pulling all of them to VSS made hd2 at tt take ~22 iterations a step (every divider
    device then at VDS = 0 between H and S); abstol 10 pA and vntol 10 uV in the decks
    halved startup's iterations but moved tgc_settle at ss_cold by 0.6 ns and did little
-   for tgc_step, so neither was taken. *Fix:* in VCTRL mode S, U1-U15, K0 and B are pulled
-   to VSS and H0-H8 to VDD (W/L 0.42/1, off in TGC mode at ~2-3 pA each; an inverter
-   for the pull-ups' gate; 523 MOS). startup at ff_hot (20 us) then takes 2629
-   iterations, supply_tgc at tt reaches 3.45 us in 25 s (635 s before). Runs at one
-   corner each (`signoff sim`, halves extracted, DAC schematic): supply_tgc at tt in
-   2 minutes, idd_tgc 333.8553 uA and sat_margin_tgc 43.279 mV (333.8553 and 43.2784
-   before); startup at ff_hot 11.320 us, startup_ff_lv 11.926 us (11.320, 11.927); hd2 at
-   tt -49.223 dBc (unchanged); tgc_law_err 0.0237 dB, tgc_range 19.907 dB, dac_step
-   0.0518 dB, dac_monotonic 0.342 LSB at tt (the same to three digits). The project rows
-   of the longest runs (startup's crossings, tgc_step, supply_tgc) now stand first in
-   signoff/vga.toml, since signoff starts a configuration's runs in row order.
+   for tgc_step, so neither was taken. *Attempt, not taken:* in VCTRL mode S, U1-U15, K0
+   and B pulled to VSS and H0-H8 to VDD (W/L 0.42/1 and an inverter, 523 MOS; commit
+   ca1702c). Alone it cut startup at ff_hot (20 us) to 2629 iterations and supply_tgc at
+   tt to 2 minutes, and `signoff sim` at one corner each read idd_tgc, sat_margin_tgc,
+   startup at ff_hot, hd2 at tt and the DAC's rows at tt as before to three digits; but
+   its clean-clone CI read startup at sf 78.97 us against 30 (16.70 before: the gain was
+   still drifting at 79 us, its cause not yet found) and tgc_settle at ss_cold 62.70 ns,
+   and spent 7204 s in the spec check, the step bench taking ~55 minutes a corner. The
+   DAC is back as it was (494 MOS). What stands: the project rows of the longest runs
+   (startup's crossings, tgc_step, supply_tgc) first in signoff/vga.toml, since signoff
+   starts a configuration's runs in row order. CI time stays open (pending row ci_time).
