@@ -454,7 +454,7 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    for tgc_step, so neither was taken. *Attempt, not taken:* in VCTRL mode S, U1-U15, K0
    and B pulled to VSS and H0-H8 to VDD (W/L 0.42/1 and an inverter, 523 MOS; commit
    ca1702c). Alone it cut startup at ff_hot (20 us) to 2629 iterations and supply_tgc at
-   tt to 2 minutes, and `signoff sim` at one corner each read idd_tgc, sat_margin_tgc,
+   tt to 2 minutes, and `signoff sim` at one corner each (halves extracted, DAC schematic) read idd_tgc, sat_margin_tgc,
    startup at ff_hot, hd2 at tt and the DAC's rows at tt as before to three digits; but
    its clean-clone CI read startup at sf 78.97 us against 30 (16.70 before: the gain was
    still drifting at 79 us, its cause not yet found) and tgc_settle at ss_cold 62.70 ns,
