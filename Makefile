@@ -100,7 +100,7 @@ signoff: layout venv-check
 # runs beside it at tt, from a configuration that includes signoff/vga.toml.
 step-check: layout venv-check
 	@rm -rf build/step_check; mkdir -p build/step_check
-	sed -e 's/^\.options reltol=1e-5$$/.options reltol=1e-6/' -e 's/^tran 0\.5n 30\.5u 0 0\.5n$$/tran 0.25n 30.5u 0 0.25n/' \
+	sed -e 's/^\.options reltol=1e-5$$/.options reltol=1e-6/' -e 's/^tran 0\.5n 30\.5u 0 5n$$/tran 0.25n 30.5u 0 0.25n/' \
 	  -e 's#^\.include \.\./ip/#.include ../../ip/#' benches/step.sp > build/step_check/step_tight.sp
 	@test $$(grep -c -e '^\.options reltol=1e-6$$' -e '^tran 0\.25n 30\.5u 0 0\.25n$$' -e '^\.include \.\./\.\./ip/' build/step_check/step_tight.sp) = 3 \
 	  || { echo "make step-check: benches/step.sp no longer has the lines this target tightens"; exit 1; }

@@ -19,8 +19,10 @@
 *   IQ_P read at the ports; cm_dev_pct = the worse output's |change| in percent.
 * 1.4 us before the burst let the tone's start settle (the slow loops hold DC
 * only; the tone is 0.1 uA). The deck probes ports only, so it runs on the
-* drawn halves' extraction. Tolerance explicit; the time step is held to 0.25 ns
-* (1/800 of a period) through the burst.
+* drawn halves' extraction. Tolerance explicit; the time step is at most 1 ns
+* (1/200 of a period; the truncation-error control sets it shorter through the
+* burst): at tt a 0.25 ns cap read gain_shift 0.0020 dB and cm_dev 0.1225%, this
+* cap 0.0018 dB and 0.1224%, at a quarter of the points (failure 71).
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
@@ -41,7 +43,7 @@ VCM vcm 0 0.9
 .save i(vop) i(vom)
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
-tran 0.25n 5.2u 0 0.25n
+tran 0.25n 5.2u 0 1n
 let w = 2*pi*5e6
 let y = i(vop) - i(vom)
 let op = i(vop)

@@ -5,6 +5,13 @@
 * (1 + 9x) IQ, x = 1 at 20 dB); each half's own IQ (OUTP's and OUTN's DC over
 * ten, IQ_N and IQ_P) must settle as well, since the current balance holds both
 * references (design review R13). Working values: those at 79 us.
+* Each output current is read in its load resistor, (V(lp) - V(vcm))/1k, not in the
+* port's 0 V source: at a constant 20 ns step the trapezoidal rule can carry an error
+* in the 1 pF load capacitor's current from one point to the next with alternating
+* sign and no decay (the node voltages stay put). One run at sf read the gain
+* alternating between 10.18 and 9.44 at every point to the end of the run (startup
+* 78.97 us); the resistor's current reads 16.67 us there, and 15.1737 against 15.1731
+* us at tt (failure 70). The 1 ns load pole is far below the microseconds read here.
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u
@@ -22,22 +29,24 @@ CLP lp vcm 1p
 RLM lm vcm 1k
 CLM lm vcm 1p
 VCM vcm 0 0.9
-.save i(vop) i(vom) v(in)
+.save v(lp) v(lm) v(vcm) v(in)
 .control
 tran 20n 80u 0 20n
 linearize
-let pa = i(vop)
-let ma = i(vom)
+let pa = (v(lp) - v(vcm))/1k
+let ma = (v(lm) - v(vcm))/1k
 let va = v(in)
 set pl = $curplot
 alter iin dc=-0.5u
 tran 20n 80u 0 20n
 linearize
-let g = (({$pl}.pa - {$pl}.ma) - (i(vop) - i(vom)))/1u
-let iq = ({$pl}.pa + {$pl}.ma + i(vop) + i(vom))/40
+let pb = (v(lp) - v(vcm))/1k
+let mb = (v(lm) - v(vcm))/1k
+let g = (({$pl}.pa - {$pl}.ma) - (pb - mb))/1u
+let iq = ({$pl}.pa + {$pl}.ma + pb + mb)/40
 let vin = ({$pl}.va + v(in))/2
-let iqn = ({$pl}.pa + i(vop))/20
-let iqp = ({$pl}.ma + i(vom))/20
+let iqn = ({$pl}.pa + pb)/20
+let iqp = ({$pl}.ma + mb)/20
 meas tran g_w find g at=79u
 meas tran iq_w find iq at=79u
 meas tran vin_w find vin at=79u

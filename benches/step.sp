@@ -13,9 +13,12 @@
 * which two separate runs did not (R22: a 1 ns step at default tolerance read the
 * gain 10.6% off 60 ns after the down step).
 * Tolerance: reltol 1e-5 (explicit; the default 1e-3 is the reading R22 found
-* numerical); the time step at most 0.5 ns, so a 5% crossing is resolved to a
-* fraction of a nanosecond. `make step-check` reruns this deck at tt with reltol
-* 1e-6 and a 0.25 ns step and prints both figures.
+* numerical). The time step is at most 5 ns: the truncation-error control at reltol
+* 1e-5 and the breakpoints at VCTRL's edges keep it far shorter while anything moves
+* fast, so a 5% crossing is still resolved to a fraction of a nanosecond, and the
+* flat dwells no longer cost 61,000 forced points (failure 71 compares the figures
+* with the 0.5 ns cap this deck had). `make step-check` reruns this deck at tt with
+* reltol 1e-6 and a 0.25 ns cap and prints both figures.
 * Final values: the mean over the last 0.4 us of each dwell. Settling = the last
 * time after the step at which the gain leaves 5% of its final value, or an
 * output's DC leaves 5% of its own step.
@@ -55,7 +58,7 @@ VCM vcm 0 0.9
 .save i(vopa) i(voma) i(vopb) i(vomb)
 .control
 set num_threads=1
-tran 0.5n 30.5u 0 0.5n
+tran 0.5n 30.5u 0 5n
 let g = ((i(vopa) - i(voma)) - (i(vopb) - i(vomb)))/1u
 let op = (i(vopa) + i(vopb))/2
 let om = (i(voma) + i(vomb))/2

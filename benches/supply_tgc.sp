@@ -68,9 +68,9 @@
 * exempt: x1.xdac.xmj*    all    code input inverters: logic
 * exempt: x1.xdac.xmr*    all    row decode drivers: logic
 * exempt: x1.xdac.xmc*    all    column decode (XMC0-6, XMCB*): logic; and XMCR, the unit reference's low-voltage cascode, held at its units' drain voltage by design (triode edge)
-* exempt: x1.xdac.xmp*    all    strobe gates (XMPC*, XMPN*) and the mode pull-downs (XMPA, XMPC): logic or open switches
+* exempt: x1.xdac.xmp*    all    strobe gates (XMPC*, XMPN*), the mode pull-downs (XMPA, XMPC) and VCTRL mode's pull-downs and pull-ups of idle nodes (XMPD*, XMPUH*): logic or open switches
 * exempt: x1.xdac.xml*    all    LE's buffers: logic
-* exempt: x1.xdac.xme*    all    TGC_EN's inverter: logic
+* exempt: x1.xdac.xme*    all    TGC_EN's inverters: logic
 * exempt: x1.xdac.xs*     all    unit switches (to VSP, VSM, the splitter): closed (triode) or open
 * exempt: x1.xdac.xf*     all    splitter group switches: closed (triode) or open
 * exempt: x1.xdac.xmfs    all    feed switch: closed (triode) in TGC mode

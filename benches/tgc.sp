@@ -4,7 +4,9 @@
 * peak (4.0-6.0 us). Each burst's gain is the fundamental of the differential
 * output current over the input amplitude, from correlation integrals over a
 * coherent window of 7 periods (1.0-2.4 us and 4.5-5.9 us). err_db is the worse
-* of the two bursts' errors against 0 dB and 20 dB.
+* of the two bursts' errors against 0 dB and 20 dB. Time step at most 1 ns (200
+* points a period; the truncation-error control sets the rest): at tt a 0.25 ns cap
+* read err_db 0.28475, this cap 0.28477, at a quarter of the points (failure 71).
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
@@ -24,7 +26,7 @@ CLM lm vcm 1p
 VCM vcm 0 0.9
 .save i(vop) i(vom) v(vctrl)
 .control
-tran 0.25n 6.2u 0 0.25n
+tran 0.25n 6.2u 0 1n
 let w = 2*pi*5e6
 let y = i(vop) - i(vom)
 let s1 = y*sin(w*(time - 0.5u))

@@ -96,9 +96,9 @@ VCTRL mode keeps it.
   review T3), as a row/column choice of each latch's pass device; 23 latches,
   transparent while LE is high, so every switch changes on LE's rising edge
   (decision 11).
-- TGC_EN low: feeds cut, unit and cascode gates at VSS, every latch reset: no
-  current from VSP/VSM, no static current; only junction capacitance stays on
-  VSP/VSM.
+- TGC_EN low: feeds cut, unit and cascode gates at VSS, every latch reset, the
+  nodes behind the off devices held at a rail: no current from VSP/VSM, no static
+  current; only junction capacitance stays on VSP/VSM.
 Inputs TGC_EN, LE, D11..D0: logic levels (0/1.8 V) from the logic supply; the
 buffers, decode, latches and switch drivers are transistors on VDD.
 Biases: VBP sets 2 uA in pfet_01v8 W=4 L=2 (three units feed the unit reference,
@@ -110,7 +110,7 @@ one line, and its threshold draws as four devices would on average.
 Supply ~32 uA at tt in TGC mode: 24 units, 6 unit reference, 2 cascode bias.
 Area estimate ~0.012 mm2: the analog arrays (units 1,024 um2 of gate, cascodes 48,
 divider 4,096, ~5,500 um2 of footprint) x1.6 for dummies, rings and wiring, and the
-logic and switches (~456 small devices, ~620 um2) x2.5 as standard cells; the divider
+logic and switches (~485 small devices, ~680 um2) x2.5 as standard cells; the divider
 is the larger part (its devices are long for matching, below).
 DC operating point: with LE high the latches follow the code; with LE low and TGC_EN
 high they are bistable and a solver may leave them anywhere, so an operating point
@@ -402,6 +402,22 @@ a W/L 0.42/0.15 nfet overcomes the weak feedback inverter (0.42/1 pfet)""")
         L.append(n(f"XR{i}", f"X{i}", "ENB", "VSS"))
     for k in range(NF):
         L.append(n(f"XRF{k}", f"XF{k}", "ENB", "VSS"))
+    L += c("""\
+idle nodes held in VCTRL mode (failure 70): with the units, cascodes and divider off,
+the nodes behind them were held by leakage alone, a few mV to tens of mV that moved
+with VSM through the off cascodes, and Newton took 10 to 20 iterations a time step in
+every run of VCTRL mode at 85 C and in TGC mode's start-up. S (with U0 and N1-N14
+through their closed switches), U1-U15, K0 and B are pulled to VSS; the divider's
+group nodes H0-H8 to VDD (pulled to VSS like S, each divider device sat at VDS = 0
+and hd2 at tt took 20 Newton iterations a step). EN, TGC_EN again on VDD, gates the
+pull-ups. Long devices (W/L 0.42/1), off in TGC mode: each leaks under 0.1% of the
+divider's least group (5.9 nA) and adds well under 1 fF to its node""")
+    L += inv("XMEN2", "EN", "ENB", 0.42, 0.84)
+    pd = ["S", "K0"] + [f"U{i}" for i in range(1, NU)] + ["B"]
+    for node in pd:
+        L.append(n(f"XMPD{node}", node, "ENB", "VSS", 0.42, 1))
+    for k in range(NF + 1):
+        L.append(p(f"XMPUH{k}", f"H{k}", "EN", "VDD", 0.42, 1))
     L.append(".ends vga_gaindac")
     return "\n".join(L) + "\n"
 

@@ -456,9 +456,40 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    ca1702c). Alone it cut startup at ff_hot (20 us) to 2629 iterations and supply_tgc at
    tt to 2 minutes, and `signoff sim` at one corner each (halves extracted, DAC schematic) read idd_tgc, sat_margin_tgc,
    startup at ff_hot, hd2 at tt and the DAC's rows at tt as before to three digits; but
-   its clean-clone CI read startup at sf 78.97 us against 30 (16.70 before: the gain was
-   still drifting at 79 us, its cause not yet found) and tgc_settle at ss_cold 62.70 ns,
-   and spent 7204 s in the spec check, the step bench taking ~55 minutes a corner. The
-   DAC is back as it was (494 MOS). What stands: the project rows of the longest runs
-   (startup's crossings, tgc_step, supply_tgc) first in signoff/vga.toml, since signoff
-   starts a configuration's runs in row order. CI time stays open (pending row ci_time).
+   its clean-clone CI read startup at sf 78.97 us against 30 (16.70 before) and
+   tgc_settle at ss_cold 62.70 ns (61.78 before), and spent 7204 s in the spec check,
+   the step bench taking ~55 minutes a corner. The DAC went back to 494 MOS (9417ce4).
+   *Found after:* the 78.97 us was the bench's reading, not the circuit. Rerun with every
+   node saved, the first of startup's two runs at sf (+0.5 uA) carried an error in the
+   1 pF load capacitors' currents that alternated in sign from one 20 ns point to the
+   next without decay (trapezoidal ringing: 0.29 uA in OUTP's port current, under 10 uV
+   in any node voltage), so the gain read 10.18 and 9.44 at alternate points to the
+   run's end. The deck now reads each output current in its 1 kOhm load resistor:
+   16.67 us at sf with the rail-held DAC, and at tt 15.1737 us against the port
+   source's 15.1731 (own runs of the deck, halves extracted, DAC schematic). With that,
+   the rail-held DAC (523 MOS) is taken again, as the second attempt at CI time with
+   failure 71; the row order above stands (signoff starts a configuration's runs in row
+   order).
+71. **The step, hd2, tgc and overload benches held their time step far below what their
+   readings need, and that, with failure 70, set CI's time.** step (two VGAs and their
+   DACs over 30.5 us) was capped at 0.5 ns: 61,000 points at about two Newton iterations
+   each, 44 minutes a corner with eight runs side by side (13,271 s of the 56,790 s
+   that the spec check's runs took in the clean-clone CI of 0049a4f); hd2 (the five
+   corners and the 20 mismatch samples), tgc and overload were capped at 0.25 ns (8,946,
+   2,143 and 2,073 s). Timed with `rusage` at tt (halves extracted, DAC schematic), each
+   deck's points were its time span over the cap, so the cost was the cap's, not the
+   circuit's. *Fix:* the caps raised to where the truncation-error control at reltol
+   1e-5 and the breakpoints at each edge keep the readings: step 0.5 -> 5 ns; hd2, tgc
+   and overload 0.25 -> 1 ns (200 points a period of 5 MHz). At tt, own runs of each
+   deck with the old cap and the new: step settling 12.366 -> 12.371 ns up and 8.78 ->
+   8.71 ns down, 6,342 points instead of 61,000 (`signoff sim ... step --corner tt`:
+   12.3706 ns, 4.7 minutes with eight runs side by side; at sf 14.996 -> 14.986 ns and
+   at ff_hot 14.065 -> 14.072 ns, the old figures from the clean-clone CI of ca1702c; the
+   late error, the largest in each dwell's second half in units of the 5% bound, rose
+   from at most 0.025 to 0.050 at ff_hot, point-to-point noise of ~0.25% in the gain at
+   the longer step, a twentieth of the bound); hd2 -49.223 -> -49.192 dBc
+   (-49.217 at 0.5 ns, -49.210 at 2 ns); tgc err_db 0.28475 -> 0.28477 dB; overload
+   gain_shift 0.0020 -> 0.0018 dB, cm_dev 0.1225 -> 0.1224%; each at about a quarter of
+   the points or fewer. `make step-check` still compares the step deck with reltol 1e-6
+   and a 0.25 ns cap. tgc_step (1 ns cap) was left: at tt it took 12,778 points for its
+   5.8 us, set by its many code edges, not by the cap.
