@@ -10,7 +10,7 @@
 * in the 1 pF load capacitor's current from one point to the next with alternating
 * sign and no decay (the node voltages stay put). One run at sf read the gain
 * alternating between 10.18 and 9.44 at every point to the end of the run (startup
-* 78.97 us); the resistor's current reads 16.67 us there, and 15.1737 against 15.1731
+* 78.97 us); the resistor's current reads 16.67 us there, and 15.174 against 15.173
 * us at tt (failure 70). The 1 ns load pole is far below the microseconds read here.
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})

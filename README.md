@@ -61,19 +61,13 @@ entering IN. VCTRL = 0.3 V gives 0 dB, 1.3 V gives 20 dB.
 
 ## Results
 
-This step's run: the clean-clone `.ci/run` of commit 77912d1 (`signoff run` on each
-configuration in `signoff/`; 70 minutes). `signoff/vga.toml`: SIGNOFF OPEN, 43 of 45
+This step's run: the clean-clone `.ci/run` of commit b2cd671 (`signoff run` on each
+configuration in `signoff/`; 86 minutes). `signoff/vga.toml`: SIGNOFF OPEN, 41 of 45
 rows met at their corners (both halves extracted inside vga_top, the other blocks
-schematic, as the run's notes say; its table marks each figure "on the schematic"), the two unmet rows
-pending, the three planted faults caught; each half alone: SIGNOFF PASS. The worst
-figure of each row over its corners, from that run's table (build/signoff/vga/spec/table.md),
-except the rows marked c13bb86: the ac and tgc_step benches were rerun at that commit,
-which makes them read what their rows define (Rin up to 10 MHz, failure 68; each code
-step's final value after the gain has settled, failure 67), with `signoff sim
-signoff/vga.toml ac --samples 0` and `signoff sim signoff/vga.toml tgc_step --samples 0`
-(every corner and crossing of those rows; same circuit, halves extracted). With them, 41
-of the 45 rows are met: `rin_fs_hot_lv` and `tgc_settle` (at ss_cold) are not, and are
-pending beside the two unmet before.
+schematic, as the run's notes say; its table marks each figure "on the schematic"), the four
+unmet rows pending (output_offset_mismatch, tgc_law_mismatch, rin_fs_hot_lv, tgc_settle
+at ss_cold), the three planted faults caught; each half alone: SIGNOFF PASS. The worst
+figure of each row over its corners, from that run's table (build/signoff/vga/spec/table.md).
 
 | row | limit | worst | unit | where | state |
 |---|---|---|---|---|---|
@@ -81,49 +75,49 @@ pending beside the two unmet before.
 | gain_20db | at least 18.5, at most 21.5 | 19.359 | dB | ff_hot | met |
 | bw_20db | at least 10 | 31.609 | MHz | fs | met |
 | noise | at most 5 | 4.1348 | pA/rtHz | ff_hot | met |
-| hd2 | at most -38 | -47.492 | dBc | fs | met |
-| hd2_mismatch | at most -38 | -46.53 | dBc | tt sample 17 | met |
-| rin | at most 1000 | 740.27 | Ohm | fs | met (c13bb86) |
+| hd2 | at most -38 | -47.462 | dBc | fs | met |
+| hd2_mismatch | at most -38 | -46.509 | dBc | tt sample 17 | met |
+| rin | at most 1000 | 740.27 | Ohm | fs | met |
 | pm_bias | at least 45 | 89.382 | deg | ff_hot | met |
-| settle | at most 60 | 16.292 | ns | ss_cold | met |
+| settle | at most 60 | 16.293 | ns | ss_cold | met |
 | idd | at most 350 | 328.81 | uA | tt | met |
-| tgc_tt | at most 1.5 | 0.28475 | dB | tt | met |
-| tgc | at most 1.5 | 0.66978 | dB | ff_hot | met |
+| tgc_tt | at most 1.5 | 0.28477 | dB | tt | met |
+| tgc | at most 1.5 | 0.66971 | dB | ff_hot | met |
 | pm_local | at least 45 | 53.122 | deg | sf | met |
-| startup | at most 30 | 20.573 | us | ss_cold | met |
+| startup | at most 30 | 20.595 | us | ss_cold | met |
 | model_gain | at most 0.5 | 0.0465 | dB | ff_hot | met |
-| hd2_stretch | at most -46 | -49.223 | dBc | tt | met (stretch) |
+| hd2_stretch | at most -46 | -49.192 | dBc | tt | met (stretch) |
 | noise_stretch | at most 3 | 3.5091 | pA/rtHz | tt | missed (stretch) |
-| gain_slope | at most 100 | 81.012 | dB/V | ff_hot | met |
-| gain_monotonic | at least -0.01 | -4.8797e-09 | dB | sf | met |
+| gain_slope | at most 100 | 81.007 | dB/V | ff_hot | met |
+| gain_monotonic | at least -0.01 | -2.4519e-09 | dB | tt | met |
 | output_offset | at least -2, at most 2 | -1.1701 | uA | ss_cold | met |
 | output_offset_mismatch | at most 3 | 3.8868 | uA | tt, sigma of 20 samples | missed |
 | model_gain_vdd | at most 0.5 | 0.06 | dB | tt | met |
-| rin_ff_lv | at most 1000 | 784.43 | Ohm | ff_hot vdd=1.71 | met (c13bb86) |
-| rin_ss_hot | at most 1000 | 891.42 | Ohm | ss_cold temp=85 | met (c13bb86) |
+| rin_ff_lv | at most 1000 | 784.43 | Ohm | ff_hot vdd=1.71 | met |
+| rin_ss_hot | at most 1000 | 891.42 | Ohm | ss_cold temp=85 | met |
 | pm_local_ff_cold | at least 45 | 52.394 | deg | ff_hot temp=0 vdd=1.89 | met |
-| startup_ss_hot | at most 30 | 14.646 | us | ss_cold temp=85 | met |
+| startup_ss_hot | at most 30 | 14.647 | us | ss_cold temp=85 | met |
 | startup_ff_lv | at most 30 | 11.927 | us | ff_hot vdd=1.71 | met |
-| rin_fs_hot_lv | at most 1000 | 1021.65 | Ohm | fs temp=85 vdd=1.71 | missed (c13bb86) |
+| rin_fs_hot_lv | at most 1000 | 1021.6 | Ohm | fs temp=85 vdd=1.71 | missed |
 | sat_margin | at least 0 | 25.607 | mV | ss_cold | met |
 | sat_margin_fs_hot_hv | at least 0 | 15.81 | mV | fs temp=85 vdd=1.89 | met |
 | sat_margin_sf_cold_lv | at least 0 | 5.764 | mV | sf temp=0 vdd=1.71 | met |
 | sat_half_n | at least 50 | 65.16 | mV | ss_cold | met |
 | sat_half_p | at least 50 | 61.162 | mV | ss_cold | met |
-| overload_gain | at most 0.5 | 0.0077684 | dB | ff_hot | met |
-| overload_iq | at most 10 | 1.9396 | % | ff_hot | met |
-| tgc_law_err | at most 0.25 | 0.11326 | dB | fs | met |
+| overload_gain | at most 0.5 | 0.007696 | dB | ff_hot | met |
+| overload_iq | at most 10 | 1.9443 | % | ff_hot | met |
+| tgc_law_err | at most 0.25 | 0.11324 | dB | fs | met |
 | tgc_range | at least 19.5, at most 20.5 | 19.578 | dB | ff_hot | met |
 | tgc_law_mismatch | at most 0.25 | 0.40089 | dB | tt, sigma of 20 samples | missed |
 | tgc_noise_10db | at most 5 | 4.6494 | pA/rtHz | ff_hot | met |
 | idd_tgc | at most 350 | 333.86 | uA | tt | met |
 | model_tgc | at most 0.5 | 0.4161 | dB | ff_hot | met |
 | sat_margin_tgc | at least 0 | 20.366 | mV | ff_hot | met |
-| dac_step | at most 0.1 | 0.05458 | dB | fs | met |
-| dac_monotonic | at least -0.1 | 0.26722 | LSB | sf | met |
-| tgc_settle | at most 60 | 61.78 | ns | ss_cold | missed (c13bb86) |
-| tgc_settle_low | at most 300 | 198.21 | ns | ff_hot | met (c13bb86) |
-| tgc_glitch | at most 0.2 | 0.12273 | dB | ss_cold | met (c13bb86) |
+| dac_step | at most 0.1 | 0.054581 | dB | fs | met |
+| dac_monotonic | at least -0.1 | 0.26698 | LSB | sf | met |
+| tgc_settle | at most 60 | 62.703 | ns | ss_cold | missed |
+| tgc_settle_low | at most 300 | 199.22 | ns | ff_hot | met |
+| tgc_glitch | at most 0.2 | 0.1226 | dB | ss_cold | met |
 
 The older table below, with schematic and extraction side by side, is from the
 sign-off runs of 41a2591 and 6646269, before TGC mode; VCTRL mode's figures have moved
@@ -318,6 +312,9 @@ each final value 602 to 622 ns after LE (failure 67); supply currents in bracket
 bench outside the row's corner. The table of codes was made at cd6ed0e+changes (first
 line of `rtl/vga_tgc_table.hex`), before the DAC was resegmented and the clamps moved
 to NU, and was not remade: the conformance above is that table's against this design.
+The clean-clone CI of b2cd671, with the gain DAC's idle nodes held at a rail in VCTRL
+mode (failure 70), reads the worst figure of each of these rows in the Results table
+above; tgc_settle at ss_cold reads 62.70 ns there (61.78 at c13bb86).
 The model's TGC law (`model/vga.py`) takes an exact ratio and the steering pair's split
 at each corner; against the VGA it reads 0.35 to 0.42 dB of the 0.5 allowed.
 
@@ -492,19 +489,17 @@ with the mismatch run and the planted faults; `.ci/run` installs what it uses,
 runs `make test`, `make layout`, `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
-CI time: the clean-clone `.ci/run` of commit 77912d1 took 4207 s (70 minutes) on this
-machine's 8 cores with an empty HOME: signoff's spec check 3564 s, its faults 589 s,
-the halves' configurations and the set-up the rest. That is over the specification's
-aim of 30 minutes (pending row `ci_time`). The largest single run is the step bench,
-two VGAs with their gain DACs over 30.5 us at a 0.5 ns step: 20.5 minutes at tt on an
-idle machine (`signoff sim signoff/vga.toml step --corner tt`, on the tree with the
-resegmented DAC before failures 64 to 66); the TGC benches dac and tgc_step took about 3
-and 7 minutes a corner in this step's `signoff sim` runs at single corners. A second clean-clone run, on
-commit a2140a3 (README and pending text only on top of 77912d1), took 3694 s (62
-minutes), exit 0, with the same verdicts. The project's CI of 0049a4f did not finish
-within its 7200 s, and a clean-clone run of it here spent 7978 s in the spec check
-alone; holding the gain DAC's idle nodes at a rail made its slowest runs fast but broke
-startup at sf, so it was not taken (failure 70). CI time is not solved in this step.
+CI time: the clean-clone `.ci/run` of commit b2cd671 took 5161 s (86 minutes) on this
+machine's 8 cores with an empty HOME, exit 0: signoff's spec check 3591 s (27,063 s of
+runs, the longest tgc_step at about 20 minutes a corner), its planted faults 1490 s (the
+model bench at five corners, two at a time, for top_p_steering_swapped), the halves'
+configurations and the set-up the rest. That is over the specification's aim of 30
+minutes (pending row `ci_time`). The project's CI of 0049a4f had not finished within its
+7200 s (a clean-clone run of it here spent 7978 s in the spec check alone, 56,790 s of
+runs): four benches capped their time step far below what their readings need (failure
+71), and in VCTRL mode the gain DAC's idle nodes were held by leakage alone, so Newton
+iterated 10 to 20 times a step in the hot corners' start-up and in supply_tgc (failure
+70). Both are mended in b2cd671.
 
 | path | what |
 |---|---|
@@ -583,7 +578,7 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | R30 | the review table must name R22 to R29 | this table | | met |
 | R31 | two rows read short of their definitions | ac, tgc_step at c13bb86 | Rin swept only to 9.29 MHz; code-step finals taken 150 ns after LE, before the gain settled (failures 67, 68) | readings mended; rin_fs_hot_lv, tgc_settle unmet (pending) |
 | T1 | the fold MXH and floating clamp gates in TGC mode | tgc_law, dac, supply_tgc (the clean-clone CI of 77912d1) | MXH cut by MXS; MUP and MUM driven from END_LO and END_HI by tri-state inverters (gates at the rails), holding the off gate at NU; the DAC's steps read at the halves' outputs around every carry: smallest 0.27 LSB (sf), none negative; range 19.58 to 20.12 dB over the five corners | met |
-| T2 | 1/t tails after code steps near the bottom | tgc_step at c13bb86 | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 166.5 to 198.2 ns, the steps at and above 6 dB and the restart to 0 dB within 32.5 to 61.8 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | tgc_settle_low met; tgc_settle unmet at ss_cold (61.8 ns; pending) |
+| T2 | 1/t tails after code steps near the bottom | tgc_step at c13bb86 | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 166.5 to 198.2 ns, the steps at and above 6 dB and the restart to 0 dB within 32.5 to 61.8 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | tgc_settle_low met; tgc_settle unmet at ss_cold (62.7 ns in the CI of b2cd671; pending) |
 | T3 | bits that change without a strobe glitch at carries | tgc_step (the same run) | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; what was left was charge (failures 59, 66): narrow LVT unit cascodes and dummy switch pairs: 0.073 to 0.122 dB at the carry 2047 -> 2048 over the five corners | met (row tgc_glitch) |
 | T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), dac, docs/attempts/tgc_law_mismatch.md (the same run) | 12 bits (16 units and a 256-way divider): at most 0.055 dB between adjacent codes at the bottom (fs); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at the 8 dB code 0.401 dB (sigma, 20 samples, tt) | mismatch unmet (pending, three attempts) |
 

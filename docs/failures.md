@@ -465,8 +465,9 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    next without decay (trapezoidal ringing: 0.29 uA in OUTP's port current, under 10 uV
    in any node voltage), so the gain read 10.18 and 9.44 at alternate points to the
    run's end. The deck now reads each output current in its 1 kOhm load resistor:
-   16.67 us at sf with the rail-held DAC, and at tt 15.1737 us against the port
-   source's 15.1731 (own runs of the deck, halves extracted, DAC schematic). With that,
+   16.67 us at sf with the rail-held DAC, and at tt 15.174 us against the port
+   source's 15.173 in the CI of ca1702c (`signoff sim ... startup`, halves extracted,
+   DAC schematic). With that,
    the rail-held DAC (523 MOS) is taken again, as the second attempt at CI time with
    failure 71; the row order above stands (signoff starts a configuration's runs in row
    order).
@@ -480,15 +481,16 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    deck's points were its time span over the cap, so the cost was the cap's, not the
    circuit's. *Fix:* the caps raised to where the truncation-error control at reltol
    1e-5 and the breakpoints at each edge keep the readings: step 0.5 -> 5 ns; hd2, tgc
-   and overload 0.25 -> 1 ns (200 points a period of 5 MHz). At tt, own runs of each
-   deck with the old cap and the new: step settling 12.366 -> 12.371 ns up and 8.78 ->
-   8.71 ns down, 6,342 points instead of 61,000 (`signoff sim ... step --corner tt`:
+   and overload 0.25 -> 1 ns (200 points a period of 5 MHz). At tt, the old cap's figure
+   against the new: step settling 12.366 -> 12.371 ns up and 8.78 -> 8.71 ns down (the
+   old from the clean-clone CI of ca1702c, whose DAC reads the same at tt), 6,342 points
+   instead of 61,000 (`signoff sim ... step --corner tt`:
    12.3706 ns, 4.7 minutes with eight runs side by side; at sf 14.996 -> 14.986 ns and
-   at ff_hot 14.065 -> 14.072 ns, the old figures from the clean-clone CI of ca1702c; the
+   at ff_hot 14.065 -> 14.072 ns, the old again from that CI; the
    late error, the largest in each dwell's second half in units of the 5% bound, rose
    from at most 0.025 to 0.050 at ff_hot, point-to-point noise of ~0.25% in the gain at
    the longer step, a twentieth of the bound); hd2 -49.223 -> -49.192 dBc
-   (-49.217 at 0.5 ns, -49.210 at 2 ns); tgc err_db 0.28475 -> 0.28477 dB; overload
+   (-49.217 at 0.5 ns, -49.210 at 2 ns; own runs of the deck, as for the rest); tgc err_db 0.28475 -> 0.28477 dB; overload
    gain_shift 0.0020 -> 0.0018 dB, cm_dev 0.1225 -> 0.1224%; each at about a quarter of
    the points or fewer. `make step-check` still compares the step deck with reltol 1e-6
    and a 0.25 ns cap. tgc_step (1 ns cap) was left: at tt it took 12,778 points for its
