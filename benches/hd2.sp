@@ -2,10 +2,8 @@
 * Transient from the operating point; the CMUT source gives 1 uA peak at 5 MHz
 * (the differential output is then ~1 uA peak at 0 dB). Harmonics come from
 * correlation integrals over a coherent window of 10 periods (3 to 5 us), after
-* 15 periods for the slow loops to settle. Time step at most 1 ns (200 points a period
-* of 5 MHz; the truncation-error control at reltol 1e-5 sets the rest): at tt a 0.25 ns
-* cap read -49.223 dBc, 0.5 ns -49.217, 1 ns -49.192, at a quarter of the points
-* (failure 71). The output current is written to
+* 15 periods for the slow loops to settle. Time step at most 1 ns, 200 points a period
+* of 5 MHz (failure 71 compares it with finer caps). The output current is written to
 * hd2_out.txt for the datasheet's spectrum. The deck probes ports only, so it runs
 * on the drawn halves' extraction; each sensor's share of the input current
 * (design review R1) is the bench shares (benches/review.toml, schematic).

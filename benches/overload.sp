@@ -19,10 +19,8 @@
 *   IQ_P read at the ports; cm_dev_pct = the worse output's |change| in percent.
 * 1.4 us before the burst let the tone's start settle (the slow loops hold DC
 * only; the tone is 0.1 uA). The deck probes ports only, so it runs on the
-* drawn halves' extraction. Tolerance explicit; the time step is at most 1 ns
-* (1/200 of a period; the truncation-error control sets it shorter through the
-* burst): at tt a 0.25 ns cap read gain_shift 0.0020 dB and cm_dev 0.1225%, this
-* cap 0.0018 dB and 0.1224%, at a quarter of the points (failure 71).
+* drawn halves' extraction. Tolerance explicit; the time step is at most 1 ns,
+* 1/200 of a period (failure 71 compares it with 0.25 ns).
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u

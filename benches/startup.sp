@@ -8,10 +8,9 @@
 * Each output current is read in its load resistor, (V(lp) - V(vcm))/1k, not in the
 * port's 0 V source: at a constant 20 ns step the trapezoidal rule can carry an error
 * in the 1 pF load capacitor's current from one point to the next with alternating
-* sign and no decay (the node voltages stay put). One run at sf read the gain
-* alternating between 10.18 and 9.44 at every point to the end of the run (startup
-* 78.97 us); the resistor's current reads 16.67 us there, and 15.174 against 15.173
-* us at tt (failure 70). The 1 ns load pole is far below the microseconds read here.
+* sign and no decay while the node voltages stay put (failure 70 gives the run at sf
+* where it did). The load's 1 ns time constant is far shorter than the microseconds
+* read here.
 .include ../ip/vga_top.spice
 VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref 10u

@@ -4,9 +4,8 @@
 * peak (4.0-6.0 us). Each burst's gain is the fundamental of the differential
 * output current over the input amplitude, from correlation integrals over a
 * coherent window of 7 periods (1.0-2.4 us and 4.5-5.9 us). err_db is the worse
-* of the two bursts' errors against 0 dB and 20 dB. Time step at most 1 ns (200
-* points a period; the truncation-error control sets the rest): at tt a 0.25 ns cap
-* read err_db 0.28475, this cap 0.28477, at a quarter of the points (failure 71).
+* of the two bursts' errors against 0 dB and 20 dB. Time step at most 1 ns, 200
+* points a period (failure 71 compares it with 0.25 ns).
 .include ../ip/vga_top.spice
 VDD vdd 0 {vdd}
 IREF vdd iref 10u

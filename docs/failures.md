@@ -479,9 +479,10 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    corners and the 20 mismatch samples), tgc and overload were capped at 0.25 ns (8,946,
    2,143 and 2,073 s). Timed with `rusage` at tt (halves extracted, DAC schematic), each
    deck's points were its time span over the cap, so the cost was the cap's, not the
-   circuit's. *Fix:* the caps raised to where the truncation-error control at reltol
-   1e-5 and the breakpoints at each edge keep the readings: step 0.5 -> 5 ns; hd2, tgc
-   and overload 0.25 -> 1 ns (200 points a period of 5 MHz). At tt, the old cap's figure
+   circuit's. *Fix:* the caps raised to where the readings stay put, each deck at its
+   own tolerance (reltol 1e-5 in step and hd2, 1e-4 in overload, the default 1e-3 in
+   tgc), with the breakpoints at each edge: step 0.5 -> 5 ns; hd2, tgc and overload
+   0.25 -> 1 ns (200 points a period of 5 MHz). At tt, the old cap's figure
    against the new: step settling 12.366 -> 12.371 ns up and 8.78 -> 8.71 ns down (the
    old from the clean-clone CI of ca1702c, whose DAC reads the same at tt), 6,342 points
    instead of 61,000 (`signoff sim ... step --corner tt`:
