@@ -9,7 +9,8 @@
 * T1), so the extracted halves' renamed devices do not matter.
 * Codes: one DC sweep of the code itself, 0 to 4095 (a B-source per bit, as the
 * sequencer's static levels, each read half a unit off the integer against rounding,
-* through the logic driver; LE high, the DAC's latches transparent). Run by
+* through the logic driver; LE held high, so at sf a fine bit that falls may stay at 1:
+* vga_gaindac's strobe comment, failure 72). Run by
 * `make dac-sweep` at the five corners, outside CI (the dac bench runs the codes
 * around every carry and the table's codes in CI). Prints, over all 4095 steps:
 *   sweep_dnl_lsb, sweep_step_min_lsb, sweep_gain_step_db   as the dac bench's

@@ -2,9 +2,10 @@
 * A code sequence c0, c1, ... c15 (c0 from the start, ck from time tk; an unused step keeps
 * tk = k seconds) on D11..D0, with END_LO high at code 0 and END_HI at code 4095, both changing
 * with D as the sequencer's decode of its registered code does (architecture, "TGC mode:
-* the ramp generator"). LE is high from the start (the DAC's latches are transparent
-* while LE is high, so an operating point, and the ac and dc analyses built on it, take
-* c0) until tle0 (50 ns unless set; a bench that ramps the supply holds it longer), then pulses high from tk + 25 ns to tk + 50 ns, half a clock of the
+* the ramp generator"). LE is high from the start (with LE low the DAC's latches are
+* bistable, so the operating point, and the ac and dc analyses built on it, are taken
+* with LE high; at sf that operating point can land with a fine latch at 1 where c0's
+* bit is 0, vga_gaindac's strobe comment) until tle0 (50 ns unless set; a bench that ramps the supply holds it longer), then pulses high from tk + 25 ns to tk + 50 ns, half a clock of the
 * 20 MHz sequencer after each D change. Bit k's edges come sk_k late (the glitch bench
 * skews them by +-2 ns); every edge takes tr, and every line leaves through the driver
 * `drive` (benches/drive.spice) on the logic's own supply VDDD. TGC_EN is high when ena = 1.

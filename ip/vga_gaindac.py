@@ -93,9 +93,10 @@ VCTRL mode keeps it.
 - Fine divider: 256 equal devices on the current unit, in groups of 128..1 (f7..f0,
   to VSP when f(k), else to VSM) and one always on VSM: f/256 of the unit to VSP.
 - M decoded into 15 thermometer lines th(i) = [M > i] BEFORE the latches (design
-  review T3), as a row/column choice of each latch's pass device; 23 latches,
-  transparent while LE is high, so every switch changes on LE's rising edge
-  (decision 11).
+  review T3), as a row/column choice of each latch's pass device; 23 latches
+  that take D while LE is high, so every switch changes on LE's rising edge
+  (decision 11). D must change only while LE is low: at sf a fine bit that falls
+  while LE stays high is not written (strobe, below).
 - TGC_EN low: feeds cut, unit and cascode gates at VSS, every latch reset, the
   nodes behind the off devices held at a rail: no current from VSP/VSM, no static
   current; only junction capacitance stays on VSP/VSM.
@@ -112,9 +113,11 @@ Area estimate ~0.012 mm2: the analog arrays (units 1,024 um2 of gate, cascodes 4
 divider 4,096, ~5,500 um2 of footprint) x1.6 for dummies, rings and wiring, and the
 logic and switches (~485 small devices, ~680 um2) x2.5 as standard cells; the divider
 is the larger part (its devices are long for matching, below).
-DC operating point: with LE high the latches follow the code; with LE low and TGC_EN
-high they are bistable and a solver may leave them anywhere, so an operating point
-is taken with LE high (benches/tgc_code.spice holds it high at the start).
+DC operating point: with LE low and TGC_EN high the latches are bistable and a solver
+may leave them anywhere, so an operating point is taken with LE high
+(benches/tgc_code.spice holds it high at the start). That fixes the thermometer
+latches, but at sf it can land with a fine latch at 1 where its bit is 0 (strobe,
+below); a strobe, D settled while LE is low, writes every latch.
 Glitch at a coarse carry (design review T3's row, <= 0.2 dB; failure 59): its causes
 are charge, not timing: the cascode drain K of the unit that leaves the divider,
 charged from U up to VSP, and the fine switches' gate charge. K is now one narrow LVT
@@ -327,12 +330,18 @@ nor(PB, C(c)); column {COLS - 1} ([b > {COLS - 1}] = 0) is written from R(r) by 
     L.append("* ---------------------------------------------------------------- strobe")
     L += c("""\
 level-sensitive latches: P = LE buffered (PB its complement). While LE is high every
-latch takes its decoded line at once; LE rises half a clock (25 ns) after D, when the
-decode has long settled, so every switch changes on one edge (decision 11, design
-review T3), and an operating point with LE high takes the code (the benches' DC and
-ac analyses need no initial state). D may change at LE's falling edge: each code
-input passes two slow inverters first (inputs, above), so the decode moves ~1 ns
-after P has closed the latches (hold; LE's path is four fast inverters).""")
+latch takes its decoded line; LE rises half a clock (25 ns) after D, when the decode
+has long settled, so every switch changes on one edge (decision 11, design review
+T3). D must change only while LE is low. A fine bit's DP(k) is made from DN(k) by an
+inverter (XMJ, inputs), and at sf, with LE held high and the latch at 1, a bit that
+falls is not written: the pass device XLF(k)V and the cell's XLF(k)FN pull DN(k) down
+to 0.71 V only, below the inverter's threshold, which is high with slow nfets and
+fast pfets, so DP(k) stays high and XF(k) is never pulled low. For the same reason an
+operating point with LE high can land at sf with a fine latch at 1 where its bit is
+0. With a strobe, DP(k) and DN(k) are at the rails before P rises, and every latch is
+written at the five corners and at sf, 1.71 V, 0 C. D may change at LE's falling
+edge: each code input passes two slow inverters first (inputs, above), so the decode
+moves ~1 ns after P has closed the latches (hold; LE's path is four fast inverters).""")
     L += inv("XMLE1", "LEB", "LE")
     L += inv("XMLE2", "LEI", "LEB", 0.84, 1.68)
     L += inv("XMLP", "PB", "LEI", 0.84, 1.68)

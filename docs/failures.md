@@ -325,8 +325,9 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    written by a short pulse from LE's rising edge is bistable in an operating point, and
    the solver left some mid-rail (0.2-0.3 mA of crowbar current in simulation only), so
    an ac bench at a code needed initial conditions on internal nodes. *Fix:* latches
-   transparent while LE is high (LE half a clock after D, so every switch still changes
-   on one edge, T3) and an operating point taken with LE high; the hold when D changes
+   transparent while LE is high (not at sf for a falling fine bit: failure 72; LE
+   half a clock after D, so every switch still changes on one edge, T3) and an
+   operating point taken with LE high; the hold when D changes
    at LE's falling edge comes from two slow inverters on each code input. Slowing the
    code inputs' own strong inverters instead (L = 1) broke the writes: the latches'
    feedback then won against the weak drivers (fine bits stuck, the gain flat over
@@ -496,3 +497,27 @@ Drawing the halves (layout scripts, signoff's DRC, LVS and extraction):
    the points or fewer. `make step-check` still compares the step deck with reltol 1e-6
    and a 0.25 ns cap. tgc_step (1 ns cap) was left: at tt it took 12,778 points for its
    5.8 us, set by its many code edges, not by the cap.
+72. **The gain DAC's fine latches are not transparent at sf, though the README and the
+   DAC's netlist said they were while LE is high.** A block transient outside the
+   project's benches (vga_bias, vga_gainctl and vga_gaindac wired as in vga_top, every
+   logic pin through 1 kOhm with 0.2 ns edges; its figures are issue 23's, not rerun
+   here) held LE high and stepped the code: at sf (1.8 V, 27 C, and 1.71 V, 0 C) every
+   fine bit that fell kept its latch at 1 (after 511 -> 0 all eight), while at tt,
+   ss_cold, ff_hot and fs every latch followed D. An operating point with LE high at sf
+   landed code 8 with every fine latch at 1 (I(VSP) 1.4715 uA against 0.046). With D
+   changed while LE is low and LE raised 25 ns later, every latch was written at the
+   five corners and at sf, 1.71 V, 0 C. *Cause:* a fine bit's DP(k) is made from DN(k)
+   by an inverter (XMJ); with LE high and the latch at 1, the pass device and the
+   cell's nfet pull DN(k) down to 0.71 V only, below that inverter's threshold with
+   slow nfets and fast pfets, so DP(k) stays at 1.59 V and XF(k) is never pulled low.
+   The row lines are made from the pins and do not share this. *Fix:* the documents,
+   not the circuit: the README's pins paragraph and the DAC's generator, netlist and
+   the tgc_code and dac decks now say that D must change only while LE is low, and
+   that at sf an operating point with LE high can land with a fine latch at 1. The
+   sequence of the architecture's ramp generator, and of benches/tgc_code.spice, is
+   the strobed one. No circuit mend was tried. Per the issue, the benches' operating
+   points at sf land in the written state today, but a netlist change elsewhere can
+   move one (code 8's did once the idle nodes were held at a rail, failure 70); the
+   dac bench at sf reads DNL 1.07 LSB and a smallest step of 0.267 LSB, against 1.22
+   and 0.342 at tt (`signoff sim signoff/vga.toml dac --corner sf` and `--corner tt`
+   at e09dd75, halves extracted, DAC schematic).
