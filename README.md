@@ -490,12 +490,15 @@ with the mismatch run and the planted faults; `.ci/run` installs what it uses,
 runs `make test`, `make layout`, `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
-CI time: the clean-clone `.ci/run` of commit b2cd671 took 5161 s (86 minutes) on this
-machine's 8 cores with an empty HOME, exit 0: signoff's spec check 3591 s (27,063 s of
-runs, the longest tgc_step at about 20 minutes a corner), its planted faults 1490 s (the
-model bench at five corners, two at a time, for top_p_steering_swapped), the halves'
-configurations and the set-up the rest. That is over the specification's aim of 30
-minutes (pending row `ci_time`). The project's CI of 0049a4f had not finished within its
+CI time: the clean-clone `.ci/run` of commit 1071313 took 1839 s (30.6 minutes) with an
+empty HOME on the 8 cores of the machine it ran on, exit 0: signoff's spec check 1281 s,
+its planted faults 514 s, the halves' configurations and the set-up the rest. The same
+circuits and benches (b2cd671; 1071313 changed comments and documents only) took 5161 s
+(86 minutes) on an earlier session's machine: spec check 3591 s (27,063 s of runs, the
+longest tgc_step at about 20 minutes a corner), planted faults 1490 s (the model bench at
+five corners, two at a time, for top_p_steering_swapped); nothing in the runs changed,
+so the difference lies in the machines. Both are over the specification's aim of 30 minutes
+(pending row `ci_time`). The project's CI of 0049a4f had not finished within its
 7200 s (a clean-clone run of it here spent 7978 s in the spec check alone, 56,790 s of
 runs): four benches capped their time step far below what their readings need (failure
 71), and in VCTRL mode the gain DAC's idle nodes were held by leakage alone, so Newton
