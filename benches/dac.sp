@@ -9,9 +9,8 @@
 * T1), so the extracted halves' renamed devices do not matter.
 * Codes: a DC sweep of an index through the code (a B-source per bit, as the sequencer's
 * static levels, each read half a unit off the integer against rounding, through the
-* logic driver; LE held high, so the latches take each code's operating point, which at
-* sf can land with a fine latch at 1 where the code's bit is 0: vga_gaindac's strobe
-* comment):
+* logic driver; LE held high, so at sf a point can land with a fine latch at 1 where
+* the code's bit is 0: vga_gaindac's strobe comment):
 *   sweep 1: both sides of every coarse carry, 256m - 1 and 256m (m = 1 .. 15)
 *   sweep 2: the pre-distortion table's eleven codes and the code above each (the top
 *            code with the one below), the bottom codes 0 .. 3, and the fine divider's

@@ -95,8 +95,7 @@ VCTRL mode keeps it.
 - M decoded into 15 thermometer lines th(i) = [M > i] BEFORE the latches (design
   review T3), as a row/column choice of each latch's pass device; 23 latches
   that take D while LE is high, so every switch changes on LE's rising edge
-  (decision 11). D must change only while LE is low: at sf a fine bit that falls
-  while LE stays high is not written (strobe, below).
+  (decision 11); D must change only while LE is low (strobe, below).
 - TGC_EN low: feeds cut, unit and cascode gates at VSS, every latch reset, the
   nodes behind the off devices held at a rail: no current from VSP/VSM, no static
   current; only junction capacitance stays on VSP/VSM.
@@ -336,12 +335,12 @@ T3). D must change only while LE is low. A fine bit's DP(k) is made from DN(k) b
 inverter (XMJ, inputs), and at sf, with LE held high and the latch at 1, a bit that
 falls is not written: the pass device XLF(k)V and the cell's XLF(k)FN pull DN(k) down
 to 0.71 V only, below the inverter's threshold, which is high with slow nfets and
-fast pfets, so DP(k) stays high and XF(k) is never pulled low. For the same reason an
-operating point with LE high can land at sf with a fine latch at 1 where its bit is
-0. With a strobe, DP(k) and DN(k) are at the rails before P rises, and every latch is
-written at the five corners and at sf, 1.71 V, 0 C. D may change at LE's falling
-edge: each code input passes two slow inverters first (inputs, above), so the decode
-moves ~1 ns after P has closed the latches (hold; LE's path is four fast inverters).""")
+fast pfets, so DP(k) stays high and XF(k) is never pulled low; an operating point
+with LE high can land there the same way (DC operating point, above). With a strobe,
+DP(k) and DN(k) are at the rails before P rises, and every latch is written at the
+five corners and at sf, 1.71 V, 0 C. D may change at LE's falling edge: each code
+input passes two slow inverters first (inputs, above), so the decode moves ~1 ns
+after P has closed the latches (hold; LE's path is four fast inverters).""")
     L += inv("XMLE1", "LEB", "LE")
     L += inv("XMLE2", "LEI", "LEB", 0.84, 1.68)
     L += inv("XMLP", "PB", "LEI", 0.84, 1.68)

@@ -585,7 +585,7 @@ N - P phase rose by ~0.5 deg with the larger compensation MIM).
 | T2 | 1/t tails after code steps near the bottom | tgc_step at c13bb86 | clamps kept from END_LO/END_HI, to NU (eight replica diodes at tens of nA) rather than NR (failures 64, 65), no filter on VSP/VSM, one DAC a channel: 0 -> 2 dB and the restart to 2 dB within 166.5 to 198.2 ns, the steps at and above 6 dB and the restart to 0 dB within 32.5 to 61.8 ns over the five corners (the plan's 60 ns near the bottom is not reached; the row asks 300) | tgc_settle_low met; tgc_settle unmet at ss_cold (62.7 ns in the CI of b2cd671; pending) |
 | T3 | bits that change without a strobe glitch at carries | tgc_step (the same run) | decode before the latches, every switch on LE's rising edge: the bits' +-2 ns skew does not reach the output; what was left was charge (failures 59, 66): narrow LVT unit cascodes and dummy switch pairs: 0.073 to 0.122 dB at the carry 2047 -> 2048 over the five corners | met (row tgc_glitch) |
 | T4 | 10 bits too coarse at the bottom; replica loads' mismatch | tgc_law (20 samples), dac, docs/attempts/tgc_law_mismatch.md (the same run) | 12 bits (16 units and a 256-way divider): at most 0.055 dB between adjacent codes at the bottom (fs); pre-distortion table made at tt; pairs and replicas at four times the area; the spread at the 8 dB code 0.401 dB (sigma, 20 samples, tt) | mismatch unmet (pending, three attempts) |
-| T5 | at sf, with LE held high, a fine bit that falls is not written (DP made from DN by an inverter) | failure 72's block transient (not rerun here); dac at sf | D changes only while LE is low, as the strobed sequence does (failure 72) | documented; circuit not mended |
+| R32 | at sf, with LE held high, a fine bit that falls is not written (DP made from DN by an inverter) | failure 72's block transient (not rerun here); dac at sf | D changes only while LE is low, as the strobed sequence does (failure 72) | documented; circuit not mended |
 
 R22, the figure against the bench's own numerics: `make step-check` (commit
 26b2bb6, the circuit of 6646269; extraction, tt) ran the step bench as it is and
